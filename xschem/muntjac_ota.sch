@@ -311,8 +311,8 @@ C {devices/lab_pin.sym} 20 800 0 0 {name=l72 lab=vss}
 T {MCNn: = MCNp.} 60 760 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 800 0 0 {name=MB1p
 l=1u
-w=20u
-ng=10
+w=50u
+ng=25
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -321,12 +321,16 @@ C {devices/lab_pin.sym} 920 770 0 0 {name=l73 lab=fp}
 C {devices/lab_pin.sym} 880 800 0 0 {name=l74 lab=vcmfb}
 C {devices/lab_pin.sym} 920 830 0 0 {name=l75 lab=vss}
 C {devices/lab_pin.sym} 920 800 0 0 {name=l76 lab=vss}
-T {MB1p/MB1n: bottom source on vcmfb, 10 units (20/1 um in
-2 um fingers: the vbn unit's width, so no narrow-width error).} 960 760 0 0 0.2 0.2 {}
+T {MB1p/MB1n: bottom source on vcmfb, 25 units (50/1 um in
+2 um fingers: the vbn unit's width, so no narrow-width error).
+The CMFB drives all but 2 of the 27 bottom units, so its range covers
+every state a power-up can leave: with the input pair starved (input
+common mode high at 1.08 V) and vcmfb at 0 V, the top sources (4 units)
+outrun the fixed part (2 units) and lift the output common mode again.} 960 760 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 800 0 0 {name=MB2p
 l=1u
-w=34u
-ng=17
+w=4u
+ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -335,15 +339,16 @@ C {devices/lab_pin.sym} 1820 770 0 0 {name=l77 lab=fp}
 C {devices/lab_pin.sym} 1780 800 0 0 {name=l78 lab=vbn}
 C {devices/lab_pin.sym} 1820 830 0 0 {name=l79 lab=vss}
 C {devices/lab_pin.sym} 1820 800 0 0 {name=l80 lab=vss}
-T {MB2p/MB2n: bottom source on vbn, 17 units (34/1 um, 2 um fingers).
+T {MB2p/MB2n: bottom source on vbn, 2 units (4/1 um, 2 um fingers):
+fewer than the top sources' 4 units, never more (the power-up lock: see MB1).
 27 units = half the tail (21) + a cascode branch (4) + 2: at Vds ~0.3 V
 the bottom units carry ~10% less than the vbn unit (0.52 V), and the
 extra 2 units restore the balance: vcmfb - vbn, and so the output common
 mode's error, -10 to +24 mV over the corners (tb_cmfb_loop).} 1860 760 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1100 0 0 {name=MB1n
 l=1u
-w=20u
-ng=10
+w=50u
+ng=25
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -355,8 +360,8 @@ C {devices/lab_pin.sym} 20 1100 0 0 {name=l84 lab=vss}
 T {MB1n: = MB1p.} 60 1060 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 1100 0 0 {name=MB2n
 l=1u
-w=34u
-ng=17
+w=4u
+ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X

@@ -78,43 +78,43 @@ C {devices/lab_pin.sym} -560 -230 0 0 {name=l21 lab=l1p}
 C {devices/lab_pin.sym} -600 -200 0 0 {name=l22 lab=p1e}
 C {devices/lab_pin.sym} -560 -170 0 0 {name=l23 lab=b1p}
 C {devices/lab_pin.sym} -560 -200 0 0 {name=l24 lab=vss}
-T {bottom-plate transmission gates, 8 units each (Ron sweep at 0.5-0.7 V, slow corners)} -800 -100 0 0 0.2 0.2 {}
-C {muntjac_tg.sym} -760 0 0 0 {name=xcinvp[7:0]}
+T {bottom-plate switches muntjac_sw (8 TG units as one fingered gate) (Ron sweep at 0.5-0.7 V, slow corners)} -800 -100 0 0 0.2 0.2 {}
+C {muntjac_sw.sym} -760 0 0 0 {name=xcinvp}
 C {devices/lab_pin.sym} -800 0 0 0 {name=l25 lab=vinp}
 C {devices/lab_pin.sym} -720 0 2 0 {name=l26 lab=cinlp}
 C {devices/lab_pin.sym} -760 30 0 0 {name=l27 lab=p2}
 C {devices/lab_pin.sym} -760 -30 0 0 {name=l28 lab=p2b}
 C {devices/lab_pin.sym} -740 -30 0 0 {name=l29 lab=vdd}
 C {devices/lab_pin.sym} -740 30 0 0 {name=l30 lab=vss}
-C {muntjac_tg.sym} -620 0 0 0 {name=xcincp[7:0]}
+C {muntjac_sw.sym} -620 0 0 0 {name=xcincp}
 C {devices/lab_pin.sym} -660 0 0 0 {name=l31 lab=vcm}
 C {devices/lab_pin.sym} -580 0 2 0 {name=l32 lab=cinlp}
 C {devices/lab_pin.sym} -620 30 0 0 {name=l33 lab=p1}
 C {devices/lab_pin.sym} -620 -30 0 0 {name=l34 lab=p1b}
 C {devices/lab_pin.sym} -600 -30 0 0 {name=l35 lab=vdd}
 C {devices/lab_pin.sym} -600 30 0 0 {name=l36 lab=vss}
-C {muntjac_tg.sym} -480 0 0 0 {name=xcdop[7:0]}
+C {muntjac_sw.sym} -480 0 0 0 {name=xcdop}
 C {devices/lab_pin.sym} -520 0 0 0 {name=l37 lab=o1n}
 C {devices/lab_pin.sym} -440 0 2 0 {name=l38 lab=cdlp}
 C {devices/lab_pin.sym} -480 30 0 0 {name=l39 lab=p2}
 C {devices/lab_pin.sym} -480 -30 0 0 {name=l40 lab=p2b}
 C {devices/lab_pin.sym} -460 -30 0 0 {name=l41 lab=vdd}
 C {devices/lab_pin.sym} -460 30 0 0 {name=l42 lab=vss}
-C {muntjac_tg.sym} -340 0 0 0 {name=xcdcp[7:0]}
+C {muntjac_sw.sym} -340 0 0 0 {name=xcdcp}
 C {devices/lab_pin.sym} -380 0 0 0 {name=l43 lab=vcm}
 C {devices/lab_pin.sym} -300 0 2 0 {name=l44 lab=cdlp}
 C {devices/lab_pin.sym} -340 30 0 0 {name=l45 lab=p1}
 C {devices/lab_pin.sym} -340 -30 0 0 {name=l46 lab=p1b}
 C {devices/lab_pin.sym} -320 -30 0 0 {name=l47 lab=vdd}
 C {devices/lab_pin.sym} -320 30 0 0 {name=l48 lab=vss}
-C {muntjac_tg.sym} -200 0 0 0 {name=xc21op[7:0]}
+C {muntjac_sw.sym} -200 0 0 0 {name=xc21op}
 C {devices/lab_pin.sym} -240 0 0 0 {name=l49 lab=o2p}
 C {devices/lab_pin.sym} -160 0 2 0 {name=l50 lab=c21lp}
 C {devices/lab_pin.sym} -200 30 0 0 {name=l51 lab=p1}
 C {devices/lab_pin.sym} -200 -30 0 0 {name=l52 lab=p1b}
 C {devices/lab_pin.sym} -180 -30 0 0 {name=l53 lab=vdd}
 C {devices/lab_pin.sym} -180 30 0 0 {name=l54 lab=vss}
-C {muntjac_tg.sym} -60 0 0 0 {name=xc21cp[7:0]}
+C {muntjac_sw.sym} -60 0 0 0 {name=xc21cp}
 C {devices/lab_pin.sym} -100 0 0 0 {name=l55 lab=vcm}
 C {devices/lab_pin.sym} -20 0 2 0 {name=l56 lab=c21lp}
 C {devices/lab_pin.sym} -60 30 0 0 {name=l57 lab=p2}
@@ -175,43 +175,43 @@ C {devices/lab_pin.sym} 440 -230 0 0 {name=l121 lab=l1n}
 C {devices/lab_pin.sym} 400 -200 0 0 {name=l122 lab=p1e}
 C {devices/lab_pin.sym} 440 -170 0 0 {name=l123 lab=b1n}
 C {devices/lab_pin.sym} 440 -200 0 0 {name=l124 lab=vss}
-T {bottom-plate transmission gates, 8 units each (Ron sweep at 0.5-0.7 V, slow corners)} 200 -100 0 0 0.2 0.2 {}
-C {muntjac_tg.sym} 240 0 0 0 {name=xcinvn[7:0]}
+T {bottom-plate switches muntjac_sw (8 TG units as one fingered gate) (Ron sweep at 0.5-0.7 V, slow corners)} 200 -100 0 0 0.2 0.2 {}
+C {muntjac_sw.sym} 240 0 0 0 {name=xcinvn}
 C {devices/lab_pin.sym} 200 0 0 0 {name=l125 lab=vinn}
 C {devices/lab_pin.sym} 280 0 2 0 {name=l126 lab=cinln}
 C {devices/lab_pin.sym} 240 30 0 0 {name=l127 lab=p2}
 C {devices/lab_pin.sym} 240 -30 0 0 {name=l128 lab=p2b}
 C {devices/lab_pin.sym} 260 -30 0 0 {name=l129 lab=vdd}
 C {devices/lab_pin.sym} 260 30 0 0 {name=l130 lab=vss}
-C {muntjac_tg.sym} 380 0 0 0 {name=xcincn[7:0]}
+C {muntjac_sw.sym} 380 0 0 0 {name=xcincn}
 C {devices/lab_pin.sym} 340 0 0 0 {name=l131 lab=vcm}
 C {devices/lab_pin.sym} 420 0 2 0 {name=l132 lab=cinln}
 C {devices/lab_pin.sym} 380 30 0 0 {name=l133 lab=p1}
 C {devices/lab_pin.sym} 380 -30 0 0 {name=l134 lab=p1b}
 C {devices/lab_pin.sym} 400 -30 0 0 {name=l135 lab=vdd}
 C {devices/lab_pin.sym} 400 30 0 0 {name=l136 lab=vss}
-C {muntjac_tg.sym} 520 0 0 0 {name=xcdon[7:0]}
+C {muntjac_sw.sym} 520 0 0 0 {name=xcdon}
 C {devices/lab_pin.sym} 480 0 0 0 {name=l137 lab=o1p}
 C {devices/lab_pin.sym} 560 0 2 0 {name=l138 lab=cdln}
 C {devices/lab_pin.sym} 520 30 0 0 {name=l139 lab=p2}
 C {devices/lab_pin.sym} 520 -30 0 0 {name=l140 lab=p2b}
 C {devices/lab_pin.sym} 540 -30 0 0 {name=l141 lab=vdd}
 C {devices/lab_pin.sym} 540 30 0 0 {name=l142 lab=vss}
-C {muntjac_tg.sym} 660 0 0 0 {name=xcdcn[7:0]}
+C {muntjac_sw.sym} 660 0 0 0 {name=xcdcn}
 C {devices/lab_pin.sym} 620 0 0 0 {name=l143 lab=vcm}
 C {devices/lab_pin.sym} 700 0 2 0 {name=l144 lab=cdln}
 C {devices/lab_pin.sym} 660 30 0 0 {name=l145 lab=p1}
 C {devices/lab_pin.sym} 660 -30 0 0 {name=l146 lab=p1b}
 C {devices/lab_pin.sym} 680 -30 0 0 {name=l147 lab=vdd}
 C {devices/lab_pin.sym} 680 30 0 0 {name=l148 lab=vss}
-C {muntjac_tg.sym} 800 0 0 0 {name=xc21on[7:0]}
+C {muntjac_sw.sym} 800 0 0 0 {name=xc21on}
 C {devices/lab_pin.sym} 760 0 0 0 {name=l149 lab=o2n}
 C {devices/lab_pin.sym} 840 0 2 0 {name=l150 lab=c21ln}
 C {devices/lab_pin.sym} 800 30 0 0 {name=l151 lab=p1}
 C {devices/lab_pin.sym} 800 -30 0 0 {name=l152 lab=p1b}
 C {devices/lab_pin.sym} 820 -30 0 0 {name=l153 lab=vdd}
 C {devices/lab_pin.sym} 820 30 0 0 {name=l154 lab=vss}
-C {muntjac_tg.sym} 940 0 0 0 {name=xc21cn[7:0]}
+C {muntjac_sw.sym} 940 0 0 0 {name=xc21cn}
 C {devices/lab_pin.sym} 900 0 0 0 {name=l155 lab=vcm}
 C {devices/lab_pin.sym} 980 0 2 0 {name=l156 lab=c21ln}
 C {devices/lab_pin.sym} 940 30 0 0 {name=l157 lab=p2}

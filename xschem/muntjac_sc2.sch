@@ -63,15 +63,15 @@ C {devices/lab_pin.sym} -560 -230 0 0 {name=l17 lab=l2p}
 C {devices/lab_pin.sym} -600 -200 0 0 {name=l18 lab=p2e}
 C {devices/lab_pin.sym} -560 -170 0 0 {name=l19 lab=b2p}
 C {devices/lab_pin.sym} -560 -200 0 0 {name=l20 lab=vss}
-T {bottom-plate transmission gates, 8 units each (Ron sweep at 0.5-0.7 V, slow corners)} -800 -100 0 0 0.2 0.2 {}
-C {muntjac_tg.sym} -760 0 0 0 {name=xc12op[7:0]}
+T {bottom-plate switches muntjac_sw (8 TG units as one fingered gate) (Ron sweep at 0.5-0.7 V, slow corners)} -800 -100 0 0 0.2 0.2 {}
+C {muntjac_sw.sym} -760 0 0 0 {name=xc12op}
 C {devices/lab_pin.sym} -800 0 0 0 {name=l21 lab=o1n}
 C {devices/lab_pin.sym} -720 0 2 0 {name=l22 lab=c12lp}
 C {devices/lab_pin.sym} -760 30 0 0 {name=l23 lab=p2}
 C {devices/lab_pin.sym} -760 -30 0 0 {name=l24 lab=p2b}
 C {devices/lab_pin.sym} -740 -30 0 0 {name=l25 lab=vdd}
 C {devices/lab_pin.sym} -740 30 0 0 {name=l26 lab=vss}
-C {muntjac_tg.sym} -620 0 0 0 {name=xc12cp[7:0]}
+C {muntjac_sw.sym} -620 0 0 0 {name=xc12cp}
 C {devices/lab_pin.sym} -660 0 0 0 {name=l27 lab=vcm}
 C {devices/lab_pin.sym} -580 0 2 0 {name=l28 lab=c12lp}
 C {devices/lab_pin.sym} -620 30 0 0 {name=l29 lab=p1}
@@ -120,15 +120,15 @@ C {devices/lab_pin.sym} 440 -230 0 0 {name=l117 lab=l2n}
 C {devices/lab_pin.sym} 400 -200 0 0 {name=l118 lab=p2e}
 C {devices/lab_pin.sym} 440 -170 0 0 {name=l119 lab=b2n}
 C {devices/lab_pin.sym} 440 -200 0 0 {name=l120 lab=vss}
-T {bottom-plate transmission gates, 8 units each (Ron sweep at 0.5-0.7 V, slow corners)} 200 -100 0 0 0.2 0.2 {}
-C {muntjac_tg.sym} 240 0 0 0 {name=xc12on[7:0]}
+T {bottom-plate switches muntjac_sw (8 TG units as one fingered gate) (Ron sweep at 0.5-0.7 V, slow corners)} 200 -100 0 0 0.2 0.2 {}
+C {muntjac_sw.sym} 240 0 0 0 {name=xc12on}
 C {devices/lab_pin.sym} 200 0 0 0 {name=l121 lab=o1p}
 C {devices/lab_pin.sym} 280 0 2 0 {name=l122 lab=c12ln}
 C {devices/lab_pin.sym} 240 30 0 0 {name=l123 lab=p2}
 C {devices/lab_pin.sym} 240 -30 0 0 {name=l124 lab=p2b}
 C {devices/lab_pin.sym} 260 -30 0 0 {name=l125 lab=vdd}
 C {devices/lab_pin.sym} 260 30 0 0 {name=l126 lab=vss}
-C {muntjac_tg.sym} 380 0 0 0 {name=xc12cn[7:0]}
+C {muntjac_sw.sym} 380 0 0 0 {name=xc12cn}
 C {devices/lab_pin.sym} 340 0 0 0 {name=l127 lab=vcm}
 C {devices/lab_pin.sym} 420 0 2 0 {name=l128 lab=c12ln}
 C {devices/lab_pin.sym} 380 30 0 0 {name=l129 lab=p1}
