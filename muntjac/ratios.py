@@ -10,7 +10,9 @@ each integrator's gain falls by about (1 + sum C1/C2 + C3/C2 + Cp/C2)/A, and fo 
 predistort() finds kin, kd and a = C21/C2 = C12/C2 that put fo, Q and the midband gain on target
 for a given A, by solving the charge equations of the half circuit (muntjac.scnet).
 
-Run `python3 -m muntjac.ratios A` to print the capacitor table for an OTA gain A (V/V).
+Run `python3 -m muntjac.ratios A` to print the capacitor table for an OTA gain A (V/V), and
+`python3 -m muntjac.ratios sensitivity` for fo, Q and gain against A, as built and with the other
+read arrangement (design-review F3).
 """
 
 import sys
@@ -52,6 +54,43 @@ def network(kin, kd, a12, a21, gain, cp=0.0, c2=C2, c3=C3, cm=CM, parasitic_b=0.
     }
     caps = [c for c in caps if c[3] > 0]
     return Network(caps, [("x1", "o1", gain, cp), ("x2", "o2", gain, cp)], phases)
+
+
+def network_cancelled_reads(kin, kd, a12, a21, gain, cp=0.0, c2=C2, c3=C3, cm=CM):
+    """The arrangement not chosen (design-review F3): each integrator read in the phase where C3 is
+    in series and its OTA's error is cancelled. C12 samples INT1's output at the end of phase 1 and
+    delivers it in phase 2; C21 samples INT2's at the end of phase 2 and delivers it in phase 1; the
+    output is read at the end of phase 1 (response_cancelled_reads)."""
+    caps = [("C2a", "l1", "o1", c2), ("C3a", "x1", "b1", c3), ("Cin", "cinl", "b1", kin * c2),
+            ("Cd", "cdl", "b1", kd * c2), ("C21", "c21l", "b1", a21 * c2), ("Cm1", "o1", "cdl", cm),
+            ("C2b", "l2", "o2", c2), ("C3b", "x2", "b2", c3), ("C12", "c12l", "b2", a12 * c2),
+            ("Cm2", "o2", "c12l", cm)]
+    phases = {
+        "1": {"closed": [("l1", "b1"), ("l2", "x2")],
+              "driven": {"cinl": {}, "cdl": {}, "c21l": {}, "b2": {}, "c12l": {"o1": 1}}},
+        "2": {"closed": [("l1", "x1"), ("l2", "b2")],
+              "driven": {"b1": {}, "cinl": {"vin": 1}, "cdl": {"o1": -1}, "c12l": {}, "c21l": {"o2": -1}}},
+    }
+    return Network(caps, [("x1", "o1", gain, cp), ("x2", "o2", gain, cp)], phases)
+
+
+def response_cancelled_reads(net, f):
+    """Input (sampled at the end of phase 2) to INT1's output at the end of phase 1."""
+    return net.response(["2", "1"], "o1", f, FS, {"2"})
+
+
+def sensitivity(gains=(100.0, 316.0, 631.0, 1000.0), cp=0.62e-12):
+    """fo, Q and |H(fo)| against the OTA gain with the ideal ratios, as built and with cancelled
+    reads: [(gain, (fo, q, g) as built, (fo, q, g) cancelled reads)]."""
+    kin, kd, k = ideal_coefficients()
+    a = np.sqrt(k)
+    rows = []
+    for gain in gains:
+        built = figures(network(kin, kd, a, a, gain, cp))
+        net = network_cancelled_reads(kin, kd, a, a, gain, cp)
+        fo, q, _ = centre_and_q(GRID, np.abs(response_cancelled_reads(net, GRID)))
+        rows.append((gain, built, (fo, q, abs(response_cancelled_reads(net, [FO])[0]))))
+    return rows
 
 
 def response(net, f):
@@ -104,6 +143,12 @@ def unit_table(kin, kd, a):
 
 
 def main(argv):
+    if argv[1:2] == ["sensitivity"]:
+        print("OTA gain   as built: fo, Q, gain          cancelled reads: fo, Q, gain   (ideal ratios, Cp 0.62 pF)")
+        for gain, built, cancelled in sensitivity():
+            cells = [f"{(fo / FO - 1) * 100:+6.2f} %  {q:.4f}  {20 * np.log10(g):+.3f} dB" for fo, q, g in (built, cancelled)]
+            print(f"{20 * np.log10(gain):5.1f} dB   {cells[0]}    {cells[1]}")
+        return 0
     gain = float(argv[1]) if len(argv) > 1 else 150.0
     cp = float(argv[2]) if len(argv) > 2 else 0.25e-12
     kin, kd, k = ideal_coefficients()

@@ -84,3 +84,14 @@ def test_anti_slew_capacitor_on_driven_nodes_leaves_the_transfer_and_misplaced_i
     misplaced.caps.append(("Cm1x", "o1", "b1", 0.5e-12))
     fo, _, _ = centre_and_q(ratios.GRID, np.abs(ratios.response(misplaced, ratios.GRID)))
     assert abs(fo / 2e6 - 1) > 0.02
+
+
+def test_read_arrangements_against_the_ota_gain():
+    """F3: with an ideal OTA both read arrangements give the ideal filter; at 40 dB the arrangement
+    as built moves fo by about 4.8/A and the cancelled reads by about 3.8/A, both downwards."""
+    rows = dict((g, (b, c)) for g, b, c in ratios.sensitivity(gains=(1e7, 100.0)))
+    for fo, q, g in rows[1e7]:
+        assert fo == pytest.approx(2e6, rel=1e-4) and q == pytest.approx(1.0, rel=1e-3) and g == pytest.approx(1.0, rel=1e-3)
+    built, cancelled = rows[100.0]
+    assert (built[0] / 2e6 - 1) * 100 == pytest.approx(-4.75, abs=0.1)
+    assert (cancelled[0] / 2e6 - 1) * 100 == pytest.approx(-3.78, abs=0.1)

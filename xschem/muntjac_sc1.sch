@@ -11,13 +11,22 @@ Per half: C2 from l1 to the output (integrating), C3 from x to b1 (error storage
 with their top plates on b1 and their bottom plates switched, anti-slew Cm from the output to Cd's switched plate.
 
 PHASE TABLE (phase 1 = clk high, phase 2 = clk low; e = early phase, opens first):
-  INT1 integrates in phase 1 and is read (offset-free, finite-gain-insensitive) at the end of phase 2.
-  p2e : l1-x (C2 across the OTA), b1-vsum (C3 stores the OTA error -Vo/A + Vos)      [early: bottom plate]
-  p1e : l1-b1 (C2 in series with C3 around the OTA; the input charge lands on b1)  [early: bottom plate]
+  INT1 integrates in phase 1, where C3 (in series) cancels its OTA's error, and is read at the end of phase 2.
+  p2e : l1-x (C2 straight across the OTA, so the output carries the OTA's input error Vos - Vo/A in this
+        phase), b1-vsum (C3 stores that error)                                       [early: bottom plate]
+  p1e : l1-b1 (C2 in series with C3 around the OTA: the stored error cancels; the input charge lands on b1)
+                                                                                     [early: bottom plate]
   p2  : Cin to vin (samples the input), Cd to the opposite output (damping, sign by cross-coupling),
         C21 to vcm
   p1  : Cin to vcm and Cd to vcm (their charge moves to C2), C21 to INT2's output (same sign; INT2 is
         read in phase 1)
+Why the read edge is offset-free: INT2 integrates C12's phase-2 sample of this output, so the loop's integral
+action (the band-pass has no DC gain) nulls the output's DC in phase 2: 0 V/V of this OTA's offset at the read
+edge, about 1 V/V at the end of phase 1 (tb_biquad_offset prints both). What the integrator buys: Q (phase
+error ~1/A^2), gain and offset; not fo, which moves by about 5/A as built (python3 -m muntjac.ratios sensitivity:
+-0.79 % at 56 dB, Cp 0.62 pF; reading in the cancelled phases would give -0.63 %, for an output valid at the
+falling edge and a larger Q error, 1.0042 against 1.0026): the ratios are predistorted for A at typical, and
+5 |1/A - 1/A_typ| is about 0.25 % of fo over the corners (A 54.1 to 57.5 dB, tb_ota_loop, schematic).
 Cm joins two nodes driven in both phases (the output, and Cd's bottom plate: the other output in
 phase 2, vcm in phase 1), so it never trades charge with b1 or x and leaves the transfer unchanged; in
 the gaps between phases it is the only feedback path (o1 - Cm - Cd - b1 - C3 - x) that holds the OTA.

@@ -9,8 +9,9 @@ offset-compensated integrator as INT1, on the swapped phases so that the loop ha
 Two halves, p and n; the OTA (outside) has xp on its inn pin and xn on its inp pin, outputs o2p, o2n.
 
 PHASE TABLE (phase 1 = clk high, phase 2 = clk low; e = early phase, opens first):
-  INT2 integrates in phase 2 and is read (offset-free, finite-gain-insensitive) at the end of phase 1.
-  p1e : l2-x (C2 across the OTA), b2-vsum (C3 stores the OTA error)                  [early: bottom plate]
+  INT2 integrates in phase 2, where C3 (in series) cancels its OTA's error, and is read by C21 in phase 1.
+  p1e : l2-x (C2 straight across the OTA: the output carries the OTA's error in this phase), b2-vsum (C3
+        stores it)                                                                   [early: bottom plate]
   p2e : l2-b2 (C2 in series with C3; C12's charge lands on b2)                      [early: bottom plate]
   p2  : C12 to INT1's opposite output (INT1 is read in phase 2; the cross-coupling sets the loop's sign)
   p1  : C12 to vcm
