@@ -1,6 +1,8 @@
 # muntjac-biquad: build and run.
 #   make          netlists, then the whole biquad at typical (tb_biquad_tone), figures printed
 #   make test     the project's own tests, then signoff run on every configuration (what CI runs)
+#   make layout   the drawn INT1 (Magic, batch): build/gds/muntjac_int1.gds
+#   make lvsnet   its LVS reference: build/lvs/muntjac_int1.spice
 SHELL      := /bin/bash
 PDK_ROOT   ?= /opt/pdk
 XSCHEMRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
@@ -10,7 +12,9 @@ CELLS      := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS   := $(CELLS:%=build/xschem/%.spice)
 PYTHON     ?= python3
 
-.PHONY: all setup netlists typical test unit signoff clean
+.PHONY: all setup netlists typical test unit signoff clean layout lvsnet
+MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+INT1LEAVES := $(foreach c,sc1 ota cmfb sw tg,build/xschem/muntjac_$(c).spice)
 all: typical
 
 # Python packages the project imports, pinned; the EDA tools (ngspice, xschem, signoff) and the kit
@@ -33,13 +37,29 @@ build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
 	@grep -q '^\*\*\.subckt $* ' $@ || { echo "xschem: no .subckt $* in $@"; exit 1; }
 	@! grep -n '\bnet[0-9]\+\b' $@ || { echo "xschem: unnamed net in $@ (an unconnected pin?)"; exit 1; }
 
+# The drawn INT1: one Magic Tcl script, run in batch from a clean cell folder (a stale .mag of a
+# generated device would be read in place of the new one).
+layout: build/gds/muntjac_int1.gds
+build/gds/muntjac_int1.gds: layout/muntjac_int1.tcl
+	@command -v magic >/dev/null || { echo "missing tool: magic"; exit 1; }
+	rm -rf build/layout && mkdir -p build/gds && rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/muntjac_int1.tcl > build/gds/muntjac_int1.log 2>&1 \
+	  || { tail -20 build/gds/muntjac_int1.log; exit 1; }
+	@test -s $@ || { echo "magic wrote no $@"; tail -20 build/gds/muntjac_int1.log; exit 1; }
+
+# INT1's LVS reference: spice/muntjac_int1.spice and its leaves without their estimated wire loads.
+lvsnet: build/lvs/muntjac_int1.spice
+build/lvs/muntjac_int1.spice: spice/muntjac_int1.spice layout/lvsnet.py $(INT1LEAVES)
+	@mkdir -p build/lvs
+	$(PYTHON) layout/lvsnet.py spice/muntjac_int1.spice $(INT1LEAVES) > $@.tmp && mv $@.tmp $@
+
 typical: netlists
 	signoff sim signoff/muntjac.toml tb_biquad_tone --corner typical
 
 unit: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists
+signoff: netlists layout lvsnet
 	@for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || exit 1; done
 
 test: netlists unit signoff
