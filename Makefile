@@ -13,6 +13,7 @@ NETLISTS   := $(CELLS:%=build/xschem/%.spice)
 PYTHON     ?= python3
 
 .PHONY: all setup netlists typical test unit signoff clean layout lvsnet
+KLPYTHON   ?= $(or $(PYTHON_EXE),python3)
 MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 INT1LEAVES := $(foreach c,sc1 ota cmfb sw tg,build/xschem/muntjac_$(c).spice)
 all: typical
@@ -40,12 +41,13 @@ build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
 # The drawn INT1: one Magic Tcl script, run in batch from a clean cell folder (a stale .mag of a
 # generated device would be read in place of the new one).
 layout: build/gds/muntjac_int1.gds
-build/gds/muntjac_int1.gds: layout/muntjac_int1.tcl
+build/gds/muntjac_int1.gds: layout/muntjac_int1.tcl layout/rppd_extblock.py
 	@command -v magic >/dev/null || { echo "missing tool: magic"; exit 1; }
 	rm -rf build/layout && mkdir -p build/gds && rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/muntjac_int1.tcl > build/gds/muntjac_int1.log 2>&1 \
 	  || { tail -20 build/gds/muntjac_int1.log; exit 1; }
 	@test -s $@ || { echo "magic wrote no $@"; tail -20 build/gds/muntjac_int1.log; exit 1; }
+	$(KLPYTHON) layout/rppd_extblock.py $@
 
 # INT1's LVS reference: spice/muntjac_int1.spice and its leaves without their estimated wire loads.
 lvsnet: build/lvs/muntjac_int1.spice

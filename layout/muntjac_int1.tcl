@@ -126,22 +126,37 @@ proc hit {ch net x} {
     set ::LO($k) [expr {min($::LO($k), $x)}]
     set ::HI($k) [expr {max($::HI($k), $x)}]
 }
-# A Metal4 line from a Metal4 pad at x y to net's track in channel ch, with its Via3.
-proc riser {net x y ch} {
+# A Metal4 line from a Metal4 pad at x y to net's track in channel ch (the first of a list of
+# channels that has one), with its Via3.
+proc riser {net x y chs} {
+    foreach ch $chs { if {[info exists ::TRK($ch,$net)]} break }
     set yt [ty $ch $net]
     m4line $net $x $y $yt
     stack $x $yt 3 4
     hit $ch $net $x
 }
-# A Metal4 line joining net's tracks in two channels.
-proc spine {net x ch1 ch2} {
-    set y1 [ty $ch1 $net]
-    set y2 [ty $ch2 $net]
+# A Metal4 line joining net's tracks in the channels listed (lowest first).
+proc spine {net x chs} {
+    set y1 [ty [lindex $chs 0] $net]
+    set y2 [ty [lindex $chs end] $net]
     m4line $net $x $y1 $y2
-    stack $x $y1 3 4
-    stack $x $y2 3 4
-    hit $ch1 $net $x
-    hit $ch2 $net $x
+    foreach ch $chs {
+        stack $x [ty $ch $net] 3 4
+        hit $ch $net $x
+    }
+}
+# free X0 XS LO HI: no Metal4 line yet within reach of the lines at X0 + each of XS, LO..HI.
+proc free {x0 xs lo hi} {
+    foreach seg $::M4 {
+        lassign $seg n x a b
+        if {$a > $hi + 0.22 || $b < $lo - 0.22} continue
+        foreach dx $xs { if {abs($x0 + $dx - $x) < 0.52} { return 0 } }
+    }
+    return 1
+}
+proc trackof {net chs} {
+    foreach ch $chs { if {[info exists ::TRK($ch,$net)]} { return $::TRK($ch,$net) } }
+    error "net $net has no track in channels $chs"
 }
 proc draw_tracks {} {
     foreach k $::KEYS {
@@ -196,7 +211,7 @@ proc geom {def} {
     set f [open $def.mag]
     set u 0.01
     set layer ""
-    set geo [dict create strips {} gates {} ring {} outer {}]
+    set geo [dict create strips {} gates {} ring {} outer {} poly {}]
     while {[gets $f line] >= 0} {
         if {[string match "magscale 1 2" $line]} { set u 0.005 }
         if {[regexp {^<< (\S+) >>} $line -> layer]} continue
@@ -207,6 +222,7 @@ proc geom {def} {
                 polycont { dict lappend geo gates $r }
                 psubdiffcont - nsubdiffcont { dict lappend geo ring $r }
                 psubdiff - nsubdiff { dict lappend geo outer $r }
+                poly - ppolyres { dict lappend geo poly $r }
             }
         }
     }
@@ -224,16 +240,25 @@ proc geom {def} {
 
 # mos KIND {w l nf} XL YB D G S B CH: a MOS (KIND n or p) with its guard ring, left edge of its
 # gap at XL, ring bottom at YB; terminals D G S B (spice order) risen to channel CH.
-# Returns the x of the ring's right edge.
+# Returns the x of the ring's right edge. A device whose risers would meet a Metal4 line already
+# drawn moves right in 0.5 um steps until they stand free.
 # Inside: Metal3 buses over the source (upper band) and drain (lower band) strips; the gate
 # contacts joined by a Metal2 bar; the gate and bulk risers stand in the gap on the left.
 proc mos {kind size xl yb d g s b ch} {
     lassign $size w l nf
     set type [expr {$kind eq "n" ? "sg13_lv_nmos" : "sg13_lv_pmos"}]
     set gap  [expr {$kind eq "n" ? $::GAPN : $::GAPP}]
-    set def [gen $type "w $w l $l nf $nf guard 1"]
+    # source and drain vias over 80 % of the finger, so their Metal2 keeps 0.21 um from the gate's
+    set def [gen $type "w $w l $l nf $nf guard 1 viasrc 80 viadrn 80"]
     set geo $::GEO($def)
     lassign [dict get $geo box] ol ob or ot
+    set s0 [lindex [dict get $geo strips] 0]
+    set s1 [lindex [dict get $geo strips] 1]
+    set rxs [list [expr {$ol - 1.1}] [expr {$ol - 0.5}] [expr {([lindex $s0 0] + [lindex $s0 2]) / 2.0}] \
+                  [expr {([lindex $s1 0] + [lindex $s1 2]) / 2.0}]]
+    set hi -1e9
+    foreach n [list $d $g $s $b] { set hi [expr {max($hi, [trackof $n $ch])}] }
+    while {![free [expr {$xl + $gap - $ol}] $rxs $yb $hi]} { set xl [expr {$xl + 0.5}] }
     set x0 [r5 [expr {$xl + $gap - $ol}]]
     set y0 [r5 [expr {$yb - $ob}]]
     getcell $def child 0 0 parent $x0 $y0
@@ -251,10 +276,20 @@ proc mos {kind size xl yb d g s b ch} {
         rect m3 [expr {[lindex $xs 0] - 0.15}] [expr {$ys - 0.15}] [expr {[lindex $xs end] + 0.15}] [expr {$ys + 0.15}]
         rect m3 [expr {[lindex $xs 0] - 0.15}] [expr {$yd - 0.15}] [expr {[lindex $xs end] + 0.15}] [expr {$yd + 0.15}]
     }
+    # Metal2 over each strip's full contacted length, under the vias to the buses
+    foreach r [dict get $geo strips] {
+        lassign $r ra rb rc re
+        rect m2 [expr {$x0 + ($ra + $rc) / 2.0 - 0.1}] [expr {$y0 + $rb + 0.11}] [expr {$x0 + ($ra + $rc) / 2.0 + 0.1}] [expr {$y0 + $re - 0.11}]
+    }
     set k 0
     foreach x $xs {
         if {$k % 2 == 0} { stack $x $ys 2 3 } else { stack $x $yd 2 3 }
         incr k
+    }
+    if {$nf == 1} {
+        # no buses: Metal3 pads of minimum area under the risers
+        sq m3 [lindex $xs 0] $ys 0.4
+        sq m3 [lindex $xs 1] $yd 0.4
     }
     stack [lindex $xs 0] $ys 3 4
     riser $s [lindex $xs 0] $ys $ch
@@ -270,8 +305,11 @@ proc mos {kind size xl yb d g s b ch} {
     foreach r [dict get $geo gates] {
         lassign $r ra rb rc re
         if {$rb != $gt && $rb > 0} continue
+        # bars at least 0.6 um long (Metal2 minimum area)
+        set gm [expr {($ga + $gc) / 2.0}]
+        set gh [expr {max(($gc - $ga) / 2.0 + 0.02, 0.3)}]
         rect m1 [expr {$x0 + $ga - 0.025}] [expr {$y0 + $rb - 0.025}] [expr {$x0 + $gc + 0.025}] [expr {$y0 + $re + 0.025}]
-        rect m2 [expr {$x0 + $ga - 0.02}] [expr {$y0 + $rb - 0.065}] [expr {$x0 + $gc + 0.02}] [expr {$y0 + $re + 0.065}]
+        rect m2 [expr {$x0 + $gm - $gh}] [expr {$y0 + $rb - 0.065}] [expr {$x0 + $gm + $gh}] [expr {$y0 + $re + 0.065}]
         if {$rb == $gt} { set gb $rb; set ge $re }
     }
     set xg [expr {$x0 + $ol - 1.1}]
@@ -301,6 +339,10 @@ proc res {size xl yb r1 r2 b ch} {
     set def [gen rppd "w $w l $l bar 0 guard 1"]
     set geo $::GEO($def)
     lassign [dict get $geo box] ol ob or ot
+    set hi [expr {max([trackof $r1 $ch], [trackof $r2 $ch], [trackof $b $ch])}]
+    while {![free [expr {$xl + $::GAPN - $ol}] [list 0 1.0 [expr {$ol - 0.5}]] $yb $hi]} {
+        set xl [expr {$xl + 0.5}]
+    }
     set x0 [r5 [expr {$xl + $::GAPN - $ol}]]
     set y0 [r5 [expr {$yb - $ob}]]
     getcell $def child 0 0 parent $x0 $y0
@@ -460,7 +502,7 @@ proc cap_array {x0 y0 ch} {
                     set xc [expr {$x0 + ($c + 1) * $::CAPX}]
                     set dir 1
                 } else {
-                    set xc [expr {$x0 + (2 * $nc + 3) * $::CAPX + 4.0 - ($c + 1) * $::CAPX}]
+                    set xc [expr {$x0 + (2 * $nc + 3) * $::CAPX + 6.0 - ($c + 1) * $::CAPX}]
                     set dir -1
                 }
                 set yc [expr {$y0 + ($nr - $r) * $::CAPY}]
@@ -492,11 +534,13 @@ set PORTS {vdd vss vcm vsum vbp vbn vinp vinn o1p o1n o2p o2n p1 p1b p2 p2b p1e 
 # channel C2 (the OTA) and C1 (the rest); C1's summing-node tracks lie at the top, next to the
 # array, and its phase tracks at the bottom, with the supplies and quiet nets between.
 set C2NETS {vss vdd vbn vbp vcmfb vbpl vcp vcn rp rn tp tn tail dn dp fn fp o1p o1n xp xn}
-set C1NETS {p1e p2e p1 p1b p2 p2b vdd vss vbn vcmfb vcm vsum vinp vinn o2p o2n
-            oap gap obp gbp oan gan obn gbn cinlp cinln cdlp cdln c21lp c21ln
-            o1p o1n l1p l1n b1p b1n xp xn}
-# C2 to C1 on the left, through row B's left end
-set SPINES {vdd vss vbn vcmfb o1p o1n xp xn}
+set C1NETS {p1e p2e p1 p1b p2 p2b vdd vss vbn vcm vsum vinp vinn o2p o2n}
+# channel C0, between C1 and the arrays: the capacitors' nets, the summing nodes at the top
+set C0NETS {vcmfb gap oap gbp obp gan oan gbn obn cinlp cinln cdlp cdln c21lp c21ln
+            o1p o1n l1p l1n b1p b1n xp xn vss}
+# spines on the left, through row B's left end: net and the channels it joins
+set SPINES {vdd {C2 C1} vss {C2 C1 C0} vbn {C2 C1} vcmfb {C2 C0} o1p {C2 C0} o1n {C2 C0}
+            xp {C2 C0} xn {C2 C0}}
 
 # Draw in order: channels are set before any riser, so rows are laid out from fixed heights.
 set TOP muntjac_int1
@@ -518,24 +562,26 @@ proc main {} {
     set yB [expr {$::CHTOP(C2) + 2.0}]
     set yC1 [expr {$yB + 9.0}]
     channel C1 $yC1 $::C1NETS
-    set yA [expr {$::CHTOP(C1) + 9.0}]
-    set xs [expr {[llength $::SPINES] * 0.7 + 2.0}]
-    ota_nrow $xs $yN C2
+    channel C0 [expr {$::CHTOP(C1) + 1.0}] $::C0NETS
+    set yA [expr {$::CHTOP(C0) + 9.0}]
+    set xs [expr {[llength $::SPINES] * 0.35 + 2.0}]
+    # the arrays first: their Metal4 lines are fixed, and the devices below stand clear of them
+    set xa [cmfb_caps [expr {$xs + 8.0}] $yA C0]
+    cap_array [expr {$xa + 4.0}] $yA C0
+    set x [sc1_half $xs $yB p {C1 C0}]
+    set x [sc1_half $x $yB n {C1 C0}]
+    set x [cmfb_half $x $yB p {C1 C0}]
+    set x [cmfb_half $x $yB n {C1 C0}]
     ota_prow $xs $yP C2
-    set x [sc1_half $xs $yB p C1]
-    set x [sc1_half $x $yB n C1]
-    set x [cmfb_half $x $yB p C1]
-    set x [cmfb_half $x $yB n C1]
-    set xa [cmfb_caps [expr {$xs + 8.0}] $yA C1]
-    cap_array [expr {$xa + 4.0}] $yA C1
+    ota_nrow $xs $yN C2
     set i 0
-    foreach n $::SPINES { spine $n [expr {1.0 + 0.7 * $i}] C2 C1; incr i }
+    foreach {n chs} $::SPINES { spine $n [expr {1.0 + 0.7 * $i}] $chs; incr i }
     draw_tracks
     check_m4
     # ports: a label on each port's track, at its left end
     set i 1
     foreach p $::PORTS {
-        set ch [expr {[info exists ::TRK(C1,$p)] ? "C1" : "C2"}]
+        foreach ch {C1 C0 C2} { if {[info exists ::TRK($ch,$p)]} break }
         set y $::TRK($ch,$p)
         set xl [expr {$::LO($ch,$p) - 0.3}]
         box values [r5 $xl]um [r5 [expr {$y - 0.15}]]um [r5 [expr {$xl + 0.3}]]um [r5 [expr {$y + 0.15}]]um
