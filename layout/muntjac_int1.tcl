@@ -248,8 +248,8 @@ proc mos {kind size xl yb d g s b ch} {
     lassign $size w l nf
     set type [expr {$kind eq "n" ? "sg13_lv_nmos" : "sg13_lv_pmos"}]
     set gap  [expr {$kind eq "n" ? $::GAPN : $::GAPP}]
-    # source and drain vias over 80 % of the finger, so their Metal2 keeps 0.21 um from the gate's
-    set def [gen $type "w $w l $l nf $nf guard 1 viasrc 80 viadrn 80"]
+    # source and drain vias over 60 % of the finger, so their Metal2 keeps 0.21 um from the gate's
+    set def [gen $type "w $w l $l nf $nf guard 1 viasrc 60 viadrn 60"]
     set geo $::GEO($def)
     lassign [dict get $geo box] ol ob or ot
     set s0 [lindex [dict get $geo strips] 0]
@@ -268,8 +268,16 @@ proc mos {kind size xl yb d g s b ch} {
         lassign $r ra rb rc re
         set ys [expr {max($ys, $re)}]; set yd [expr {min($yd, $rb)}]
     }
-    set ys [expr {$y0 + $ys - 0.11 - 0.15}]
-    set yd [expr {$y0 + $yd + 0.11 + 0.15}]
+    # keep the strips' Metal2 0.21 um from the gate bars (top and bottom contact rows)
+    set gtb 1e9; set gbt -1e9
+    foreach r [dict get $geo gates] {
+        lassign $r ra rb rc re
+        if {$rb > 0} { set gtb [expr {min($gtb, $rb)}] } else { set gbt [expr {max($gbt, $re)}] }
+    }
+    set mhi [expr {min($ys - 0.11, $gtb - 0.065 - 0.21)}]
+    set mlo [expr {max($yd + 0.11, $gbt + 0.065 + 0.21)}]
+    set ys [expr {$y0 + $mhi - 0.15}]
+    set yd [expr {$y0 + $mlo + 0.15}]
     set xs {}
     foreach r [dict get $geo strips] { lassign $r ra rb rc re; lappend xs [expr {$x0 + ($ra + $rc) / 2.0}] }
     if {$nf > 1} {
@@ -279,7 +287,7 @@ proc mos {kind size xl yb d g s b ch} {
     # Metal2 over each strip's full contacted length, under the vias to the buses
     foreach r [dict get $geo strips] {
         lassign $r ra rb rc re
-        rect m2 [expr {$x0 + ($ra + $rc) / 2.0 - 0.1}] [expr {$y0 + $rb + 0.11}] [expr {$x0 + ($ra + $rc) / 2.0 + 0.1}] [expr {$y0 + $re - 0.11}]
+        rect m2 [expr {$x0 + ($ra + $rc) / 2.0 - 0.1}] [expr {$y0 + $mlo}] [expr {$x0 + ($ra + $rc) / 2.0 + 0.1}] [expr {$y0 + $mhi}]
     }
     set k 0
     foreach x $xs {
@@ -354,10 +362,12 @@ proc res {size xl yb r1 r2 b ch} {
         set ytop [expr {max($ytop, ($rb+$re)/2.0)}]; set ybot [expr {min($ybot, ($rb+$re)/2.0)}]
     }
     stack $x0 [expr {$y0 + $ytop}] 2 4
+    sq m2 $x0 [expr {$y0 + $ytop}] 0.45
     riser $r1 $x0 [expr {$y0 + $ytop}] $ch
     # the bottom terminal goes right on Metal3 before it rises
     set yb3 [expr {$y0 + $ybot}]
     stack $x0 $yb3 2 3
+    sq m2 $x0 $yb3 0.45
     rect m3 $x0 [expr {$yb3 - 0.15}] [expr {$x0 + 1.0}] [expr {$yb3 + 0.15}]
     stack [expr {$x0 + 1.0}] $yb3 3 4
     riser $r2 [expr {$x0 + 1.0}] $yb3 $ch
