@@ -12,7 +12,15 @@
 # Wiring: every device terminal is brought to Metal4 and runs up (a riser) to its net's Metal3
 # track in the channel above; capacitor units drop down on Metal4 to channel C1. A few Metal4
 # spines join C2 to C1 on the left. Metal1/2 stay inside devices, Metal5 and TopMetal1 inside
-# the capacitor arrays. A check at the end refuses two Metal4 lines of different nets too close.
+# the capacitor arrays. The arrays are drawn first; a device whose risers would meet a Metal4 line
+# already drawn moves right in 0.5 um steps; a check at the end refuses two Metal4 lines of
+# different nets too close. Every port of muntjac_int1 is labelled on its Metal3 track, in the
+# order of the .subckt line. Magic writes no EXTBlock over the rppd: `make layout` adds it
+# afterwards (layout/rppd_extblock.py). Device cells come from the kit's generators; a stale
+# .mag of one would be read in place of the new one, so `make layout` starts from an empty
+# build/layout.
+# Checked: `signoff run signoff/muntjac_int1.toml --only drc,lvs` (DRC zero, LVS matched) and
+# `signoff extract signoff/muntjac_int1.toml muntjac_int1`; not yet simulated extracted.
 
 # ---------------------------------------------------------------- sizes (build/xschem/*.spice)
 # Each MOS is {w l nf}: w is one finger's width (schematic w / ng), l the length, nf = ng.
