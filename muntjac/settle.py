@@ -1,4 +1,5 @@
-"""Post script of tb_int_settle: INT1's settling in the cycle after an input step, against the
+"""Post script of tb_int_settle (and, with the argument int1, of tb_int1_settle: INT1 alone, its
+phases at the top level, no INT2): INT1's settling in the cycle after an input step, against the
 same cycle run with a clock four times slower (its end-of-phase values are the settled ones).
 
 For INT1 the transfer phase (phase 1) and the read phase after it (phase 2, where INT1 drives C12
@@ -16,10 +17,12 @@ from .measure import MeasurementError, NotSettled, crossings, post_main, sample,
 
 COLUMNS = ["time", "v(clk)", "v(xdut.p1)", "v(xdut.p1e)", "v(xdut.p2)", "v(xdut.p2e)", "v(voutp)", "v(voutn)",
            "v(xdut.o2p)", "v(xdut.o2n)"]
+# INT1 alone (tb_int1_settle): the phases are top-level nets; the record has no INT2
+COLUMNS_INT1 = ["time", "v(clk)", "v(p1)", "v(p1e)", "v(p2)", "v(p2e)", "v(voutp)", "v(voutn)"]
 STEP_FAST, STEP_SLOW = 1010e-9, 4040e-9  # mid phase 1 of cycle 20 in each run
 
 
-def windows(table, vdd, t_step):
+def windows(table, vdd, t_step, prefix="v(xdut.p"):
     """(start, stop) of the three phases after the step: phase 1 (INT1's transfer), phase 2 (INT1
     read, INT2's transfer), phase 1 again (INT2 read): each from the rise of the phase to the fall
     of its early copy."""
@@ -27,8 +30,8 @@ def windows(table, vdd, t_step):
     level = vdd / 2
     edges = {}
     for phase in ("1", "2"):
-        edges[phase] = (crossings(t, table[f"v(xdut.p{phase})"], level, "rise"),
-                        crossings(t, table[f"v(xdut.p{phase}e)"], level, "fall"))
+        edges[phase] = (crossings(t, table[f"{prefix}{phase})"], level, "rise"),
+                        crossings(t, table[f"{prefix}{phase}e)"], level, "fall"))
     found, after = [], t_step
     for phase in ("1", "2", "1"):
         rises, falls = edges[phase]
@@ -64,13 +67,18 @@ def settling(fast, slow, out_fast, out_slow, wf, ws, tolerances):
     return times, residuals, step
 
 
-def figures(fast, slow, vdd):
-    """Each integrator's settling (ns) and residual error at the end of each phase (% of its step).
-    A settling time is left out where a phase did not settle: the row then has no value."""
-    wf, ws = windows(fast, vdd, STEP_FAST), windows(slow, vdd, STEP_SLOW)
+def figures(fast, slow, vdd, alone=False):
+    """Each integrator's settling (ns) and residual error at the end of each phase (% of its step);
+    INT1's alone where `alone` (its phases then top-level nets). A settling time is left out where a
+    phase did not settle: the row then has no value."""
+    prefix = "v(p" if alone else "v(xdut.p"
+    wf, ws = windows(fast, vdd, STEP_FAST, prefix), windows(slow, vdd, STEP_SLOW, prefix)
     bands = {0.002: "settle", 0.001: "settle01"}
     results = {}
-    for name, p, n, phases in (("", "v(voutp)", "v(voutn)", slice(0, 2)), ("_int2", "v(xdut.o2p)", "v(xdut.o2n)", slice(1, 3))):
+    outputs = [("", "v(voutp)", "v(voutn)", slice(0, 2))]
+    if not alone:
+        outputs.append(("_int2", "v(xdut.o2p)", "v(xdut.o2n)", slice(1, 3)))
+    for name, p, n, phases in outputs:
         out_fast, out_slow = fast[p] - fast[n], slow[p] - slow[n]
         times, (res_t, res_r), step = settling(fast, slow, out_fast, out_slow, wf[phases], ws[phases], list(bands))
         for tolerance, figure in bands.items():
@@ -87,10 +95,15 @@ def figures(fast, slow, vdd):
     return results
 
 
-def main():
-    return post_main("settling", {"fast": ("settle_fast.txt", COLUMNS), "slow": ("settle_slow.txt", COLUMNS)},
-                     lambda tables, vdd: figures(tables["fast"], tables["slow"], vdd))
+def main(argv=()):
+    alone = list(argv) == ["int1"]
+    if argv and not alone:
+        print(f"Error: settling: unknown argument {list(argv)} (int1 or none)")
+        return 1
+    columns = COLUMNS_INT1 if alone else COLUMNS
+    return post_main("settling", {"fast": ("settle_fast.txt", columns), "slow": ("settle_slow.txt", columns)},
+                     lambda tables, vdd: figures(tables["fast"], tables["slow"], vdd, alone))
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))

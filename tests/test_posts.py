@@ -114,3 +114,19 @@ def test_settle_gives_no_time_for_a_transfer_frozen_short_or_one_too_slow():
     assert "settle_ns" not in crossed and "settle_int2_ns" not in crossed
     with pytest.raises(MeasurementError):
         settle.figures({k: v[:1000] for k, v in slow.items()}, slow, VDD)  # a record that ends before the step
+
+
+def alone(record):
+    """The same record as tb_int1_settle writes it: INT1's phases at the top level, no INT2."""
+    return {("v(" + k[len("v(xdut."):] if k.startswith("v(xdut.p") else k): v for k, v in record.items()
+            if not k.startswith("v(xdut.o2")}
+
+
+def test_settle_measures_int1_alone():
+    fast, slow = settle_record(settle.STEP_FAST, 50e-9, 2e-9), settle_record(settle.STEP_SLOW, 200e-9, 2e-9)
+    result = settle.figures(alone(fast), alone(slow), VDD, alone=True)
+    assert result["settle_ns"] == pytest.approx(2 * math.log(500), rel=0.01)   # not 2x, not the 1.5 ns one
+    assert not any("int2" in name for name in result)
+    with pytest.raises(KeyError):        # a record from the biquad read as INT1 alone: names differ
+        settle.figures(fast, slow, VDD, alone=True)
+    assert settle.main(["int2"]) == 1    # an unknown argument fails

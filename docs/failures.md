@@ -34,6 +34,25 @@ simulations unless marked otherwise; the bench and corner that showed each are n
 - **Settling bench ended inside its last window** (`tb_int_settle`): the 4x slower run stopped at
   4.5 us, inside INT2's read phase. Fix: 4.7 us.
 
+- **Power-up lock of the common modes** (design-review F6; slow_cold, a 2 us supply ramp with the
+  clock and a tone running: INT1's output common mode rested at 0.14 V, the filter at -14 dB).
+  Cause: nothing but switched charge sets the OTAs' input common mode. With the output common mode
+  low, the charge on C2 holds the summing nodes high (0.58 V at a 1.08 V supply), which starves the
+  PMOS input pair; the bottom sources on vbn (17 of 27 units) then sank more than the top sources
+  (4 units) supply, so the output stayed low even with the CMFB's vcmfb at 0 V, and the state held
+  itself. Fix: the CMFB drives 25 of the 27 bottom units and the fixed part on vbn is 2 units, below
+  the top sources: from any such state the CMFB can lift the output, and the summing nodes then
+  return to vsum by the b-node resets (a factor of about 0.7 a cycle). `tb_biquad_powerup` (row
+  powerup_wake) wakes in 0.35 us at slow_cold.
+- **Loop-gain bench, eight loops side by side** (`tb_ota_loop` rebuilt on the real arrays): the
+  operating point of eight copies of the biquad's loop took 80 s (one copy: 2 s), failed after
+  `reset`, and left the bias or the open-loop OTA's common-mode fixture in a false state. Fix: one
+  loop, its cases set by parameters (sixteen operating points, 33 s in all), `.nodeset` on the bias.
+- **Loop-gain bench, a floating node at the wrong level**: with the phases held, INT2's l2-b2 node
+  has no DC path, and leakage left it at 0.72 V, where the NMOS switch joining l2 and b2 has little
+  overdrive: phase margins of 55 deg that the circuit does not have (77 deg with the node at vsum,
+  its level in operation). Fix: 1 MOhm from the inner b nodes and the summing-node ports to vsum.
+
 ## Blocks (from their first cuts)
 
 - **OTA, unit-density PMOS sources**: the vbp unit runs at 0.33 V of Vdsat, so tail and top
