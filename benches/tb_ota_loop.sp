@@ -4,7 +4,9 @@ muntjac tb_ota_loop: differential loop gain of muntjac_ota in every phase networ
 * the two coupled two-OTA networks (c1-c8: INT1 reading into INT2's node B2 in phase 2, INT2
 * reading into INT1's node B in phase 1), each broken once at OTA1's and once at OTA2's inputs.
 * Also a_db (DC differential gain, open loop, output common mode held), gm_ms (short-circuit
-* differential transconductance, outputs held at vcm) and the OTA's supply current and power.
+* differential transconductance, outputs held at vcm), cin_ff and cin_100mhz_ff (the capacitance of
+* one input at 1 MHz and 100 MHz, differential drive, open loop, common mode held) and the OTA's
+* supply current and power.
 * Each network represents one phase: its switches are static connections (closed = a wire, open =
 * absent), driven plates and nodes tied to vsum are AC ground. Capacitors are the integrators' kit
 * MIM units (10 x 10 um): C2 = C3 = 13 units (1.97 pF), Cin 6, Cd 6, C21 = C12 = 7, Cm 2 units.
@@ -393,6 +395,14 @@ Rap sa_p ia_p 1k
 Ran sa_n ia_n 1k
 Cla_p oa_p 0 2.6p
 Cla_n oa_n 0 2.6p
+* ---- input capacitance: one more OTA as Xa (2.6 pF per side, common mode held), its inputs
+* straight on sources about vsum, +1/2 and -1/2 V in run 1
+Vcp ic_p vsum dc 0 ac {vinj/2}
+Vcn ic_n vsum dc 0 ac {vinj/2} 180
+Xc vdd 0 ic_p ic_n oc_p oc_n cmfb_c vbp vbn muntjac_ota
+Xhc oc_p oc_n cmfb_c vbn cmhold
+Clc_p oc_p 0 2.6p
+Clc_n oc_n 0 2.6p
 * ---- transconductance: outputs held at vcm (short circuit); vcmfb from the held OTA Xa, so that
 * its currents balance as Xa's do; the same input signal
 Xg vdd 0 ia_p ia_n og_p og_n cmfb_a vbp vbn muntjac_ota
@@ -419,7 +429,13 @@ meas ac a_lin find ga at=1e3
 meas ac gm_s find gmx at=1e3
 let a_db = 20 * log10(a_lin)
 let gm_ms = gm_s * 1e3
-print a_db gm_ms
+* input capacitance of one input of Xc at 1 MHz and at 100 MHz (near the loops' crossovers), run 1
+let cinx = abs(imag(ac1.i(vcp))) / (2 * pi * frequency * 0.5)
+meas ac cin_f find cinx at=1e6
+meas ac cin_hf find cinx at=1e8
+let cin_ff = cin_f * 1e15
+let cin_100mhz_ff = cin_hf * 1e15
+print a_db gm_ms cin_ff cin_100mhz_ff
 * s1: INT1 phase 1 (integrate) - 1 pF external
 let tv = -(ac1.v(x_s1p) - ac1.v(x_s1n)) / (ac1.v(g_s1p) - ac1.v(g_s1n))
 let iota = i(vzn_s1) - i(vzp_s1)
