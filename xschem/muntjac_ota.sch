@@ -22,20 +22,15 @@ Cascode gates: a diode-connected replica of each cascode, at its current density
 resistor: the folding node sits at Iu/2 RCN ~0.3 V and the top sources at Iu/2 RCP ~0.25 V below
 vdd, voltages that follow the bias current (and so the bottom sources' Vdsat), not the thresholds.
 The input pair is cascoded by PMOS devices (MC1, MC2) whose gates (vgc) come from a replica of the
-folding node (MSA, RA, MRC, RG): they sit at vss where the cascode's Vsg exceeds the folding node's
-level plus a margin, and rise where the folding node climbs against it (ff, 1.08 V, 85 C, bcs).
-Gain ~54.7 dB at typical; the folding node's resistance (bottom sources' ro) against the NMOS cascode.
-Headroom at ff, 1.08 V, 85 C, bcs (the worst crossing for swing): the bottom sources on vbn's unit
-density need ~0.32 V there, so the output's lower limit is set by the folding node and the NMOS
-cascode's Vdsat (~0.14 V, weak inversion): the NMOS cascode is wide (low Vdsat) and the PMOS side
-gives the top sources less (RCP) and the PMOS cascode more. tb_ota_swing there: gain drop
-9.5 % at +/-120 mV, 50.4 dB at 0 V (was 28.7 %, 50.9 dB with the cascode gates at vss and the
-first-cut cascode bias).
-Noise (noise command, typical, schematic): with the input pair at W 240 L 0.13 um the biquad's
-input-referred estimate is ~179 uVrms (~188 with the first-cut W 400 L 0.15 um): the OTA's
-sampled noise goes as kT over (beta times the load), so the lever is beta (the pair's Cgs on the
-summing node), not the pair's gm; at W 400 the pair's 0.46 pF on each summing node costs more
-than its lower input noise density gains.} -40 -1400 0 0 0.3 0.3 {}
+folding node (MSA, RA, MRC, RG): they sit near vss where the cascode's Vsg exceeds the folding
+node's level plus a margin, and rise where the folding node climbs against it (ff, 1.08 V, 85 C).
+There (tb_ota_swing, schematic) the gain at 0 V rises from 50.9 to 51.5 dB, but the drop at
++/-120 mV stays ~29 %: the output stack, not the input cascode, runs out of headroom there (the
+bottom sources at vbn's unit density need ~0.32 V, the NMOS cascode ~0.14 V, the PMOS cascode
+keeps 0.085 V at +120 mV). A wider NMOS cascode (240/0.5 um), RCP 28 um and RCN 41 um gave 9.7 %
+there but left INT2's coupled transfer 0.23 % short at slow_hot (tb_int_settle), so they are not
+taken.
+Gain ~56 dB at typical; the folding node's resistance (bottom sources' ro) against the NMOS cascode.} -40 -1400 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -400 -1200 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} -400 -1140 0 0 {name=p2 lab=vss}
 C {devices/ipin.sym} -400 -1080 0 0 {name=p3 lab=inp}
@@ -92,7 +87,7 @@ INT1 took 22.2 ns to settle there, with 42 units 18.1 ns
 (tb_int_settle); Vsd ~0.19 V at slow_cold.} 1860 -1040 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 -700 0 0 {name=RCP
 w=0.5u
-l=28u
+l=38.6u
 model=rppd
 body=vss
 spiceprefix=X
@@ -101,11 +96,9 @@ m=1
 }
 C {devices/lab_pin.sym} 0 -730 0 0 {name=l13 lab=vdd}
 C {devices/lab_pin.sym} 0 -670 0 0 {name=l14 lab=rp}
-T {RCP: rppd 0.5 x 28 um, ~15 kOhm:
-Iu/2 RCP ~0.18 V is the Vsd of the top sources
-(0.21 V at ff 1.08 V 85 C, 0.13 V at slow_cold, about
-their Vdsat there); at 38.6 um the PMOS cascode had
-0.085 V left at +120 mV at ff, 1.08 V, 85 C.} 60 -740 0 0 0.2 0.2 {}
+T {RCP: rppd 0.5 x 38.6 um, ~20 kOhm:
+Iu/2 RCP ~0.25 V is the Vsd of the top sources
+(>= 0.17 V at slow_cold, where Iu is ~18 uA).} 60 -740 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 -700 0 0 {name=MRP
 l=0.3u
 w=30u
@@ -153,8 +146,8 @@ Iu/2 into MRN and RCN (Vsd >= 0.4 V at
 slow_cold, above its ~0.31 V Vdsat).} 60 -440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 -400 0 0 {name=MRN
 l=0.5u
-w=30u
-ng=4
+w=15u
+ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -164,11 +157,11 @@ C {devices/lab_pin.sym} 880 -400 0 0 {name=l28 lab=vcn}
 C {devices/lab_pin.sym} 920 -370 0 0 {name=l29 lab=rn}
 C {devices/lab_pin.sym} 920 -400 0 0 {name=l30 lab=vss}
 T {MRN: replica of the NMOS cascode at its current
-density (30/0.5 um at Iu/2 = 240/0.5 um at 4 Iu),
+density (15/0.5 um at Iu/2 = 120/0.5 um at 4 Iu),
 diode: makes vcn.} 960 -440 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1800 -400 0 0 {name=RCN
 w=0.5u
-l=41u
+l=45u
 model=rppd
 body=vss
 spiceprefix=X
@@ -177,14 +170,13 @@ m=1
 }
 C {devices/lab_pin.sym} 1800 -430 0 0 {name=l31 lab=rn}
 C {devices/lab_pin.sym} 1800 -370 0 0 {name=l32 lab=vss}
-T {RCN: rppd 0.5 x 41 um, ~21 kOhm:
-Iu/2 RCN ~0.28 V is the folding-node voltage; it
-follows Iu as the bottom sources' Vdsat does
-(0.03 to 0.05 V above it over the corners).} 1860 -440 0 0 0.2 0.2 {}
+T {RCN: rppd 0.5 x 45 um, ~23 kOhm:
+Iu/2 RCN ~0.3 V is the folding-node voltage; it
+follows Iu as the bottom sources' Vdsat does.} 1860 -440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -100 0 0 {name=M1
-l=0.13u
-w=240u
-ng=24
+l=0.15u
+w=400u
+ng=40
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -193,18 +185,15 @@ C {devices/lab_pin.sym} 20 -130 0 0 {name=l33 lab=tail}
 C {devices/lab_pin.sym} -20 -100 0 0 {name=l34 lab=inp}
 C {devices/lab_pin.sym} 20 -70 0 0 {name=l35 lab=dn}
 C {devices/lab_pin.sym} 20 -100 0 0 {name=l36 lab=tail}
-T {M1/M2: input pair, W 240 L 0.13 um, bulk on source: weak to moderate
-inversion; the kit's shortest L: most current per um at a low Vsg and the
-least gate area. Chosen for noise: the summing node's noise gain and the
-loop's beta go with the pair's Cgs (0.25 pF an input at 1 MHz, noise command;
-0.46 pF at W 400 L 0.15), which outweighs the lower input density of a
-wider pair: biquad noise 178.9 uVrms (W 240 L 0.13), 181.4 (W 240 L 0.15),
-186 (W 400 L 0.15), noise command at typical. Flicker grows at the short L,
-but the offset-cancelling integrators take it out below fs/2.} 60 -140 0 0 0.2 0.2 {}
+T {M1/M2: input pair, W 400 L 0.15 um, bulk on source: weak inversion,
+OTA Gm >= 5.2 mS at the slow corners; short L: most current per um at a
+low Vsg (headroom) and the least gate area. Input C ~0.66 pF an input at
+the loop's crossover (overlaps included), ~0.93 pF at low frequency.
+W 300 or 240 um gave no faster loop (Gm against beta) and less Gm.} 60 -140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 -100 0 0 {name=M2
-l=0.13u
-w=240u
-ng=24
+l=0.15u
+w=400u
+ng=40
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -226,12 +215,11 @@ C {devices/lab_pin.sym} 1820 -130 0 0 {name=l41 lab=dn}
 C {devices/lab_pin.sym} 1780 -100 0 0 {name=l42 lab=vgc}
 C {devices/lab_pin.sym} 1820 -70 0 0 {name=l43 lab=fn}
 C {devices/lab_pin.sym} 1820 -100 0 0 {name=l44 lab=tail}
-T {MC1/MC2: input cascodes, W 200 L 0.15 um, gate on vgc (replica below), in the
-pair's well: the source sits at vgc + Vsg; holding M1's drain, it keeps Cgd of M1
-from being multiplied by the folding node's swing and adds ~6 dB of gain.
-With the gate at vss, at ff, 1.08 V, 85 C the folding node rose to 0.37 V and MC
-kept 0.11 V (below its 0.2 V Vdsat); vgc 0.066 V there gives it 0.18 V and the
-pair 0.19 V (the two share what the tail leaves: neither can have more).} 1860 -140 0 0 0.2 0.2 {}
+T {MC1/MC2: input cascodes, W 200 L 0.15 um, gate on vgc (replica below), in the pair's well:
+the source sits at Vsg ~0.5 V, so M1 keeps Vsd >= 0.25 V and MC1 >= 0.1 V over
+corners at no current; holding M1's drain, it keeps Cgd of M1 from being
+multiplied by the folding node's swing (input C at low frequency ~0.9 pF, not
+2.9) and adds 6 dB of gain; half the pair's W: less C on the folding node (PM).} 1860 -140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 200 0 0 {name=MC2
 l=0.15u
 w=200u
@@ -277,8 +265,8 @@ Vdsat ~0.11 V, so the output reaches 0.75 V at
 1.08 V; bulk at vdd, as its replica MRP.} 1860 160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 500 0 0 {name=MCNp
 l=0.5u
-w=240u
-ng=24
+w=120u
+ng=12
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -287,10 +275,9 @@ C {devices/lab_pin.sym} 20 470 0 0 {name=l57 lab=outp}
 C {devices/lab_pin.sym} -20 500 0 0 {name=l58 lab=vcn}
 C {devices/lab_pin.sym} 20 530 0 0 {name=l59 lab=fp}
 C {devices/lab_pin.sym} 20 500 0 0 {name=l60 lab=vss}
-T {MCNp/MCNn: NMOS cascode, W 240 L 0.5 um at 4 Iu: weak
-inversion, Vdsat ~0.14 V at ff 85 C (its floor there), so the
-output reaches 0.48 V above a 0.34 V folding node; at W 120
-the gain fell 22 % at -120 mV there.} 60 460 0 0 0.2 0.2 {}
+T {MCNp/MCNn: NMOS cascode, W 120 L 0.5 um at 4 Iu:
+Vdsat ~0.1 V (output down to 0.45 V), and a gm
+well above the folding node's conductance (Gm).} 60 460 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 500 0 0 {name=MTn
 l=0.5u
 w=96u
@@ -319,8 +306,8 @@ C {devices/lab_pin.sym} 1820 500 0 0 {name=l68 lab=vdd}
 T {MCPn: = MCPp.} 1860 460 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 800 0 0 {name=MCNn
 l=0.5u
-w=240u
-ng=24
+w=120u
+ng=12
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
