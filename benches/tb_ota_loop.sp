@@ -7,8 +7,8 @@ muntjac tb_ota_loop: differential loop gain of each OTA in the integrators' real
 * operating points of one loop cost far less than one of eight loops side by side. Each phase couples the two OTAs (phase 2: INT1 drives C12 into INT2's node b2;
 * phase 1: INT2 drives C21 into INT1's node b1), so every case is the coupled network.
 * Also a_db (DC differential gain, open loop, output common mode held), gm_ms (short-circuit
-* transconductance), cin_ff (one input's capacitance with a differential drive at 1 MHz, open loop),
-* the OTA's supply current and power.
+* transconductance), cin_ff and cin_100mhz_ff (the capacitance of one input at 1 MHz and 100 MHz,
+* differential drive, open loop, common mode held) and the OTA's supply current and power.
 * The arrays' switches are the real transmission gates with their gates held; nodes that no switch
 * ties in the held phase get their DC level through 1 MOhm to vsum, as the switches leave them in
 * operation: the summing-node ports x, and the arrays' inner nodes b1 and b2 by their hierarchical
@@ -39,7 +39,7 @@ Va2 a2s 0 {hp == 2 ? vdd : 0}
 Ra2 a2s a2 100
 Va2b a2bs 0 {hp == 2 ? 0 : vdd}
 Ra2b a2bs a2b 100
-.nodeset v(vbn)=0.5 v(vbp)=0.5 v(vsum)=0.36 v(cmfb_a)=0.53 v(oa_p)=0.6 v(oa_n)=0.6
+.nodeset v(vbn)=0.5 v(vbp)=0.5 v(vsum)=0.36 v(cmfb_a)=0.53 v(oa_p)=0.6 v(oa_n)=0.6 v(cmfb_c)=0.53 v(oc_p)=0.6 v(oc_n)=0.6
 
 * DC level of a CMFB's vcmfb with its phases held (the switched capacitors' steady state)
 .subckt cmdc op on vcmfb vbn vcm
@@ -93,6 +93,15 @@ Rap sa_p ia_p 1k
 Ran sa_n ia_n 1k
 Cla_p oa_p 0 2.6p
 Cla_n oa_n 0 2.6p
+* ---- input capacitance: one more OTA as Xa (2.6 pF per side, common mode held), its inputs
+* straight on sources about vsum, +1/2 and -1/2 V (Xa and Xg share their inputs: their sources'
+* current counts two OTAs)
+Vcp ic_p vsum dc 0 ac 0.5
+Vcn ic_n vsum dc 0 ac 0.5 180
+Xc vdd 0 ic_p ic_n oc_p oc_n cmfb_c vbp vbn muntjac_ota
+Xhc oc_p oc_n cmfb_c vbn vcm cmdc
+Clc_p oc_p 0 2.6p
+Clc_n oc_n 0 2.6p
 * ---- transconductance: outputs held at vcm (short circuit); vcmfb from the held OTA Xa, so that
 * its currents balance as Xa's do; the same input signal
 Xg vdd 0 ia_p ia_n og_p og_n cmfb_a vbp vbn muntjac_ota
@@ -137,14 +146,16 @@ print pm_deg ugf_mhz
 * a_db, gm_ms and cin_ff of the open-loop OTA from run ac1 (its differential input is 1 V)
 let ga = mag(ac1.v(oa_p) - ac1.v(oa_n))
 let gmx = mag(ac1.i(vgp) - ac1.i(vgn))
-let cinx = imag(-ac1.i(vap) / ac1.v(ia_p)) / (2 * pi * ac1.frequency)
+let cinx = abs(imag(ac1.i(vcp))) / (2 * pi * ac1.frequency * 0.5)
 meas ac a_lin find ga at=1e4
 meas ac gm_s find gmx at=1e4
 meas ac cin_f find cinx at=1e6
+meas ac cin_hf find cinx at=1e8
 let a_db = 20 * log10(a_lin)
 let gm_ms = gm_s * 1e3
 let cin_ff = cin_f * 1e15
-print a_db gm_ms cin_ff
+let cin_100mhz_ff = cin_hf * 1e15
+print a_db gm_ms cin_ff cin_100mhz_ff
 * k2: phase 1 held (INT1 integrates, INT2 drives C21 into b1) - 1 pF on the pins - broken at OTA2
 alterparam hp=1
 alterparam cl=1e-12

@@ -7,11 +7,11 @@ E {}
 T {muntjac_ota: fully differential folded-cascode OTA with a PMOS input pair, one stage (used twice).
 Ports: vdd vss supply and bulks; inp inn inputs, common mode at vsum (0.30 to 0.42 V);
 outp outn outputs, common mode 0.6 V, +/-150 mV per side; outp - outn = +A (inp - inn);
-vcmfb: gate of the CMFB-controlled part of the bottom sources, 10 of the 27 units a side (vbn has
-the other 17), so vcmfb = vbn gives balanced currents; vbp vbn: the bias block's unit gates
+vcmfb: gate of the CMFB-controlled part of the bottom sources, 25 of the 27 units a side (vbn has
+the other 2), so vcmfb = vbn gives balanced currents; vbp vbn: the bias block's unit gates
 (PMOS W 4 L 1 um, NMOS W 2 L 1 um at Iu, 25 uA at typical).
 Currents at Iu = 25 uA: tail 42 local units (~1.07 mA), each cascode branch 4 units (0.1 mA),
-local reference Iu, two cascode-gate branches Iu/2: ~1.34 mA from vdd (1.60 mW at 1.2 V, tb_ota_loop).
+local reference Iu, two cascode-gate branches Iu/2, the input-cascode replica Iu: ~1.37 mA from vdd.
 The switched-capacitor CMFB turns vcmfb - vbn one to one into an output common-mode error, so the
 currents are balanced at vcmfb = vbn: bottom sources in the vbn unit's 2 um fingers, two extra units
 for what they lose at their low Vds; vcmfb - vbn stays within -10 to +24 mV over corners.
@@ -21,7 +21,15 @@ unit on vbn feeds with Iu.
 Cascode gates: a diode-connected replica of each cascode, at its current density, on a kit rppd
 resistor: the folding node sits at Iu/2 RCN ~0.3 V and the top sources at Iu/2 RCP ~0.25 V below
 vdd, voltages that follow the bias current (and so the bottom sources' Vdsat), not the thresholds.
-The input pair is cascoded by PMOS devices with their gates at vss (MC1, MC2).
+The input pair is cascoded by PMOS devices (MC1, MC2) whose gates (vgc) come from a replica of the
+folding node (MSA, RA, MRC, RG): they sit near vss where the cascode's Vsg exceeds the folding
+node's level plus a margin, and rise where the folding node climbs against it (ff, 1.08 V, 85 C).
+There (tb_ota_swing, schematic) the gain at 0 V rises from 50.9 to 51.5 dB, but the drop at
++/-120 mV stays ~29 %: the output stack, not the input cascode, runs out of headroom there (the
+bottom sources at vbn's unit density need ~0.32 V, the NMOS cascode ~0.14 V, the PMOS cascode
+keeps 0.085 V at +120 mV). A wider NMOS cascode (240/0.5 um), RCP 28 um and RCN 41 um gave 9.7 %
+there but left INT2's coupled transfer 0.23 % short at slow_hot (tb_int_settle), so they are not
+taken.
 Gain ~56 dB at typical; the folding node's resistance (bottom sources' ro) against the NMOS cascode.} -40 -1400 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -400 -1200 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} -400 -1140 0 0 {name=p2 lab=vss}
@@ -204,10 +212,10 @@ model=sg13_lv_pmos
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1820 -130 0 0 {name=l41 lab=dn}
-C {devices/lab_pin.sym} 1780 -100 0 0 {name=l42 lab=vss}
+C {devices/lab_pin.sym} 1780 -100 0 0 {name=l42 lab=vgc}
 C {devices/lab_pin.sym} 1820 -70 0 0 {name=l43 lab=fn}
 C {devices/lab_pin.sym} 1820 -100 0 0 {name=l44 lab=tail}
-T {MC1/MC2: input cascodes, W 200 L 0.15 um, gate at vss, in the pair's well:
+T {MC1/MC2: input cascodes, W 200 L 0.15 um, gate on vgc (replica below), in the pair's well:
 the source sits at Vsg ~0.5 V, so M1 keeps Vsd >= 0.25 V and MC1 >= 0.1 V over
 corners at no current; holding M1's drain, it keeps Cgd of M1 from being
 multiplied by the folding node's swing (input C at low frequency ~0.9 pF, not
@@ -221,7 +229,7 @@ model=sg13_lv_pmos
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 20 170 0 0 {name=l45 lab=dp}
-C {devices/lab_pin.sym} -20 200 0 0 {name=l46 lab=vss}
+C {devices/lab_pin.sym} -20 200 0 0 {name=l46 lab=vgc}
 C {devices/lab_pin.sym} 20 230 0 0 {name=l47 lab=fp}
 C {devices/lab_pin.sym} 20 200 0 0 {name=l48 lab=tail}
 T {MC2: = MC1.} 60 160 0 0 0.2 0.2 {}
@@ -407,3 +415,66 @@ C {sg13g2_pr/cap_cpara.sym} 2800 200 0 0 {name=CWin model=cparasitic C=2f spicep
 C {devices/lab_pin.sym} 2800 170 0 0 {name=l105 lab=inn}
 C {devices/lab_pin.sym} 2800 230 0 0 {name=l106 lab=vss}
 T {wire load, input n (estimate)} 2860 160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1400 0 0 {name=MSA
+l=0.5u
+w=24u
+ng=2
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 1370 0 0 {name=l107 lab=vdd}
+C {devices/lab_pin.sym} -20 1400 0 0 {name=l108 lab=vbpl}
+C {devices/lab_pin.sym} 20 1430 0 0 {name=l109 lab=ra}
+C {devices/lab_pin.sym} 20 1400 0 0 {name=l110 lab=vdd}
+T {MSA: one local PMOS unit on vbpl (= MPL): Iu into ra.} 60 1360 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 900 1400 0 0 {name=RA
+w=0.5u
+l=50u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+C {devices/lab_pin.sym} 900 1370 0 0 {name=l111 lab=ra}
+C {devices/lab_pin.sym} 900 1430 0 0 {name=l112 lab=vss}
+T {RA: rppd 0.5 x 50 um, ~26 kOhm, the same kit resistor as RCN:
+ra = (Iu - I(MRC)) RA, ~0.46 V at typical: the folding node's
+replica (Iu/2 RCN) plus ~0.17 V, both following Iu R.} 960 1360 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 1400 0 0 {name=MRC
+l=0.15u
+w=5u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1820 1370 0 0 {name=l113 lab=ra}
+C {devices/lab_pin.sym} 1780 1400 0 0 {name=l114 lab=vgc}
+C {devices/lab_pin.sym} 1820 1430 0 0 {name=l115 lab=vgc}
+C {devices/lab_pin.sym} 1820 1400 0 0 {name=l116 lab=tail}
+T {MRC: replica of the input cascode MC (its L, in the pair's well, bulk on
+tail as MC's), diode from ra: vgc = ra - Vsg(MRC), the level at which MC's
+source sits the margin above the folding node. 5 um: MC's current density
+at Iu/2; it runs at 0 to 13 uA as vgc/RG sets.} 1860 1360 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 1700 0 0 {name=RG
+w=0.5u
+l=10u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+C {devices/lab_pin.sym} 0 1670 0 0 {name=l117 lab=vgc}
+C {devices/lab_pin.sym} 0 1730 0 0 {name=l118 lab=vss}
+T {RG: rppd 0.5 x 10 um, ~5 kOhm, vgc to vss: MRC's load. Where ra - Vsg
+would be negative (typical, slow corners) vgc rests near vss (0 to 0.035 V,
+as the first cut's gates did); at ff, 1.08 V, 85 C it rises to 0.066 V.
+A vbn-unit sink here would stop at its own ~0.25 V Vdsat and lift vgc at
+every corner (0.13 V at typical: the pair then loses its Vsd).} 60 1660 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2800 350 0 0 {name=CWgc model=cparasitic C=3f spiceprefix=X}
+C {devices/lab_pin.sym} 2800 320 0 0 {name=l119 lab=vgc}
+C {devices/lab_pin.sym} 2800 380 0 0 {name=l120 lab=vss}
+T {wire load, cascode gates (estimate)} 2860 310 0 0 0.2 0.2 {}
