@@ -3,6 +3,7 @@
 #   make test     the project's own tests, then signoff run on every configuration (what CI runs)
 #   make layout   the drawn INT1 (Magic, batch): build/gds/muntjac_int1.gds
 #   make lvsnet   its LVS reference: build/lvs/muntjac_int1.spice
+#   make pex      its extracted netlist for simulation, fingers merged: build/pex/muntjac_int1.spice
 SHELL      := /bin/bash
 PDK_ROOT   ?= /opt/pdk
 XSCHEMRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
@@ -12,7 +13,7 @@ CELLS      := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS   := $(CELLS:%=build/xschem/%.spice)
 PYTHON     ?= python3
 
-.PHONY: all setup netlists typical test unit signoff clean layout lvsnet
+.PHONY: all setup netlists typical test unit signoff clean layout lvsnet pex
 KLPYTHON   ?= $(or $(PYTHON_EXE),python3)
 MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 INT1LEAVES := $(foreach c,sc1 ota cmfb sw tg,build/xschem/muntjac_$(c).spice)
@@ -55,13 +56,22 @@ build/lvs/muntjac_int1.spice: spice/muntjac_int1.spice layout/lvsnet.py $(INT1LE
 	@mkdir -p build/lvs
 	$(PYTHON) layout/lvsnet.py spice/muntjac_int1.spice $(INT1LEAVES) > $@.tmp && mv $@.tmp $@
 
-typical: netlists
+# INT1's extracted netlist as simulated: Magic's extraction (signoff extract, capacitance only) with
+# each transistor's fingers merged back into one device (layout/merge_fingers.py).
+pex: build/pex/muntjac_int1.spice
+build/pex/muntjac_int1.spice: build/gds/muntjac_int1.gds build/lvs/muntjac_int1.spice layout/merge_fingers.py
+	@mkdir -p build/pex
+	signoff extract signoff/muntjac_int1.toml muntjac_int1 > build/pex/extract.log 2>&1 \
+	  || { tail -20 build/pex/extract.log; exit 1; }
+	$(PYTHON) layout/merge_fingers.py build/extracted/muntjac_int1.spice > $@.tmp && mv $@.tmp $@
+
+typical: netlists layout lvsnet pex
 	signoff sim signoff/muntjac.toml tb_biquad_tone --corner typical
 
 unit: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists layout lvsnet
+signoff: netlists layout lvsnet pex
 	@for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || exit 1; done
 
 test: netlists unit signoff

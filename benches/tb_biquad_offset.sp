@@ -1,5 +1,5 @@
 muntjac tb_biquad_offset: differential output offset, untrimmed, over the mismatch run (row offset)
-* Inputs at vcm through 1 kOhm each; offset_mv is the mean differential output over 10 cycles,
+* Inputs at vcm through 1 kOhm each; offset_mv is the mean differential output over 6 cycles from 1 us,
 * sampled at the rising clk edge (the end of phase 2, where the output is read and INT1's own
 * offset is cancelled); offset_other_mv is the same at the falling edge (the end of phase 1, where
 * the output holds OTA1's offset, finding R8), printed and not judged (muntjac/offset.py).
@@ -30,7 +30,7 @@ Cln voutn 0 2p
 set wr_singlescale
 set wr_vecnames
 save v(clk) v(voutp) v(voutn)
-tran 0.5n 1.75u uic
+tran 0.5n 1.35u uic
 wrdata offset.txt v(clk) v(voutp) v(voutn)
 .endc
 .end

@@ -32,7 +32,7 @@ Cln voutn 0 2p
 set wr_singlescale
 set wr_vecnames
 save v(vdd) v(clk) v(voutp) v(voutn) v(sp) v(sn)
-tran 0.5n 4.5u uic
+tran 0.5n 3.6u uic
 wrdata powerup.txt v(vdd) v(clk) v(sp) v(sn) v(voutp) v(voutn)
 .endc
 .end

@@ -52,6 +52,10 @@ XC12n vsum c12ln cap_cmim w=9.963e-6 l=9.963e-6 m=7
 Clp voutp 0 2p
 Cln voutn 0 2p
 
+* accuracy: the band is 0.2 % (0.1 %) of a step of about 130 mV, so a tighter reltol than the
+* configuration's 1e-3
+.options reltol=1e-4
+
 .control
 set wr_singlescale
 set wr_vecnames

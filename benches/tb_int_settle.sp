@@ -31,6 +31,10 @@ Xdut vdd 0 clk vcm vinp vinn voutp voutn muntjac_biquad
 Clp voutp 0 2p
 Cln voutn 0 2p
 
+* accuracy: the band is 0.2 % (0.1 %) of a step of about 130 mV, so a tighter reltol than the
+* configuration's 1e-3
+.options reltol=1e-4
+
 .control
 set wr_singlescale
 set wr_vecnames

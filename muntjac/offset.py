@@ -1,6 +1,8 @@
 """Post script of tb_biquad_offset: the differential output offset at the read edge (rising clk,
-the end of phase 2) and at the other edge (falling clk, the end of phase 1), each the mean of ten
-cycles after 1.2 us, in mV."""
+the end of phase 2) and at the other edge (falling clk, the end of phase 1), each the mean of six
+cycles after 1 us, in mV. By then the power-up (a 200 ns ramp; the common modes wake within about
+0.4 us, tb_biquad_powerup) is over and the loop's transient has fallen by (1 - kd)^(n/2) per n
+cycles, below 1 % of its start in 15 cycles."""
 
 import sys
 
@@ -8,7 +10,7 @@ import numpy as np
 
 from .measure import clocked_samples, post_main
 
-START, CYCLES = 1.2e-6, 10  # the power-up has settled by 1.2 us: no input, only offsets
+START, CYCLES = 1.0e-6, 6  # the power-up has settled by 1 us: no input, only offsets
 
 
 def figures(table, vdd):

@@ -5,7 +5,8 @@
 *        voutp voutn (band-pass output; valid at the rising edge of clk, the end of phase 2).
 * H(z) = kin z^-1 (1 - z^-1) / (1 - (2 - kd - k) z^-1 + (1 - kd) z^-2) from the input sampled at
 * the end of phase 2 to the output read at the end of phase 2 one cycle later (muntjac/ratios.py).
-.include muntjac_int1.spice
+* muntjac_int1 is drawn: the sign-off supplies it, extracted from build/gds/muntjac_int1.gds (or its
+* schematic spice/muntjac_int1.spice with --schematic); INT2 is included here.
 .include muntjac_int2.spice
 .subckt muntjac_biquad vdd vss clk vcm vinp vinn voutp voutn
 Xbias vdd vss vbp vbn vsum muntjac_bias

@@ -51,7 +51,7 @@ def test_offset_reads_both_edges_apart():
     assert result["offset_mv"] == pytest.approx(-2.0, abs=1e-6)
     assert result["offset_other_mv"] == pytest.approx(4.0, abs=1e-6)
     with pytest.raises(MeasurementError):
-        offset.figures({k: v[:100000] for k, v in table.items()}, VDD)  # ends before 2 us
+        offset.figures({k: v[:100000] for k, v in table.items()}, VDD)  # ends at 1 us, before its six cycles
 
 
 def test_response_recovers_a_known_biquad():
