@@ -1,8 +1,9 @@
 muntjac tb_bias_startup: the constant-gm bias reaches its current from a dead start (row bias_startup)
 * The supply ramps from 0 to vdd in 1 us, and in a second run in 1 ms; every node starts at 0 V (uic).
 * The bias cell's supply current (through the 0 V meter Vmeter in series with its vdd pin) is written
-* with the supply to bias_ramp_1us.txt and bias_ramp_1ms.txt. A unit NMOS diode and a resistor of
-* the bias's R1 geometry are characterised at the same corner (bias_law.txt), from which
+* with the supply to bias_ramp_1us.txt and bias_ramp_1ms.txt. A unit NMOS diode and the law's
+* reference rppd (W 1 L 19.5 um; the bias's R1 is two 21.5 um pieces of the same rppd, carrying Iu/2)
+* are characterised at the same corner (bias_law.txt), from which
 * muntjac/startup.py takes the constant-gm design value (gm * R = 0.911) and prints start_us for each
 * ramp: the last entry into the 2 % band after the ramp's end, clamped at 0, and only if the final
 * current is within 30 % of the design value (else nothing, and the row fails). The deck also prints
@@ -26,7 +27,7 @@ XLc vbn 0 cap_cmim w=20e-6 l=20e-6 m=1
 * the summing-node switches on vsum: their drain junctions, about 8 x 10 um of NMOS (off: gate and bulk at 0)
 XLs vsum 0 vsum 0 sg13_lv_nmos w=80u l=0.2u ng=16 m=1
 
-* ---- the law's reference devices at this corner: the unit NMOS diode and a resistor of R1's geometry
+* ---- the law's reference devices at this corner: the unit NMOS diode and the reference rppd
 Iref 0 gref 25u
 XMref gref gref 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1
 Vrref rr 0 0.12
