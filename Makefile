@@ -1,6 +1,8 @@
 # muntjac-biquad: build and run.
 #   make          netlists, then the whole biquad at typical (tb_biquad_tone), figures printed
 #   make test     the project's own tests, then signoff run on every configuration (what CI runs)
+#   make crossings  the block benches at the crossings, outside CI: doc/crossings.md
+#                 (BENCHES="tb_ota_loop tb_ota_swing" reruns only those; JOBS=2 runs two benches at once)
 SHELL      := /bin/bash
 PDK_ROOT   ?= /opt/pdk
 XSCHEMRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
@@ -9,8 +11,10 @@ CONFIGS    := $(filter-out %.limits.toml,$(CONFIGS))
 CELLS      := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS   := $(CELLS:%=build/xschem/%.spice)
 PYTHON     ?= python3
+JOBS       ?= 1
+BENCHES    ?=
 
-.PHONY: all setup netlists typical test unit signoff clean
+.PHONY: all setup netlists typical test unit signoff crossings clean
 all: typical
 
 # Python packages the project imports, pinned; the EDA tools (ngspice, xschem, signoff) and the kit
@@ -43,6 +47,11 @@ signoff: netlists
 	@for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || exit 1; done
 
 test: netlists unit signoff
+
+# Each block bench once at the four crossings of crossings/muntjac_crossings.toml (outside signoff/,
+# so CI does not run it), by signoff sim; results kept in crossings/results.json.
+crossings: netlists
+	$(PYTHON) -m muntjac.crossings -j $(JOBS) $(BENCHES)
 
 clean:
 	rm -rf build
