@@ -18,10 +18,12 @@ Vmeter vdd vddb 0
 Xb vddb 0 vbp vbn vsum muntjac_bias
 
 * ---- load: its next stages as in the biquad
-* the PMOS current sources of both OTAs on vbp: about 60 um of L 1 um gate (source, drain, bulk at vdd)
-XLp vdd vbp vdd vdd sg13_lv_pmos w=60u l=1u ng=6 m=1
-* the NMOS current sources of both OTAs on vbn: about 60 um of L 1 um gate (source, drain, bulk at 0)
-XLn 0 vbn 0 0 sg13_lv_nmos w=60u l=1u ng=6 m=1
+* vbp: each OTA's MPN (W 2 um, L 1 um, feeding its NMOS cascode bias): 4 um of L 1 um PMOS gate
+* (source, drain, bulk at vdd)
+XLp vdd vbp vdd vdd sg13_lv_pmos w=4u l=1u ng=2 m=1
+* vbn: each OTA's MBL (2 um), MBP (1 um) and bottom sources MB2p, MB2n (4 um each): 22 um of L 1 um
+* NMOS gate (source, drain, bulk at 0); the CMFBs' vbn is a switched reference (below)
+XLn 0 vbn 0 0 sg13_lv_nmos w=22u l=1u ng=11 m=1
 * the two CMFBs' sampling capacitors being refreshed to vbn (one pair each at any time): 4 x 0.15 pF
 XLc vbn 0 cap_cmim w=20e-6 l=20e-6 m=1
 * the summing-node switches on vsum: their drain junctions, about 8 x 10 um of NMOS (off: gate and bulk at 0)

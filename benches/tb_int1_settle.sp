@@ -66,7 +66,7 @@ wrdata settle_fast.txt v(clk) v(p1) v(p1e) v(p2) v(p2e) v(voutp) v(voutn)
 alter @vclk[pulse] = [ 0 $&vdd 0 200p 200p 99.8n 200n ]
 alter @vsp[pwl] = [ 0 $&vcm 4040n $&vcm 4041n $&vcmp ]
 alter @vsn[pwl] = [ 0 $&vcm 4040n $&vcm 4041n $&vcmn ]
-tran 0.2n 4.5u uic
+tran 0.2n 4.7u uic
 wrdata settle_slow.txt v(clk) v(p1) v(p1e) v(p2) v(p2e) v(voutp) v(voutn)
 .endc
 .csparam vdd={vdd}
