@@ -1,7 +1,8 @@
 muntjac tb_ota_swing: muntjac_ota's differential gain against its output swing (row ota_swing_gain)
 * Shows a_db_0 (small-signal differential gain at 0 V differential output), a_db_120 (the gain at
-* +/-120 mV per side, +/-240 mV differential, the lower of the two signs) and gain_drop_pct (the
-* larger drop of the two signs, in percent of the gain at 0 V): the OTA's share of the THD budget.
+* +/-120 mV per side, +/-240 mV differential, the lower of the two signs), drop_p_pct and drop_n_pct
+* (the drop at each sign, in percent of the gain at 0 V; negative where the gain rises) and
+* gain_change_pct (the larger of their magnitudes): the OTA's share of the THD budget.
 * Method: a DC sweep of the differential input around the input common mode; the gain is
 * d(vout)/d(vin) of the differential output, read where the output crosses 0 and +/-240 mV.
 * Frame: the supply of the corner; the bias block makes vbp, vbn and vsum; the input common mode
@@ -51,10 +52,12 @@ end
 let a_db_120 = 20 * log10(g_low)
 let drop_p_pct = (1 - g_p120 / g_0) * 100
 let drop_n_pct = (1 - g_n120 / g_0) * 100
-let gain_drop_pct = drop_p_pct
-if drop_n_pct > drop_p_pct
-  let gain_drop_pct = drop_n_pct
+* the row's figure: the larger change of the two signs, either way (a gain that rises with the
+* swing distorts as one that falls)
+let gain_change_pct = abs(drop_p_pct)
+if abs(drop_n_pct) > gain_change_pct
+  let gain_change_pct = abs(drop_n_pct)
 end
-print a_db_0 a_db_120 drop_p_pct drop_n_pct gain_drop_pct
+print a_db_0 a_db_120 drop_p_pct drop_n_pct gain_change_pct
 .endc
 .end

@@ -1,32 +1,185 @@
-Second design review: cases that held for the plan
-==================================================
+Design review: every finding, its fix and the test or run that covers it
+=========================================================================
 
-Cases found by reading the plan and the specification, each checked here by the shortest run
-that shows it. The table of every review finding, with the test or run that covers it and its
-status, is ``docs/review.md`` (lines S1 and S2 there).
+One table for the three reviews of muntjac-biquad: the plan's (R1 to R11), the second review's
+cases (S1, S2) and the review of the first circuit (F1 to F6). Severity: *high*, a figure of the
+specification can be missed with every row passing, or the IP can fail in use; *medium*, a
+budget or a margin is wrong; *low*, a bench or document is wrong. "Schematic", "extracted" and
+"model" say what a figure was simulated on; a test named here is a pytest test in ``tests/``, a
+run is a ``signoff`` bench of ``signoff/muntjac.toml`` (or ``signoff/muntjac_int1.toml``) at the
+named corner. Status is as of the sign-off run that the README's results table names; where a run
+named here is not part of that run, the line says so.
 
-S1. INT2's settling was never measured
---------------------------------------
+.. list-table::
+   :header-rows: 1
+   :widths: 5 24 20 7 22 22
 
-The plan measured only INT1's output in ``tb_int_settle``, so the error model would have had no
-settling figure for INT2, and an INT2 left a few per cent short in its transfer would lower fo by
-about 2 % with every gain row still passing (the gain at 2 MHz barely moves with fo). Held: the
-whole-biquad settling run shows the two integrators settling together in the phase where INT1
-drives C12 into INT2 (in the first cut, a time constant of about 3.8 ns at slow_cold against
-about 3 ns for one OTA).
-Now ``tb_int_settle`` measures INT2 as well (``settle_int2_ns``, row ``int2_settling`` at both
-slow corners); with the OTA's tail raised for it, INT2 settles in 19.5 ns at slow_hot and 20.3 ns
-at slow_cold. Still open: the error model that would take INT2's figure, with rows on its
-disagreement with the transistors at the 2 MHz phase (0.5 deg) and at 1.25 and 3.33 MHz (0.1 dB),
-is not built yet; they are on the open list.
-
-S2. The user could not tell when the output is valid
-----------------------------------------------------
-
-The output is offset-free and finite-gain-insensitive only at the end of INT1's read phase, an
-internal event, and the plan named no clk edge for it. Held: nothing tied the read phase to a pin.
-Fixed: phase 2 is the half cycle with clk low and the output is valid at the rising edge of clk
-at the pin; the phase table says so, every biquad bench samples voutp/voutn at that edge of the
-clk pin (not at an internal phase), and ``tb_phasegen`` prints ``read_margin_ns``, how long phase 2
-still holds after that edge (row ``phase_read_margin``, at least 0.3 ns at every corner; 0.41 ns at
-fast_cold). The valid window is in the README's pin table.
+   * - id
+     - finding
+     - failing case
+     - severity
+     - fix
+     - test or run that covers it, and status
+   * - R1
+     - Finite-gain magnitude error moves fo (about 3.8/A for INT1 and 2.7/A for INT2 as planned;
+       about 5/A as built, F3); the integrators do not cancel it.
+     - A = 40 dB at typical and 2.5 dB lower at a slow corner: fo moves about 1 %.
+     - high
+     - Ratios predistorted for the OTA's gain at typical (``python3 -m muntjac.ratios``); OTA
+       gain about 56 dB; a_db printed at every corner.
+     - ``tb_ota_loop`` prints a_db at every corner; ``tests/test_scnet.py``
+       (finite gain moves fo but hardly Q; the predistortion restores fo, Q and gain; both read
+       arrangements against A). Open: the model's test at A = 75, 100 and 133 against its
+       first-order form comes with the error model (pending ``error_model``).
+   * - R2
+     - The model's agreement on midband gain alone is blind to fo and Q.
+     - A model 10 % wrong in fo agrees within 0.3 dB at 2 MHz.
+     - high
+     - The model is also compared on the 2 MHz phase and at 1.25 and 3.33 MHz.
+     - Rows ``model_phase_agreement`` and ``model_edge_agreement``; ``tb_biquad_response`` prints
+       phase_2m_deg, gain_1p25_db, gain_3p33_db. Open: the model (pending).
+   * - R3
+     - The noise budget counted three of the switched capacitors.
+     - C1 = 0.5 pF: 210 to 265 uVrms with every source, over 200.
+     - high
+     - Every capacitor counted, weighted by its transfer; C1 near 0.9 pF.
+     - The ``noise`` command prints each capacitor's and each OTA's share;
+       ``tests/test_noise.py`` (one 1 pF branch's kT/C in band; doubling C lowers it by
+       sqrt 2). Met at typical: 197 uVrms (row ``noise``), see F1.
+   * - R4
+     - Settling and power used an optimistic beta and input parasitic; TG overdrive ignored body
+       effect.
+     - slow_hot: tau 3.1 ns, 6.2 tau + 3 ns over 22 ns; at slow_cold a mid-rail TG is PMOS only.
+     - high
+     - beta and the load from the real node list; TGs sized from a Ron sweep; summing nodes at
+       vsum near 0.36 V (NMOS switches there).
+     - ``tb_tg_ron`` (row ``switch_ron``, the array switch muntjac_sw at 0.5, 0.6, 0.7 V);
+       ``tb_int_settle`` at both slow corners (rows ``settling``, ``int2_settling``);
+       ``tb_biquad_tone`` power at typical (row ``power``).
+   * - R5
+     - The phase in which INT1 drives C12 into INT2 is a coupled two-OTA network.
+     - Its slow time constant about twice a single OTA's, and ringing.
+     - medium
+     - OTA sized for the coupled phase (tail 42 units).
+     - ``tb_int_settle`` runs the whole biquad and measures both integrators; ``tb_ota_loop``
+       breaks each OTA inside the whole loop with the phases held (8 cases, all coupled).
+   * - R6
+     - bias_startup could pass with the bias dead.
+     - A dead bias reads start_us = 0.
+     - high
+     - start_us printed only where the final current is within 30 % of the constant-gm law;
+       nodes at 0 V; 1 us and 1 ms ramps.
+     - ``tests/test_startup.py``; planted fault ``tests/faults/bias_startup_cut.patch`` fails
+       ``bias_startup``.
+   * - R7
+     - Settling could pass with a transfer cut short; non-overlap and lead drift with the corner.
+     - A transfer frozen at 80 % "settles".
+     - high
+     - Reference from a 4x slower clock; the last time outside the band; no value if the early
+       phase opens first; the phase generator's timing printed at every corner.
+     - ``tests/test_posts.py`` (a transfer frozen at 80 % gives no value); planted fault
+       ``tests/faults/ota_bias_halved.patch`` fails ``settling``; ``tb_phasegen`` (rows
+       ``phase_nonoverlap``, ``phase_gap``, ``phase_lead``, ``phase_read_margin``).
+   * - R8
+     - Clocking and read phases were not pinned down.
+     - Both integrators clocked alike: poles near 1.81 MHz, Q about 2.8.
+     - high
+     - A written phase table; INT2 on the swapped phases; the output read at the rising clk edge.
+     - Phase tables in ``xschem/muntjac_sc1.sch``, ``muntjac_sc2.sch`` and ``spice/``;
+       ``tests/test_scnet.py::test_a_swapped_clock_phase_is_seen``; ``tb_biquad_offset`` prints
+       the offset at both edges; ``tb_biquad_response`` prints fo_mhz.
+   * - R9
+     - THD sources add in amplitude, not power.
+     - Four sources at -56 dB give -44 dB.
+     - medium
+     - Three sources at -60 dB; the OTA's gain at +/-120 mV within 10 % of its gain at 0 V.
+     - ``tb_ota_swing`` (row ``ota_swing_gain``, the larger change either way);
+       ``tb_biquad_tone`` prints thd_db and hd3_db at every corner. The kit's MIM model has no
+       voltage coefficient, so that source is not simulated.
+   * - R10
+     - An anti-slew capacitor tied to a summing node integrates.
+     - Cm on a node not driven in both phases scales each integrator by about 0.8.
+     - high
+     - Cm between nodes driven in both phases.
+     - ``tests/test_scnet.py`` (Cm on driven nodes leaves the transfer, misplaced it does not).
+   * - R11
+     - Q was not defined.
+     - A bilinear Qp = 1 prototype gives fo/BW = 1.10.
+     - medium
+     - fo the peak of abs(H), Q = fo/BW on the real axis.
+     - ``tests/test_measure.py`` (Qp = 1 gives 1.10, Qp = 0.905 gives 1.00).
+   * - S1
+     - INT2's settling was never measured.
+     - INT2 a few per cent short lowers fo by about 2 % with every gain row passing.
+     - high
+     - ``tb_int_settle`` measures INT2 (row ``int2_settling``, slow corners).
+     - ``tb_int_settle``. Open: feeding it to the model (pending ``error_model``).
+   * - S2
+     - The user could not tell when the output is valid.
+     - The output is offset-free only at the end of an internal phase.
+     - medium
+     - Valid at the rising edge of clk at the pin; the benches sample there.
+     - ``tb_phasegen`` (row ``phase_read_margin``); the README's pin table.
+   * - F1
+     - The noise estimate counted the OTA twice and the sampling-phase kT/C twice, and read the
+       OTA's density at one frequency.
+     - 276 uVrms printed, about 197 corrected.
+     - high
+     - One differential source an OTA (+vn/2, -vn/2); the frozen summing node's kT over its
+       whole capacitance, no branch sources beside it; the OTA's .noise spectrum integrated
+       through each phase's closed loop with the cancellation's weight.
+     - ``tests/test_noise.py`` (one differential source of density S through a unit transfer
+       gives S times its noise bandwidth; a node with two capacitors and two switches gives
+       kT(C1 + C2)). Row ``noise`` met at typical, 197 uVrms; the aim of 180 uVrms is not
+       reached (README, design notes: an input pair of W 240 um, L 0.13 um gives 185.5; the
+       capacitor scale that would reach 180 costs settling or more than the power budget).
+   * - F2
+     - The input cascodes' gates sat at vss, so their headroom fell where the folding node rose.
+     - ff, 1.08 V, 85 C with low R: gain 50.9 dB at 0 V, 28.9 % less at +/-120 mV.
+     - medium
+     - The cascode gates from a replica of the folding node (MSA, RA, MRC, RG in
+       ``muntjac_ota``).
+     - ``tb_ota_loop`` (a_db, cin_ff, cin_100mhz_ff) and ``tb_ota_swing`` at that crossing
+       (``make crossings``, doc/crossings.md): the input capacitance fell from 1952 to 938 fF,
+       but the gain change at +/-120 mV is still about 30 %: the output stack (bottom sources
+       at the bias unit's density need about 0.32 V there), not the input cascodes. Listed
+       (pending ``crossings``); two attempts recorded in doc/failures.md.
+   * - F3
+     - The phase table named the wrong phase as the error-free one; fo moves about 4.8/A as
+       built.
+     - INT1's phase 2 has C2 straight across the OTA; the read edge is offset-free only through
+       INT2's integral action.
+     - medium
+     - Phase tables and README corrected; the read arrangement kept on the charge model's
+       evidence (as built -0.79 % fo at 56 dB, cancelled reads -0.63 %, with a larger Q error
+       and the output valid at the other edge).
+     - ``python3 -m muntjac.ratios sensitivity``;
+       ``tests/test_scnet.py::test_read_arrangements_against_the_ota_gain``. Open: the model's
+       lone-integrator test and the datasheet's fo-against-A plot (pending ``error_model``,
+       ``datasheet``).
+   * - F4
+     - CI ran 39 minutes and 230 CPU-minutes.
+     - Offset samples 55 % of the CPU; 8 transmission-gate instances a switch.
+     - medium
+     - One fingered transmission gate a switch (muntjac_sw); KLU and reltol 1e-3 (settling
+       benches 1e-4); shorter offset and power-up windows; the drawn INT1 simulated with its
+       fingers merged (``layout/merge_fingers.py``).
+     - The whole ``.ci/run`` on a clean clone, timed in the README.
+   * - F5
+     - Two benches did not follow the design.
+     - ``tb_ota_loop`` retyped the capacitor networks; ``tb_bias_startup`` loaded vbn and vbp
+       with other gate areas than the OTAs put there.
+     - low
+     - ``tb_ota_loop`` built from the real arrays, OTAs and CMFBs with the phases held;
+       ``tb_bias_startup`` loaded by the gates its next stages put on vbn (22 um) and vbp (4 um).
+     - Rows ``ota_stability`` and ``bias_startup`` at every corner.
+   * - F6
+     - The common modes could lock at power-up.
+     - slow_cold, 2 us supply ramp with clock and tone: INT1's output common mode at 0.14 V, the
+       filter at -14 dB for good.
+     - high
+     - The CMFB drives 25 of the OTA's 27 bottom units; the fixed part (2 units) is below the top
+       sources (4 units), so the CMFB can lift the output from any such state (mechanism in
+       doc/failures.md).
+     - ``tb_biquad_powerup`` at every corner (project row ``powerup_wake``, within 2 us of the
+       ramp's end).

@@ -5,7 +5,7 @@ same cycle run with a clock four times slower (its end-of-phase values are the s
 For INT1 the transfer phase (phase 1) and the read phase after it (phase 2, where INT1 drives C12
 into INT2), for INT2 its transfer (that phase 2) and its read phase (the next phase 1, driving C21
 into INT1), are each measured from the rise of the phase (p1, p2) to the fall of its early copy
-(p1e, p2e), where the charge is frozen; settle_ns (INT1) and settle_int2_ns are the worse of
+(p1e, p2e), where the charge is frozen, less EDGE (0.2 ns) in both runs; settle_ns (INT1) and settle_int2_ns are the worse of
 their two phases, in a band that is a share (0.2 %, or 0.1 % for settle01) of the integrator's
 step in that cycle. A phase still outside the band when its early phase falls prints nothing: the
 row then fails.
@@ -46,22 +46,29 @@ def windows(table, vdd, t_step, prefix="v(xdut.p"):
     return found
 
 
+# Both runs are read this long before the early phase crosses vdd/2: its falling edge starts to move
+# the charge (feedthrough and injection of the switch it opens) about 0.1 ns before the crossing, in
+# both runs alike, and a reading inside that edge compares two points of a step, not two settled
+# values.
+EDGE = 0.2e-9
+
+
 def settling(fast, slow, out_fast, out_slow, wf, ws, tolerances):
     """Settling times in a transfer phase and the read phase after it, each against the slow run's
-    value at the end of the same phase, in a band that is a share (each of `tolerances`) of the
+    value at the end of the same phase (both runs read EDGE before the early phase falls), in a band that is a share (each of `tolerances`) of the
     transfer's step: {tolerance: [transfer, read]}, None for a phase still outside the band when its
     early phase falls. Also each phase's residual error at that moment, as a share of the step."""
     before = sample(slow["time"], out_slow, [ws[0][0] - 1e-9])[0]
-    step = sample(slow["time"], out_slow, [ws[0][1] - 0.2e-9])[0] - before
+    step = sample(slow["time"], out_slow, [ws[0][1] - EDGE])[0] - before
     if abs(step) < 1e-3:
         raise MeasurementError(f"the input step moved the integrator by only {step * 1e3:.3g} mV")
     times, residuals = {tolerance: [] for tolerance in tolerances}, []
     for (a, b), (_sa, sb) in zip(wf, ws):
-        final = sample(slow["time"], out_slow, [sb - 0.2e-9])[0]
-        residuals.append(abs(sample(fast["time"], out_fast, [b])[0] - final) / abs(step))
+        final = sample(slow["time"], out_slow, [sb - EDGE])[0]
+        residuals.append(abs(sample(fast["time"], out_fast, [b - EDGE])[0] - final) / abs(step))
         for tolerance in tolerances:
             try:
-                times[tolerance].append(settle_time(fast["time"], out_fast, a, b, final, step, tolerance))
+                times[tolerance].append(settle_time(fast["time"], out_fast, a, b - EDGE, final, step, tolerance))
             except NotSettled:
                 times[tolerance].append(None)
     return times, residuals, step

@@ -130,3 +130,30 @@ def test_settle_measures_int1_alone():
     with pytest.raises(KeyError):        # a record from the biquad read as INT1 alone: names differ
         settle.figures(fast, slow, VDD, alone=True)
     assert settle.main(["int2"]) == 1    # an unknown argument fails
+
+
+def kicked(record):
+    """The record with every output moved by 0.5 mV from 0.1 ns before each early phase's fall on
+    (the opening switch's feedthrough, in both runs alike)."""
+    t = record["time"]
+    falls = np.concatenate([crossings_of(t, record[name]) for name in ("v(xdut.p1e)", "v(xdut.p2e)")])
+    kick = 0.0005 * np.array([np.count_nonzero(falls - 0.1e-9 <= ti) for ti in t])
+    out = dict(record)
+    for name in ("v(voutp)", "v(xdut.o2p)"):
+        out[name] = record[name] + kick / 2
+    for name in ("v(voutn)", "v(xdut.o2n)"):
+        out[name] = record[name] - kick / 2
+    return out
+
+
+def crossings_of(t, v):
+    from muntjac.measure import crossings
+    return crossings(t, v, VDD / 2, "fall")
+
+
+def test_settle_reads_both_runs_before_the_early_phase_edge():
+    fast, slow = settle_record(settle.STEP_FAST, 50e-9, 1.5e-9), settle_record(settle.STEP_SLOW, 200e-9, 1.5e-9)
+    plain = settle.figures(fast, slow, VDD)
+    kick = settle.figures(kicked(fast), kicked(slow), VDD)   # 0.5 % of INT1's step, 1 % of INT2's
+    for name in ("settle_ns", "settle_int2_ns"):
+        assert kick[name] == pytest.approx(plain[name], abs=0.05)

@@ -88,3 +88,70 @@ simulations unless marked otherwise; the bench and corner that showed each are n
   own Python environment (seen through a .pth file), and signoff stopped on import. Fix: the
   numpy there was put back at its version, and requirements.txt pins numpy 2.4.6 with a scipy
   that accepts it, so installing the project's packages leaves it alone.
+
+## Sign-off runs and CI time
+
+- **The drawn INT1 simulated finger by finger**: Magic extracts each finger as a device, 894
+  devices for INT1's schematic 100 or so, and the biquad's transients slowed several times. Fix:
+  `layout/merge_fingers.py` merges each transistor's fingers back into one device (ng, summed
+  width, drain and source areas summed by net), every capacitor kept; signoff takes it as INT1's
+  extracted netlist (`extracted`, checked against the schematic). INT1 alone at slow_cold then
+  ran in 4.5 min, as its schematic did.
+- **reltol 1e-4 everywhere** cost about half of every transient: with KLU and reltol 1e-3 the tone
+  bench ran 2.4 times faster (typical: gain 0.0074 against 0.0075 dB, THD -91.7 against -90.1 dB,
+  power the same) and two offset samples moved by 0.02 mV. Fix: reltol 1e-3 with KLU in the
+  configurations; the two settling benches keep 1e-4 in their decks (their band is 0.26 mV).
+- **INT2 "not settled" at slow_hot** (`tb_int_settle`, after the switches became one fingered gate
+  each): 0.23 to 0.27 % left at the end of INT2's read phase. Cause: the measurement, not the
+  circuit. The fast run was read at the early phase's vdd/2 crossing and the slow run 0.2 ns
+  before it; the edge moves the output (feedthrough and injection of the opening switch, 0.2 mV)
+  from about 0.1 ns before the crossing, in both runs alike. 0.2 ns before the edge the two runs
+  differ by 0.011 %. Fix: both runs are read 0.2 ns before the early phase crosses vdd/2
+  (settle.EDGE), and a test with such a kick in both runs.
+- **tb_int1_settle's reference run ended inside a phase** (4.5 us, where the window search needs
+  the phase 1 after INT2's read phase): no value. Fix: 4.7 us, as tb_int_settle.
+- **The OTA's gain change at +/-120 mV read negative** at ff, 1.32 V, 0 C with wcs passives (the
+  gain rose by 0.02 %), below the row's minimum of 0 (`make crossings`). Fix: the row's figure is
+  the larger change either way, gain_change_pct; a gain that rises with the swing distorts too.
+
+## The OTA's cascode bias and noise (design-review F1, F2)
+
+- **Input cascodes at the crossing ff, 1.08 V, 85 C, low R** (`tb_ota_swing`): with the cascode
+  gates on a replica of the folding node (MSA, RA, MRC, RG) the input capacitance fell from 1952 to
+  938 fF, but the gain at +/-120 mV still fell 29.7 % (limit 10 %). Cause: the output stack, not
+  the input cascodes: with fixed cascode gate voltages of 0 to 0.2 V the drop stayed near 29 %; at
+  that corner the bottom sources (the bias unit's density, W 2 L 1 um) need about 0.32 V, the NMOS
+  cascode 0.14 V, and the PMOS cascode is left 0.085 V at +120 mV. Attempt 2: an NMOS cascode of
+  240/0.5 um with its replica 30/0.5 um and shorter RCN/RCP (and an input pair of W 240, L 0.13 um)
+  met the row there (9.7 %) but left INT2's coupled transfer 0.23 to 0.27 % short at slow_hot;
+  backed out. Open: a wider, lower-overdrive NMOS unit for vbn would free about 0.1 V (bias block,
+  OTA bottom sources and the CMFB's reference together).
+- **Replica with a vbn-gated NMOS sink**: the sink stops at its own 0.25 V Vdsat and lifts the
+  cascode gate at every corner (0.13 V at typical). Fix: a resistor load (RG).
+- **ngspice .noise with a points-per-summary count** keeps only the summary points in its noise
+  vectors: the noise command runs without it.
+- **Input capacitance read through the shared inputs** of the open-loop OTA and the
+  transconductance OTA counted two OTAs. Fix: one more OTA of its own in `tb_ota_loop`.
+- **Two `signoff sim` runs of one bench at once** clash on the build folder: `--out` a folder each.
+
+## Layout (layout/muntjac_int1.tcl)
+
+- Magic's own `array` command hides Tcl's `array`: the script uses dicts.
+- `botc 0` in the kit's MOS generator gave pSD.i, pSD.j and M1.b errors, and L 0.2 um gate pads sat
+  0.15 um apart: both gate rows kept, each joined with Metal1 and Metal2 bars.
+- Source and drain vias over 100 % of short fingers (W 2, L 1 um) left strip Metal2 0.10 to
+  0.185 um from the gate Metal2 (M2.b): `viasrc 60 viadrn 60`, strip Metal2 kept 0.21 um off.
+- A stale .mag of a generated device was read in place of the new one (false ThickGateOx, NBL and
+  Gat errors): `make layout` empties build/layout first.
+- `MASKHINTS_EXTBLOCK` came out as a 47 x 52 um box in Magic 8.3.629: KLayout adds the EXTBlock
+  over each rppd's poly grown by 0.18 um (`layout/rppd_extblock.py`).
+- Metal4 risers clashed between device rows and the capacitor arrays' drops: arrays drawn first,
+  devices stepped right, a check at the end refuses Metal4 of different nets too close.
+- Via pads of single-finger devices below minimum area (M2.d, M3.d): 0.4 um pads, gate bars at
+  least 0.6 um long.
+
+## Bias at the crossings
+
+See crossings/notes.md: the beta multiplier's PMOS diode left MN2 in triode at ss, 1.08 V, 85 C
+with bcs passives (85 uA against 125.5 uA); mended with a low-density core PMOS and vbp from its
+own diode.
