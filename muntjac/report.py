@@ -1,11 +1,13 @@
-"""The README's table of results, from a signoff run's spec/values.csv and the rows' limits.
+"""The README's tables of results, from signoff runs' spec/values.csv and the rows' limits.
 
-    python3 -m muntjac.report build/signoff/muntjac/spec/values.csv "signoff run, commit abc1234"
+    python3 -m muntjac.report table "the run" CONFIG:VALUES_CSV [CONFIG:VALUES_CSV ...]
+    python3 -m muntjac.report compare "the runs" SCHEMATIC_CSV EXTRACTED_CSV ROW [ROW ...]
 
-prints a Markdown table: one line a row of signoff/muntjac.toml (locked rows included), its limit,
-its value at each corner of the run, and whether the row is met there; rows with no value in the
-run say so. The caller names the run that made the figures; all are schematic unless the CSV's
-netlist column says otherwise.
+`table` prints one line a row of each configuration (locked rows included): its limit, its value
+at each corner of the run, what it was simulated on (the CSV's netlist column: schematic,
+extracted), and whether it is met there; rows with no value in the run say so. `compare` prints,
+for the named rows, the value at each corner on the schematic and on the extracted layout side by
+side. The caller names the runs that made the figures.
 """
 
 import csv
@@ -33,41 +35,85 @@ def limit(row):
     return " and ".join(parts) + (" (stretch)" if row.get("stretch") else "")
 
 
-def table(values_csv, config, run):
+def read_values(values_csv):
+    """{row: {corner: [(value, where, netlist)]}} from a values.csv."""
     values = {}
     with open(values_csv, newline="") as stream:
-        for entry in csv.DictReader(stream):
+        reader = csv.DictReader(stream)
+        if not reader.fieldnames or not {"row", "where", "value", "netlist"} <= set(reader.fieldnames):
+            raise ValueError(f"{values_csv}: not a values.csv (columns {reader.fieldnames})")
+        for entry in reader:
             corner = entry["where"].split(",")[0].split()[0]
-            values.setdefault(entry["row"], {}).setdefault(corner, []).append((float(entry["value"]), entry["where"], entry["netlist"]))
-    lines = [f"Figures from {run}; every value is a schematic simulation unless marked.", "",
-             "| row | figure | limit | unit | " + " | ".join(CORNERS) + " | met |", "|---" * (5 + len(CORNERS)) + "|"]
-    for row in rows(config):
-        name, got = row["name"], values.get(row["name"], {})
-        cells, met = [], True
+            values.setdefault(entry["row"], {}).setdefault(corner, []).append(
+                (float(entry["value"]), entry["where"], entry["netlist"]))
+    return values
+
+
+def cell(row, found):
+    """(text, met) of one corner's values against the row's limits."""
+    numbers = [value for value, _, _ in found]
+    ok = all((row.get("min") is None or v >= row["min"]) and (row.get("max") is None or v <= row["max"]) for v in numbers)
+    text = " / ".join(f"{v:.4g}" for v in numbers) if len(numbers) <= 2 else \
+        f"{min(numbers):.4g} to {max(numbers):.4g} ({len(numbers)} cases)"
+    if "sigma" in found[0][1] or "samples" in found[0][1]:
+        text += " (" + found[0][1].split(",", 1)[1].strip() + ")"
+    return text + ("" if ok else " (missed)"), ok
+
+
+def table(pairs, run):
+    """pairs: [(config, values_csv)]."""
+    lines = [f"Figures from {run}.", "",
+             "| row | figure | limit | unit | " + " | ".join(CORNERS) + " | simulated on | met |",
+             "|---" * (6 + len(CORNERS)) + "|"]
+    for config, values_csv in pairs:
+        values = read_values(values_csv)
+        for row in rows(config):
+            name, got = row["name"], values.get(row["name"], {})
+            cells, met, kinds = [], True, set()
+            for corner in CORNERS:
+                found = got.get(corner, [])
+                if not found:
+                    cells.append("")
+                    continue
+                text, ok = cell(row, found)
+                met &= ok
+                kinds |= {netlist for _, _, netlist in found}
+                cells.append(text)
+            status = "no value" if not got else ("met" if met else "missed")
+            lines.append(f"| {name} | {row.get('figure', '')} | {limit(row)} | {row.get('unit', '')} | "
+                         + " | ".join(cells) + f" | {', '.join(sorted(kinds))} | {status} |")
+    return "\n".join(lines)
+
+
+def compare(schematic_csv, extracted_csv, names, run):
+    sch, ext = read_values(schematic_csv), read_values(extracted_csv)
+    lines = [f"Figures from {run}.", "", "| row | corner | schematic | extracted |", "|---|---|---|---|"]
+    for name in names:
         for corner in CORNERS:
-            found = got.get(corner, [])
-            if not found:
-                cells.append("")
+            a, b = sch.get(name, {}).get(corner), ext.get(name, {}).get(corner)
+            if not a and not b:
                 continue
-            numbers = [value for value, _, _ in found]
-            ok = all((row.get("min") is None or v >= row["min"]) and (row.get("max") is None or v <= row["max"]) for v in numbers)
-            met &= ok
-            text = " / ".join(f"{v:.4g}" for v in numbers) if len(numbers) <= 2 else \
-                f"{min(numbers):.4g} to {max(numbers):.4g} ({len(numbers)} cases)"
-            if "sigma" in found[0][1] or "samples" in found[0][1]:
-                text += " (" + found[0][1].split(",", 1)[1].strip() + ")"
-            cells.append(text + ("" if ok else " (missed)"))
-        status = "no value" if not got else ("met" if met else "missed")
-        lines.append(f"| {name} | {row.get('figure', '')} | {limit(row)} | {row.get('unit', '')} | " + " | ".join(cells) + f" | {status} |")
+            show = lambda found: " / ".join(f"{v:.4g}" for v, _, _ in found) if found else "not run"
+            lines.append(f"| {name} | {corner} | {show(a)} | {show(b)} |")
     return "\n".join(lines)
 
 
 def main(argv):
-    if len(argv) < 3:
-        print("usage: python3 -m muntjac.report VALUES_CSV 'the run that made them' [CONFIG]")
-        return 2
-    print(table(argv[1], argv[3] if len(argv) > 3 else "signoff/muntjac.toml", argv[2]))
-    return 0
+    try:
+        if len(argv) >= 4 and argv[1] == "table":
+            pairs = [tuple(arg.split(":", 1)) for arg in argv[3:]]
+            if any(len(pair) != 2 for pair in pairs):
+                raise ValueError("each source is CONFIG:VALUES_CSV")
+            print(table(pairs, argv[2]))
+            return 0
+        if len(argv) >= 6 and argv[1] == "compare":
+            print(compare(argv[3], argv[4], argv[5:], argv[2]))
+            return 0
+    except (OSError, ValueError, KeyError) as error:
+        print(f"report: {error}", file=sys.stderr)
+        return 1
+    print(__doc__.split("\n\n")[1], file=sys.stderr)
+    return 2
 
 
 if __name__ == "__main__":

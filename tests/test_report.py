@@ -1,18 +1,45 @@
-"""The README's results table marks each corner's value against the row's limits."""
+"""The README's results tables mark each corner's value against the row's limits."""
+
+import pytest
 
 from muntjac import report
 
 
-def test_table_marks_values_against_limits_and_rows_without_values(tmp_path):
+def files(tmp_path):
     limits = tmp_path / "limits.toml"
     limits.write_text('[[spec]]\nname = "gain"\nfigure = "b.gain_db"\nmin = -0.5\nmax = 0.5\nunit = "dB"\n')
     config = tmp_path / "config.toml"
     config.write_text(f'include = "{limits}"\n[[spec]]\nname = "noise"\nfigure = "n.uv"\nmax = 200\n')
     values = tmp_path / "values.csv"
-    values.write_text("row,where,value,unit,netlist\ngain,typical,0.1,dB,schematic\ngain,slow_hot,0.7,dB,schematic\n")
-    text = report.table(values, config, "a test run")
+    values.write_text("row,where,value,unit,netlist\ngain,typical,0.1,dB,extracted\ngain,slow_hot,0.7,dB,extracted\n")
+    return config, values
+
+
+def test_table_marks_values_against_limits_and_rows_without_values(tmp_path):
+    config, values = files(tmp_path)
+    text = report.table([(config, values)], "a test run")
     gain = next(line for line in text.splitlines() if line.startswith("| gain "))
     noise = next(line for line in text.splitlines() if line.startswith("| noise "))
-    assert "| 0.1 |" in gain and "0.7 (missed)" in gain and gain.endswith("| missed |")
+    assert "| 0.1 |" in gain and "0.7 (missed)" in gain and gain.endswith("| extracted | missed |")
     assert noise.endswith("| no value |")
     assert "a test run" in text
+
+
+def test_compare_puts_schematic_and_extracted_side_by_side_in_that_order(tmp_path):
+    sch, ext = tmp_path / "s.csv", tmp_path / "e.csv"
+    sch.write_text("row,where,value,unit,netlist\ngain,typical,0.25,dB,schematic\n")
+    ext.write_text("row,where,value,unit,netlist\ngain,typical,0.75,dB,extracted\ngain,fast_cold,0.5,dB,extracted\n")
+    lines = report.compare(sch, ext, ["gain"], "runs").splitlines()
+    assert "| gain | typical | 0.25 | 0.75 |" in lines
+    assert "| gain | fast_cold | not run | 0.5 |" in lines
+
+
+def test_garbled_or_missing_values_fail(tmp_path):
+    config, _ = files(tmp_path)
+    bad = tmp_path / "bad.csv"
+    bad.write_text("a,b\n1,2\n")
+    with pytest.raises(ValueError):
+        report.table([(config, bad)], "run")
+    assert report.main(["report", "table", "run", f"{config}:{tmp_path / 'none.csv'}"]) == 1
+    assert report.main(["report", "table", "run", "no-colon"]) == 1
+    assert report.main(["report"]) == 2
