@@ -3,8 +3,9 @@
 # from the project's root; writes build/gds/muntjac_int1.gds (cells in build/layout).
 #
 # Floorplan, bottom to top:
-#   OTA NMOS row (bottom sources, cascodes, bias branches, the two rppd)   \ risers up to channel C2
+#   OTA NMOS row (bottom sources, cascodes, bias branches, the four rppd)  \ risers up to channel C2
 #   OTA PMOS row (top sources, tail, interdigitated input pair, cascodes)  /
+#     the input cascodes' replica bias: MSA beside its copy MPL, MRC beside MC1/MC2
 #   channel C2: the OTA's nets, one Metal3 track each
 #   row B: the array's switches (muntjac_sw), its three NMOS a side, the CMFB's transmission gates
 #   channel C1: every net of row B, the capacitor array and the ports
@@ -35,6 +36,8 @@ set SC_N   {5 0.2 4}
 # muntjac_ota
 set OTA_MBL  {2 1 1}       ;# vbpl mirror input from vbn
 set OTA_MPL  {12 0.5 2}    ;# diode of the top-source mirror
+set OTA_MSA  {12 0.5 2}    ;# input-cascode replica's source, a copy of MPL beside it
+set OTA_MRC  {5 0.15 1}    ;# input-cascode replica diode, bulk on tail like MC1/MC2
 set OTA_MT   {12 0.5 84}   ;# tail (w=1008u)
 set OTA_MRP  {10 0.3 3}    ;# PMOS cascode-bias replica
 set OTA_MBP  {1 1 1}
@@ -52,6 +55,8 @@ set OTA_MB1U 5
 set OTA_MB2  {2 1 2}       ;# bottom sources on vbn (w=4u ng=2)
 set OTA_RCP  {0.5 38.6}    ;# rppd w l
 set OTA_RCN  {0.5 45}
+set OTA_RA   {0.5 50}      ;# input-cascode replica: source resistor (ra to vss)
+set OTA_RG   {0.5 10}      ;# input-cascode replica: gate resistor (vgc to vss)
 # muntjac_sc1 capacitors: unit side in um (each capacitor keeps the schematic's unit, all on one pitch)
 set CU(A) 10.0     ;# C2  13 units
 set CU(B) 10.0     ;# C3  13 units
@@ -433,6 +438,7 @@ proc cmfb_half {x y h ch} {
 # The OTA's PMOS row: mirror, tail, input pair (ABBA ABBA with dummies), cascodes, output branch.
 proc ota_prow {x y ch} {
     set x [mos p $::OTA_MPL $x $y vbpl vbpl vdd vdd $ch]
+    set x [mos p $::OTA_MSA $x $y ra vbpl vdd vdd $ch]
     set x [mos p $::OTA_MT $x $y tail vbpl vdd vdd $ch]
     set x [mos p $::OTA_MPN $x $y vcn vbp vdd vdd $ch]
     set x [mos p $::OTA_MRP $x $y vcp vcp rp vdd $ch]
@@ -444,9 +450,10 @@ proc ota_prow {x y ch} {
     }
     set x [mos p $dum $x $y tail tail tail tail $ch]
     foreach u {A B B A} {
-        if {$u eq "A"} { set x [mos p $::OTA_MC $x $y fn vss dn tail $ch] } \
-        else           { set x [mos p $::OTA_MC $x $y fp vss dp tail $ch] }
+        if {$u eq "A"} { set x [mos p $::OTA_MC $x $y fn vgc dn tail $ch] } \
+        else           { set x [mos p $::OTA_MC $x $y fp vgc dp tail $ch] }
     }
+    set x [mos p $::OTA_MRC $x $y vgc vgc ra tail $ch]
     set x [mos p $::OTA_MTo $x $y tp vbpl vdd vdd $ch]
     set x [mos p $::OTA_MCP $x $y o1p vcp tp vdd $ch]
     set x [mos p $::OTA_MCP $x $y o1n vcp tn vdd $ch]
@@ -457,6 +464,8 @@ proc ota_prow {x y ch} {
 proc ota_nrow {x y ch} {
     set x [res $::OTA_RCP $x $y vdd rp vss $ch]
     set x [res $::OTA_RCN $x $y rn vss vss $ch]
+    set x [res $::OTA_RA $x $y ra vss vss $ch]
+    set x [res $::OTA_RG $x $y vgc vss vss $ch]
     set x [mos n $::OTA_MBL $x $y vbpl vbn vss vss $ch]
     set x [mos n $::OTA_MBP $x $y vcp vbn vss vss $ch]
     set x [mos n $::OTA_MRN $x $y vcn vcn rn vss $ch]
@@ -551,7 +560,7 @@ proc cmfb_caps {x0 y0 ch} {
 set PORTS {vdd vss vcm vsum vbp vbn vinp vinn o1p o1n o2p o2n p1 p1b p2 p2b p1e p2e}
 # channel C2 (the OTA) and C1 (the rest); C1's summing-node tracks lie at the top, next to the
 # array, and its phase tracks at the bottom, with the supplies and quiet nets between.
-set C2NETS {vss vdd vbn vbp vcmfb vbpl vcp vcn rp rn tp tn tail dn dp fn fp o1p o1n xp xn}
+set C2NETS {vss vdd vbn vbp vcmfb vbpl vcp vcn rp rn ra vgc tp tn tail dn dp fn fp o1p o1n xp xn}
 set C1NETS {p1e p2e p1 p1b p2 p2b vdd vss vbn vcm vsum vinp vinn o2p o2n}
 # channel C0, between C1 and the arrays: the capacitors' nets, the summing nodes at the top
 set C0NETS {vcmfb gap oap gbp obp gan oan gbn obn cinlp cinln cdlp cdln c21lp c21ln
@@ -571,10 +580,10 @@ proc main {} {
     set ::M4 {}
     set ::KEYS {}
     set ::RES {}
-    # heights: OTA NMOS row 0..; its tallest device is the 45 um rppd
+    # heights: OTA NMOS row 0..; its tallest device is the 50 um rppd
     set ::ROWTOP -1e9
     set yN 0.0
-    set yP 48.0
+    set yP 53.0
     set yC2 [expr {$yP + 17.0}]
     channel C2 $yC2 $::C2NETS
     set yB [expr {$::CHTOP(C2) + 2.0}]
