@@ -512,8 +512,11 @@ proc capunit {u xc yc top bot xt xb ch} {
 proc cap_array {x0 y0 ch} {
     set nets(A) {l1 o1}; set nets(B) {x b1}; set nets(I) {b1 cinl}; set nets(D) {b1 cdl}
     set nets(K) {b1 c21l}; set nets(M) {o1 cdl}; set nets(X) {vss vss}
-    # the Metal4 line of each net in a unit's column, by offset from the unit's centre
-    set slot {l1 x b1 o1 cinl cdl c21l vss}
+    # the Metal4 line of each net in a unit's column, by offset from the unit's centre: the
+    # summing node x nearest the unit with two slots left empty beside it (its coupling to the
+    # other lines), the top plates' nets before the bottom plates' (TopMetal1 pads keep their
+    # spacing to the next unit), "." an empty slot
+    set slot {x . . l1 b1 o1 vss cinl cdl c21l}
     set rows {}
     foreach line $::CAPMAP { lappend rows [split [string map {" " ""} $line] ""] }
     set nr [llength $rows]
@@ -559,12 +562,14 @@ proc cmfb_caps {x0 y0 ch} {
 # ---------------------------------------------------------------- INT1
 set PORTS {vdd vss vcm vsum vbp vbn vinp vinn o1p o1n o2p o2n p1 p1b p2 p2b p1e p2e}
 # channel C2 (the OTA) and C1 (the rest); C1's summing-node tracks lie at the top, next to the
-# array, and its phase tracks at the bottom, with the supplies and quiet nets between.
-set C2NETS {vss vdd vbn vbp vcmfb vbpl vcp vcn rp rn ra vgc tp tn tail dn dp fn fp o1p o1n xp xn}
+# array, and its phase tracks at the bottom, with the supplies and quiet nets between. A "."
+# is an empty track: the summing nodes xp, xn have one on each side (their coupling).
+set C2NETS {vss vdd vbn vbp vcmfb vbpl vcp vcn rp rn ra vgc tp tn tail dn dp fn fp o1p o1n
+            . xp . xn}
 set C1NETS {p1e p2e p1 p1b p2 p2b vdd vss vbn vcm vsum vinp vinn o2p o2n}
 # channel C0, between C1 and the arrays: the capacitors' nets, the summing nodes at the top
 set C0NETS {vcmfb gap oap gbp obp gan oan gbn obn cinlp cinln cdlp cdln c21lp c21ln
-            o1p o1n l1p l1n b1p b1n xp xn vss}
+            o1p o1n l1p l1n b1p b1n . xp . xn . vss}
 # spines on the left, through row B's left end: net and the channels it joins
 set SPINES {vdd {C2 C1} vss {C2 C1 C0} vbn {C2 C1} vcmfb {C2 C0} o1p {C2 C0} o1n {C2 C0}
             xp {C2 C0} xn {C2 C0}}
