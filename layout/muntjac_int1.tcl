@@ -8,11 +8,14 @@
 #     the input cascodes' replica bias: MSA beside its copy MPL, MRC beside MC1/MC2
 #   channel C2: the OTA's nets, one Metal3 track each
 #   row B: the array's switches (muntjac_sw), its three NMOS a side, the CMFB's transmission gates
-#   channel C1: every net of row B, the capacitor array and the ports
+#   channel C1: row B's phases, supplies, references and inputs, and the ports
+#   channel C0: the capacitors' nets, the summing nodes at its top
 #   the CMFB's six capacitors (left) and the common-centroid array of both halves (right)
 # Wiring: every device terminal is brought to Metal4 and runs up (a riser) to its net's Metal3
-# track in the channel above; capacitor units drop down on Metal4 to channel C1. A few Metal4
-# spines join C2 to C1 on the left. Metal1/2 stay inside devices, Metal5 and TopMetal1 inside
+# track in the channel above; capacitor units drop down on Metal4 to channel C0. A few Metal4
+# spines join C2 to C1 and C0 on the left. The summing nodes xp, xn are kept short: their two
+# spines stand at the input pair's right end, beside the two switches Mlx in the middle of row
+# B; in channels and array columns they have an empty track or slot on each side. Metal1/2 stay inside devices, Metal5 and TopMetal1 inside
 # the capacitor arrays. The arrays are drawn first; a device whose risers would meet a Metal4 line
 # already drawn moves right in 0.5 um steps; a check at the end refuses two Metal4 lines of
 # different nets too close. Every port of muntjac_int1 is labelled on its Metal3 track, in the
@@ -411,10 +414,14 @@ proc tg {x y a b en enb ch} {
     set x [mos n $::TG_N $x $y $a $en $b vss $ch]
     return [mos p $::TG_P $x $y $b $enb $a vdd $ch]
 }
-# muntjac_sc1's devices of one half (h = p or n): three NMOS and six switches.
+# muntjac_sc1's switch Mlx of one half (h = p or n), from l1 to the summing node x: the two
+# stand together in the middle of row B, over the OTA's input pair.
+proc mlx {x y h ch} {
+    return [mos n $::SC_N $x $y l1$h p2e x$h vss $ch]
+}
+# muntjac_sc1's other devices of one half: two NMOS and six switches.
 proc sc1_half {x y h ch} {
     set o [expr {$h eq "p" ? "n" : "p"}]
-    set x [mos n $::SC_N $x $y l1$h p2e x$h vss $ch]     ;# Mlx: the summing node first
     set x [mos n $::SC_N $x $y b1$h p2e vsum vss $ch]    ;# Mbv
     set x [mos n $::SC_N $x $y l1$h p1e b1$h vss $ch]    ;# Mlb
     set x [sw $x $y vin$h cinl$h p2 p2b $ch]             ;# Cin's switches
@@ -571,8 +578,16 @@ set C1NETS {p1e p2e p1 p1b p2 p2b vdd vss vbn vcm vsum vinp vinn o2p o2n}
 set C0NETS {vcmfb gap oap gbp obp gan oan gbn obn cinlp cinln cdlp cdln c21lp c21ln
             o1p o1n l1p l1n b1p b1n . xp . xn . vss}
 # spines on the left, through row B's left end: net and the channels it joins
-set SPINES {vdd {C2 C1} vss {C2 C1 C0} vbn {C2 C1} vcmfb {C2 C0} o1p {C2 C0} o1n {C2 C0}
-            xp {C2 C0} xn {C2 C0}}
+set SPINES {vdd {C2 C1} vss {C2 C1 C0} vbn {C2 C1} vcmfb {C2 C0} o1p {C2 C0} o1n {C2 C0}}
+# the summing nodes' spines stand at the right end of the input pair, beside the two Mlx, in
+# the first place free of Metal4 from C2 up to C0
+proc xspine {net} {
+    set lo [expr {[ty C2 $net] - 0.15}]
+    set hi [expr {[ty C0 $net] + 0.15}]
+    set x $::HI(C2,$net)
+    while {![free $x {0} $lo $hi]} { set x [expr {$x + 0.5}] }
+    spine $net $x {C2 C0}
+}
 
 # Draw in order: channels are set before any riser, so rows are laid out from fixed heights.
 set TOP muntjac_int1
@@ -601,6 +616,8 @@ proc main {} {
     set xa [cmfb_caps [expr {$xs + 8.0}] $yA C0]
     cap_array [expr {$xa + 4.0}] $yA C0
     set x [sc1_half $xs $yB p {C1 C0}]
+    set x [mlx $x $yB p {C1 C0}]
+    set x [mlx $x $yB n {C1 C0}]
     set x [sc1_half $x $yB n {C1 C0}]
     set x [cmfb_half $x $yB p {C1 C0}]
     set x [cmfb_half $x $yB n {C1 C0}]
@@ -608,6 +625,8 @@ proc main {} {
     ota_nrow $xs $yN C2
     set i 0
     foreach {n chs} $::SPINES { spine $n [expr {1.0 + 0.7 * $i}] $chs; incr i }
+    xspine xp
+    xspine xn
     draw_tracks
     check_m4
     # ports: a label on each port's track, at its left end
