@@ -24,7 +24,10 @@
 # .mag of one would be read in place of the new one, so `make layout` starts from an empty
 # build/layout.
 # Checked: `signoff run signoff/muntjac_int1.toml --only drc,lvs` (DRC zero, LVS matched) and
-# `signoff extract signoff/muntjac_int1.toml muntjac_int1`; not yet simulated extracted.
+# `signoff extract signoff/muntjac_int1.toml muntjac_int1`: 173 fF (xp) and 186 fF (xn) of wiring
+# capacitance on the summing nodes. Simulated extracted: tb_int1_settle at slow_hot only, whose
+# post stops on its slow record (it ends inside a third phase that INT1 alone does not use); its
+# two INT1 phases read from that record settle within 0.2 % in 17.8 ns, 0.1 % in 19.9 ns.
 
 # ---------------------------------------------------------------- sizes (build/xschem/*.spice)
 # Each MOS is {w l nf}: w is one finger's width (schematic w / ng), l the length, nf = ng.
