@@ -3,15 +3,19 @@
 # from the project's root; writes build/gds/muntjac_int1.gds (cells in build/layout).
 #
 # Floorplan, bottom to top:
-#   OTA NMOS row (bottom sources, cascodes, bias branches, the two rppd)   \ risers up to channel C2
+#   OTA NMOS row (bottom sources, cascodes, bias branches, the four rppd)  \ risers up to channel C2
 #   OTA PMOS row (top sources, tail, interdigitated input pair, cascodes)  /
+#     the input cascodes' replica bias: MSA beside its copy MPL, MRC beside MC1/MC2
 #   channel C2: the OTA's nets, one Metal3 track each
 #   row B: the array's switches (muntjac_sw), its three NMOS a side, the CMFB's transmission gates
-#   channel C1: every net of row B, the capacitor array and the ports
+#   channel C1: row B's phases, supplies, references and inputs, and the ports
+#   channel C0: the capacitors' nets, the summing nodes at its top
 #   the CMFB's six capacitors (left) and the common-centroid array of both halves (right)
 # Wiring: every device terminal is brought to Metal4 and runs up (a riser) to its net's Metal3
-# track in the channel above; capacitor units drop down on Metal4 to channel C1. A few Metal4
-# spines join C2 to C1 on the left. Metal1/2 stay inside devices, Metal5 and TopMetal1 inside
+# track in the channel above; capacitor units drop down on Metal4 to channel C0. A few Metal4
+# spines join C2 to C1 and C0 on the left. The summing nodes xp, xn are kept short: their two
+# spines stand at the input pair's right end, beside the two switches Mlx in the middle of row
+# B; in channels and array columns they have an empty track or slot on each side. Metal1/2 stay inside devices, Metal5 and TopMetal1 inside
 # the capacitor arrays. The arrays are drawn first; a device whose risers would meet a Metal4 line
 # already drawn moves right in 0.5 um steps; a check at the end refuses two Metal4 lines of
 # different nets too close. Every port of muntjac_int1 is labelled on its Metal3 track, in the
@@ -20,7 +24,10 @@
 # .mag of one would be read in place of the new one, so `make layout` starts from an empty
 # build/layout.
 # Checked: `signoff run signoff/muntjac_int1.toml --only drc,lvs` (DRC zero, LVS matched) and
-# `signoff extract signoff/muntjac_int1.toml muntjac_int1`; not yet simulated extracted.
+# `signoff extract signoff/muntjac_int1.toml muntjac_int1`: 173 fF (xp) and 186 fF (xn) of wiring
+# capacitance on the summing nodes. Simulated extracted: tb_int1_settle at slow_hot only, whose
+# post stops on its slow record (it ends inside a third phase that INT1 alone does not use); its
+# two INT1 phases read from that record settle within 0.2 % in 17.8 ns, 0.1 % in 19.9 ns.
 
 # ---------------------------------------------------------------- sizes (build/xschem/*.spice)
 # Each MOS is {w l nf}: w is one finger's width (schematic w / ng), l the length, nf = ng.
@@ -35,6 +42,8 @@ set SC_N   {5 0.2 4}
 # muntjac_ota
 set OTA_MBL  {2 1 1}       ;# vbpl mirror input from vbn
 set OTA_MPL  {12 0.5 2}    ;# diode of the top-source mirror
+set OTA_MSA  {12 0.5 2}    ;# input-cascode replica's source, a copy of MPL beside it
+set OTA_MRC  {5 0.15 1}    ;# input-cascode replica diode, bulk on tail like MC1/MC2
 set OTA_MT   {12 0.5 84}   ;# tail (w=1008u)
 set OTA_MRP  {10 0.3 3}    ;# PMOS cascode-bias replica
 set OTA_MBP  {1 1 1}
@@ -52,6 +61,8 @@ set OTA_MB1U 5
 set OTA_MB2  {2 1 2}       ;# bottom sources on vbn (w=4u ng=2)
 set OTA_RCP  {0.5 38.6}    ;# rppd w l
 set OTA_RCN  {0.5 45}
+set OTA_RA   {0.5 50}      ;# input-cascode replica: source resistor (ra to vss)
+set OTA_RG   {0.5 10}      ;# input-cascode replica: gate resistor (vgc to vss)
 # muntjac_sc1 capacitors: unit side in um (each capacitor keeps the schematic's unit, all on one pitch)
 set CU(A) 10.0     ;# C2  13 units
 set CU(B) 10.0     ;# C3  13 units
@@ -406,10 +417,14 @@ proc tg {x y a b en enb ch} {
     set x [mos n $::TG_N $x $y $a $en $b vss $ch]
     return [mos p $::TG_P $x $y $b $enb $a vdd $ch]
 }
-# muntjac_sc1's devices of one half (h = p or n): three NMOS and six switches.
+# muntjac_sc1's switch Mlx of one half (h = p or n), from l1 to the summing node x: the two
+# stand together in the middle of row B, over the OTA's input pair.
+proc mlx {x y h ch} {
+    return [mos n $::SC_N $x $y l1$h p2e x$h vss $ch]
+}
+# muntjac_sc1's other devices of one half: two NMOS and six switches.
 proc sc1_half {x y h ch} {
     set o [expr {$h eq "p" ? "n" : "p"}]
-    set x [mos n $::SC_N $x $y l1$h p2e x$h vss $ch]     ;# Mlx: the summing node first
     set x [mos n $::SC_N $x $y b1$h p2e vsum vss $ch]    ;# Mbv
     set x [mos n $::SC_N $x $y l1$h p1e b1$h vss $ch]    ;# Mlb
     set x [sw $x $y vin$h cinl$h p2 p2b $ch]             ;# Cin's switches
@@ -433,6 +448,7 @@ proc cmfb_half {x y h ch} {
 # The OTA's PMOS row: mirror, tail, input pair (ABBA ABBA with dummies), cascodes, output branch.
 proc ota_prow {x y ch} {
     set x [mos p $::OTA_MPL $x $y vbpl vbpl vdd vdd $ch]
+    set x [mos p $::OTA_MSA $x $y ra vbpl vdd vdd $ch]
     set x [mos p $::OTA_MT $x $y tail vbpl vdd vdd $ch]
     set x [mos p $::OTA_MPN $x $y vcn vbp vdd vdd $ch]
     set x [mos p $::OTA_MRP $x $y vcp vcp rp vdd $ch]
@@ -444,9 +460,10 @@ proc ota_prow {x y ch} {
     }
     set x [mos p $dum $x $y tail tail tail tail $ch]
     foreach u {A B B A} {
-        if {$u eq "A"} { set x [mos p $::OTA_MC $x $y fn vss dn tail $ch] } \
-        else           { set x [mos p $::OTA_MC $x $y fp vss dp tail $ch] }
+        if {$u eq "A"} { set x [mos p $::OTA_MC $x $y fn vgc dn tail $ch] } \
+        else           { set x [mos p $::OTA_MC $x $y fp vgc dp tail $ch] }
     }
+    set x [mos p $::OTA_MRC $x $y vgc vgc ra tail $ch]
     set x [mos p $::OTA_MTo $x $y tp vbpl vdd vdd $ch]
     set x [mos p $::OTA_MCP $x $y o1p vcp tp vdd $ch]
     set x [mos p $::OTA_MCP $x $y o1n vcp tn vdd $ch]
@@ -457,6 +474,8 @@ proc ota_prow {x y ch} {
 proc ota_nrow {x y ch} {
     set x [res $::OTA_RCP $x $y vdd rp vss $ch]
     set x [res $::OTA_RCN $x $y rn vss vss $ch]
+    set x [res $::OTA_RA $x $y ra vss vss $ch]
+    set x [res $::OTA_RG $x $y vgc vss vss $ch]
     set x [mos n $::OTA_MBL $x $y vbpl vbn vss vss $ch]
     set x [mos n $::OTA_MBP $x $y vcp vbn vss vss $ch]
     set x [mos n $::OTA_MRN $x $y vcn vcn rn vss $ch]
@@ -503,8 +522,11 @@ proc capunit {u xc yc top bot xt xb ch} {
 proc cap_array {x0 y0 ch} {
     set nets(A) {l1 o1}; set nets(B) {x b1}; set nets(I) {b1 cinl}; set nets(D) {b1 cdl}
     set nets(K) {b1 c21l}; set nets(M) {o1 cdl}; set nets(X) {vss vss}
-    # the Metal4 line of each net in a unit's column, by offset from the unit's centre
-    set slot {l1 x b1 o1 cinl cdl c21l vss}
+    # the Metal4 line of each net in a unit's column, by offset from the unit's centre: the
+    # summing node x nearest the unit with two slots left empty beside it (its coupling to the
+    # other lines), the top plates' nets before the bottom plates' (TopMetal1 pads keep their
+    # spacing to the next unit), "." an empty slot
+    set slot {x . . l1 b1 o1 vss cinl cdl c21l}
     set rows {}
     foreach line $::CAPMAP { lappend rows [split [string map {" " ""} $line] ""] }
     set nr [llength $rows]
@@ -550,15 +572,25 @@ proc cmfb_caps {x0 y0 ch} {
 # ---------------------------------------------------------------- INT1
 set PORTS {vdd vss vcm vsum vbp vbn vinp vinn o1p o1n o2p o2n p1 p1b p2 p2b p1e p2e}
 # channel C2 (the OTA) and C1 (the rest); C1's summing-node tracks lie at the top, next to the
-# array, and its phase tracks at the bottom, with the supplies and quiet nets between.
-set C2NETS {vss vdd vbn vbp vcmfb vbpl vcp vcn rp rn tp tn tail dn dp fn fp o1p o1n xp xn}
+# array, and its phase tracks at the bottom, with the supplies and quiet nets between. A "."
+# is an empty track: the summing nodes xp, xn have one on each side (their coupling).
+set C2NETS {vss vdd vbn vbp vcmfb vbpl vcp vcn rp rn ra vgc tp tn tail dn dp fn fp o1p o1n
+            . xp . xn}
 set C1NETS {p1e p2e p1 p1b p2 p2b vdd vss vbn vcm vsum vinp vinn o2p o2n}
 # channel C0, between C1 and the arrays: the capacitors' nets, the summing nodes at the top
 set C0NETS {vcmfb gap oap gbp obp gan oan gbn obn cinlp cinln cdlp cdln c21lp c21ln
-            o1p o1n l1p l1n b1p b1n xp xn vss}
+            o1p o1n l1p l1n b1p b1n . xp . xn . vss}
 # spines on the left, through row B's left end: net and the channels it joins
-set SPINES {vdd {C2 C1} vss {C2 C1 C0} vbn {C2 C1} vcmfb {C2 C0} o1p {C2 C0} o1n {C2 C0}
-            xp {C2 C0} xn {C2 C0}}
+set SPINES {vdd {C2 C1} vss {C2 C1 C0} vbn {C2 C1} vcmfb {C2 C0} o1p {C2 C0} o1n {C2 C0}}
+# the summing nodes' spines stand at the right end of the input pair, beside the two Mlx, in
+# the first place free of Metal4 from C2 up to C0
+proc xspine {net} {
+    set lo [expr {[ty C2 $net] - 0.15}]
+    set hi [expr {[ty C0 $net] + 0.15}]
+    set x $::HI(C2,$net)
+    while {![free $x {0} $lo $hi]} { set x [expr {$x + 0.5}] }
+    spine $net $x {C2 C0}
+}
 
 # Draw in order: channels are set before any riser, so rows are laid out from fixed heights.
 set TOP muntjac_int1
@@ -571,10 +603,10 @@ proc main {} {
     set ::M4 {}
     set ::KEYS {}
     set ::RES {}
-    # heights: OTA NMOS row 0..; its tallest device is the 45 um rppd
+    # heights: OTA NMOS row 0..; its tallest device is the 50 um rppd
     set ::ROWTOP -1e9
     set yN 0.0
-    set yP 48.0
+    set yP 53.0
     set yC2 [expr {$yP + 17.0}]
     channel C2 $yC2 $::C2NETS
     set yB [expr {$::CHTOP(C2) + 2.0}]
@@ -587,6 +619,8 @@ proc main {} {
     set xa [cmfb_caps [expr {$xs + 8.0}] $yA C0]
     cap_array [expr {$xa + 4.0}] $yA C0
     set x [sc1_half $xs $yB p {C1 C0}]
+    set x [mlx $x $yB p {C1 C0}]
+    set x [mlx $x $yB n {C1 C0}]
     set x [sc1_half $x $yB n {C1 C0}]
     set x [cmfb_half $x $yB p {C1 C0}]
     set x [cmfb_half $x $yB n {C1 C0}]
@@ -594,6 +628,8 @@ proc main {} {
     ota_nrow $xs $yN C2
     set i 0
     foreach {n chs} $::SPINES { spine $n [expr {1.0 + 0.7 * $i}] $chs; incr i }
+    xspine xp
+    xspine xn
     draw_tracks
     check_m4
     # ports: a label on each port's track, at its left end
