@@ -65,7 +65,7 @@ build/lvs/muntjac_int1.spice: spice/muntjac_int1.spice layout/lvsnet.py $(INT1LE
 pex: build/pex/muntjac_int1.spice
 build/pex/muntjac_int1.spice: build/gds/muntjac_int1.gds build/lvs/muntjac_int1.spice layout/merge_fingers.py
 	@mkdir -p build/pex
-	signoff extract signoff/muntjac_int1.toml muntjac_int1 > build/pex/extract.log 2>&1 \
+	signoff extract -D pex= signoff/muntjac_int1.toml muntjac_int1 > build/pex/extract.log 2>&1 \
 	  || { tail -20 build/pex/extract.log; exit 1; }
 	$(PYTHON) layout/merge_fingers.py build/extracted/muntjac_int1.spice > $@.tmp && mv $@.tmp $@
 

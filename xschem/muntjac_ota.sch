@@ -48,12 +48,14 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 -1030 0 0 {name=l1 lab=vbpl}
+C {devices/lab_pin.sym} 20 -1030 0 0 {name=l1 lab=nbl}
 C {devices/lab_pin.sym} -20 -1000 0 0 {name=l2 lab=vbn}
 C {devices/lab_pin.sym} 20 -970 0 0 {name=l3 lab=vss}
 C {devices/lab_pin.sym} 20 -1000 0 0 {name=l4 lab=vss}
-T {MBL: NMOS unit on vbn, W 2 L 1 um:
-sinks Iu from the local reference MPL.} 60 -1040 0 0 0.2 0.2 {}
+T {MBL: NMOS unit on vbn, W 2 L 1 um: sinks Iu from the local
+reference MPL, through the cascode MBLC (gate vcn, the NMOS
+cascodes' gate, 30/0.5 um = their density at Iu), so that its Vds is
+the folding node's, as the bottom sources' is.} 60 -1040 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 -1000 0 0 {name=MPL
 l=0.5u
 w=24u
@@ -64,11 +66,17 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 920 -1030 0 0 {name=l5 lab=vdd}
 C {devices/lab_pin.sym} 880 -1000 0 0 {name=l6 lab=vbpl}
-C {devices/lab_pin.sym} 920 -970 0 0 {name=l7 lab=vbpl}
+C {devices/lab_pin.sym} 920 -970 0 0 {name=l7 lab=tl}
 C {devices/lab_pin.sym} 920 -1000 0 0 {name=l8 lab=vdd}
-T {MPL: local PMOS reference unit, diode, W 24 L 0.5 um at Iu:
+T {MPL: local PMOS reference unit, W 24 L 0.5 um at Iu:
 Vdsat ~0.15 V, so tail and top sources fit in 1.08 V;
-L 0.5 um: mirror accuracy within the headroom.} 960 -1040 0 0 0.2 0.2 {}
+L 0.5 um: mirror accuracy within the headroom. Its drain is tl,
+the source of MRIp/MRIn, a replica of the input pair at its current
+density, so its Vsd is the tail's (vdd - vsum - Vsg of the pair) at
+every supply: the tail tracks Iu, and with it the current the bottom
+sources must sink. With MPL a plain diode the tail's Vsd ran 0.15 to
+0.46 V against MPL's fixed one and the output common mode 24 mV
+apart over the corners (-11 to +13 mV, tb_biquad_powerup).} 960 -1040 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -1000 0 0 {name=MT
 l=0.5u
 w=1008u
@@ -319,8 +327,8 @@ C {devices/lab_pin.sym} 20 800 0 0 {name=l72 lab=vss}
 T {MCNn: = MCNp.} 60 760 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 800 0 0 {name=MB1p
 l=1u
-w=50u
-ng=25
+w=48u
+ng=24
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -329,16 +337,16 @@ C {devices/lab_pin.sym} 920 770 0 0 {name=l73 lab=fp}
 C {devices/lab_pin.sym} 880 800 0 0 {name=l74 lab=vcmfb}
 C {devices/lab_pin.sym} 920 830 0 0 {name=l75 lab=vss}
 C {devices/lab_pin.sym} 920 800 0 0 {name=l76 lab=vss}
-T {MB1p/MB1n: bottom source on vcmfb, 25 units (50/1 um in
+T {MB1p/MB1n: bottom source on vcmfb, 24 units (48/1 um in
 2 um fingers: the vbn unit's width, so no narrow-width error).
-The CMFB drives all but 2 of the 27 bottom units, so its range covers
+The CMFB drives all but 1 of the 25 bottom units, so its range covers
 every state a power-up can leave: with the input pair starved (input
 common mode high at 1.08 V) and vcmfb at 0 V, the top sources (4 units)
-outrun the fixed part (2 units) and lift the output common mode again.} 960 760 0 0 0.2 0.2 {}
+outrun the fixed part (1 unit) and lift the output common mode again.} 960 760 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 800 0 0 {name=MB2p
 l=1u
-w=4u
-ng=2
+w=2u
+ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -347,16 +355,16 @@ C {devices/lab_pin.sym} 1820 770 0 0 {name=l77 lab=fp}
 C {devices/lab_pin.sym} 1780 800 0 0 {name=l78 lab=vbn}
 C {devices/lab_pin.sym} 1820 830 0 0 {name=l79 lab=vss}
 C {devices/lab_pin.sym} 1820 800 0 0 {name=l80 lab=vss}
-T {MB2p/MB2n: bottom source on vbn, 2 units (4/1 um, 2 um fingers):
+T {MB2p/MB2n: bottom source on vbn, 1 unit (2/1 um):
 fewer than the top sources' 4 units, never more (the power-up lock: see MB1).
-27 units = half the tail (21) + a cascode branch (4) + 2: at Vds ~0.3 V
-the bottom units carry ~10% less than the vbn unit (0.52 V), and the
-extra 2 units restore the balance: vcmfb - vbn, and so the output common
-mode's error, -10 to +24 mV over the corners (tb_cmfb_loop).} 1860 760 0 0 0.2 0.2 {}
+25 units = half the tail (21) + a cascode branch (4): the count that puts
+vcmfb on vbn, and so the output common mode on vcm, with MBL's Vds and
+the tail's Vsd tracked (MBLC, MRIp/MRIn): -1.9 to +4.8 mV over the
+corners (tb_biquad_powerup, schematic); 27 units read -16 to -9 mV.} 1860 760 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1100 0 0 {name=MB1n
 l=1u
-w=50u
-ng=25
+w=48u
+ng=24
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -368,8 +376,8 @@ C {devices/lab_pin.sym} 20 1100 0 0 {name=l84 lab=vss}
 T {MB1n: = MB1p.} 60 1060 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 1100 0 0 {name=MB2n
 l=1u
-w=4u
-ng=2
+w=2u
+ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -478,3 +486,45 @@ C {sg13g2_pr/cap_cpara.sym} 2800 350 0 0 {name=CWgc model=cparasitic C=3f spicep
 C {devices/lab_pin.sym} 2800 320 0 0 {name=l119 lab=vgc}
 C {devices/lab_pin.sym} 2800 380 0 0 {name=l120 lab=vss}
 T {wire load, cascode gates (estimate)} 2860 310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3600 -1200 0 0 {name=MBLC
+l=0.5u
+w=30u
+ng=3
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3620 -1230 0 0 {name=l200 lab=vbpl}
+C {devices/lab_pin.sym} 3580 -1200 0 0 {name=l201 lab=vcn}
+C {devices/lab_pin.sym} 3620 -1170 0 0 {name=l202 lab=nbl}
+C {devices/lab_pin.sym} 3620 -1200 0 0 {name=l203 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3600 -800 0 0 {name=MRIp
+l=0.15u
+w=10u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3620 -830 0 0 {name=l300 lab=tl}
+C {devices/lab_pin.sym} 3580 -800 0 0 {name=l301 lab=inp}
+C {devices/lab_pin.sym} 3620 -770 0 0 {name=l302 lab=vbpl}
+C {devices/lab_pin.sym} 3620 -800 0 0 {name=l303 lab=tl}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3600 -500 0 0 {name=MRIn
+l=0.15u
+w=10u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3620 -530 0 0 {name=l304 lab=tl}
+C {devices/lab_pin.sym} 3580 -500 0 0 {name=l305 lab=inn}
+C {devices/lab_pin.sym} 3620 -470 0 0 {name=l306 lab=vbpl}
+C {devices/lab_pin.sym} 3620 -500 0 0 {name=l307 lab=tl}
+T {MRIp/MRIn: replica of the input pair, W 10 L 0.15 um, one finger
+each (the pair's finger and current density: 2 fingers at Iu against
+40 at 21 Iu), gates on the two inputs so that the differential signal
+cancels in their sum and only the common mode moves tl; 1/40 of the
+pair's gate capacitance on each summing node.} 3660 -840 0 0 0.2 0.2 {}
+T {MBLC: cascode of MBL, gate vcn: MBL's Vds at the folding node's level.} 3660 -1240 0 0 0.2 0.2 {}
