@@ -4,8 +4,8 @@
 #   make layout   the drawn INT1 (Magic, batch): build/gds/muntjac_int1.gds
 #   make lvsnet   its LVS reference: build/lvs/muntjac_int1.spice
 #   make pex      its extracted netlist for simulation, fingers merged: build/pex/muntjac_int1.spice
-#   make crossings  the block benches at the crossings, outside CI: doc/crossings.md
-#                 (BENCHES="tb_ota_loop tb_ota_swing" reruns only those; JOBS=2 runs two benches at once)
+#   make crossings  the block benches at the crossings, outside CI: doc/crossings.md (JOBS=2: two
+#                 simulations at once)
 SHELL      := /bin/bash
 PDK_ROOT   ?= /opt/pdk
 XSCHEMRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
@@ -14,8 +14,7 @@ CONFIGS    := $(filter-out %.limits.toml,$(CONFIGS))
 CELLS      := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS   := $(CELLS:%=build/xschem/%.spice)
 PYTHON     ?= python3
-JOBS       ?= 1
-BENCHES    ?=
+JOBS       ?= 2
 
 .PHONY: all setup netlists typical test unit signoff crossings clean layout lvsnet pex
 KLPYTHON   ?= $(or $(PYTHON_EXE),python3)
@@ -81,9 +80,9 @@ signoff: netlists layout lvsnet pex
 test: netlists unit signoff
 
 # Each block bench once at the four crossings of crossings/muntjac_crossings.toml (outside signoff/,
-# so CI does not run it), by signoff sim; results kept in crossings/results.json.
+# so CI does not run it), by signoff sim; doc/crossings.md from signoff's own tables of the runs.
 crossings: netlists
-	$(PYTHON) -m muntjac.crossings -j $(JOBS) $(BENCHES)
+	JOBS=$(JOBS) crossings/run.sh
 
 clean:
 	rm -rf build
