@@ -22,11 +22,12 @@ MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 INT1LEAVES := $(foreach c,sc1 ota cmfb sw tg,build/xschem/muntjac_$(c).spice)
 all: typical
 
-# Python packages the project imports, pinned; the EDA tools (ngspice, xschem, signoff) and the kit
-# come with the machine and are checked, not installed.
+# Python packages the project imports, pinned; the EDA tools (ngspice, xschem, Magic, KLayout's
+# Python module, signoff) and the kit come with the machine and are checked, not installed.
 setup: build/setup.stamp
 build/setup.stamp: requirements.txt
-	@for tool in ngspice xschem signoff patch; do command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
+	@for tool in ngspice xschem signoff patch magic; do command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
+	@$(KLPYTHON) -c 'import klayout.db' || { echo "missing: the klayout module in $(KLPYTHON)"; exit 1; }
 	@test -d $(PDK_ROOT)/ihp-sg13g2 || { echo "missing kit: $(PDK_ROOT)/ihp-sg13g2"; exit 1; }
 	$(PYTHON) -m pip install -q -r requirements.txt
 	@mkdir -p build && touch $@

@@ -39,6 +39,9 @@ Va2 a2s 0 {hp == 2 ? vdd : 0}
 Ra2 a2s a2 100
 Va2b a2bs 0 {hp == 2 ? 0 : vdd}
 Ra2b a2bs a2b 100
+* starting levels of each OTA's local reference (without them the operating point at slow_cold
+* failed), about their values at every corner
+.nodeset v(xota1.vbpl)={vdd-0.5} v(xota1.tl)=0.88 v(xota1.vcn)=0.55 v(xota2.vbpl)={vdd-0.5} v(xota2.tl)=0.88 v(xota2.vcn)=0.55 v(xa.vbpl)={vdd-0.5} v(xa.tl)=0.88 v(xa.vcn)=0.55 v(xg.vbpl)={vdd-0.5} v(xg.tl)=0.88 v(xg.vcn)=0.55 v(xc.vbpl)={vdd-0.5} v(xc.tl)=0.88 v(xc.vcn)=0.55
 .nodeset v(vbn)=0.5 v(vbp)=0.5 v(vsum)=0.36 v(cmfb_a)=0.53 v(oa_p)=0.6 v(oa_n)=0.6 v(cmfb_c)=0.53 v(oc_p)=0.6 v(oc_n)=0.6
 
 * DC level of a CMFB's vcmfb with its phases held (the switched capacitors' steady state)

@@ -35,7 +35,7 @@ done
   echo "schematic simulation, the status signoff's verdict against the row's limit. Outside CI."
   for entry in "${crossings[@]}"; do
     name=${entry%%|*}; what=${entry#*|}
-    read -r user sys < "$out/$name.cpu"
+    read -r user sys < <(tail -n 1 "$out/$name.cpu")   # time writes a line of its own first on exit 1
     echo
     echo "## $name: $what"
     echo

@@ -3,17 +3,22 @@
 A fully differential switched-capacitor band-pass biquad on IHP SG13G2, transistor level:
 fo 2.0 MHz, Q 1.0, 0 dB midband gain, clocked at fs = 20 MHz, for 1.08 to 1.32 V and 0 to 85 C.
 It is the receive-channel filter of a wearable ultrasound patch chip. At 1.2 V the only fast
-amplifier is a single-stage folded-cascode OTA (about 56 dB here, 40 dB planned), so both integrators are
-finite-gain-insensitive, offset-compensated integrators (the revised Nagaraj integrator): each
-stores its OTA's error voltage on a capacitor C3 in one phase and cancels it in the next, so the
-transfer rests on capacitor ratios rather than on the OTA's gain or offset. The switches are
+amplifier is a single-stage folded-cascode OTA (about 56 dB here at typical, 40 dB planned), so both
+integrators are finite-gain-insensitive, offset-compensated integrators (the revised Nagaraj
+integrator): each stores its OTA's error voltage on a capacitor C3 in one phase and cancels it in
+the next. What that buys here: Q (the integrators' phase error falls as 1/A^2), the midband gain
+and the OTA's offset. What it does not buy: fo, which still moves by about 5/A as built (the
+magnitude error does not cancel), and which the ratios' predistortion for the OTA's typical gain
+and the OTA's 53 to 58 dB over the corners hold instead (design notes below). The switches are
 complementary transmission gates, with bottom-plate (early-phase) switches at the summing nodes,
-and anti-slew capacitors hold the OTAs between phases.
+and anti-slew capacitors hold the OTAs between phases. INT1, the band-pass integrator with its
+OTA, CMFB and switch and capacitor array, is drawn (Magic Tcl) and signed off on its extracted
+netlist; the rest is schematic.
 
 ## Block diagram
 
 ```
-            1 kOhm                muntjac_int1 (band-pass)                      voutp/voutn
+            1 kOhm                muntjac_int1 (band-pass, drawn)                voutp/voutn
  vinp/vinn --/\/\-- Cin --+--> [ sc1: C2, C3, Cd, C21, Cm | OTA | CMFB ] --+--> valid at the rising
                           ^ Cd (damping, cross-coupled)                    |    edge of clk
                           +-- C21 <-- [ sc2: C2, C3, C12, Cm | OTA | CMFB ] <-- C12 (cross-coupled)
@@ -26,68 +31,72 @@ and anti-slew capacitors hold the OTAs between phases.
 H(z) = kin z^-1 (1 - z^-1) / (1 - (2 - kd - k) z^-1 + (1 - kd) z^-2), input sampled at the end
 of phase 2, output read at the end of phase 2 one cycle later; kin = Cin/C2, kd = Cd/C2,
 k = C21 C12 / C2^2, predistorted for the OTA's finite gain by `python3 -m muntjac.ratios`.
-The phase table is written at the head of `xschem/muntjac_sc1.sch`, `xschem/muntjac_sc2.sch`
+The phase table, with the phase in which each OTA's error shows at its output and why the read
+edge is offset-free, is written at the head of `xschem/muntjac_sc1.sch`, `xschem/muntjac_sc2.sch`
 and `spice/muntjac_int1.spice`.
 
 ## Results
 
-Figures from `signoff run signoff/muntjac.toml` in CI (.ci/run on a clean clone) of commit 4b7f372, 2026-12-22, all blocks as xschem schematics; every value is a schematic simulation unless marked.
+@RESULTS@
 
-| row | figure | limit | unit | typical | slow_hot | slow_cold | fast_cold | met |
-|---|---|---|---|---|---|---|---|---|
-| gain_midband | tb_biquad_tone.gain_db | >= -0.5 and <= 0.5 | dB | 0.007521 | 0.02088 | 0.0261 | 0.004136 | met |
-| settling | tb_int_settle.settle_ns | >= 0 and <= 22 | ns |  | 17.46 | 18.08 |  | met |
-| offset | tb_biquad_offset.offset_mv | >= -10 and <= 10 | mV | -1.009 / 1.067 (3sigma of 30 samples) |  |  |  | met |
-| thd | tb_biquad_tone.thd_db | <= -50 | dB | -90.18 | -85.17 | -71.11 | -94.56 | met |
-| noise | noise.noise_uvrms | >= 0 and <= 200 | uVrms | 276.4 (missed) |  |  |  | missed |
-| centre_frequency | model.fo_mhz | >= 1.98 and <= 2.02 | MHz |  |  |  |  | no value |
-| q | model.q | >= 0.95 and <= 1.05 |  |  |  |  |  | no value |
-| power | tb_biquad_tone.power_mw | >= 0 and <= 4 | mW | 3.431 |  |  |  | met |
-| thd_stretch | tb_biquad_tone.thd_db | <= -60 (stretch) | dB | -90.18 |  |  |  | met |
-| settling_stretch | tb_int_settle.settle01_ns | >= 0 and <= 22 (stretch) | ns |  | 19.43 | 20.1 |  | met |
-| function_typical | tb_biquad_tone.gain_db | >= -0.5 and <= 0.5 | dB | 0.007521 |  |  |  | met |
-| function_skirts | tb_biquad_response.skirt_db | >= 4 | dB | 4.897 | 4.901 | 4.865 | 4.904 | met |
-| ota_stability | tb_ota_loop.pm_deg | >= 60 | deg | 70.12 to 87.92 (16 cases) | 70.47 to 88.27 (16 cases) | 70.93 to 88.37 (16 cases) | 68.86 to 87.71 (16 cases) | met |
-| cmfb_stability | tb_cmfb_loop.pm_deg | >= 45 | deg | 89.22 | 88.37 | 87.92 | 89.63 | met |
-| bias_startup | tb_bias_startup.start_us | >= 0 and <= 5 | us | 0.01339 / 0 | 0.1176 / 0 | 0.2995 / 0 | 0 | met |
-| model_agreement | model.gain_agree_db | >= 0 and <= 0.3 | dB |  |  |  |  | no value |
-| int2_settling | tb_int_settle.settle_int2_ns | >= 0 and <= 22 | ns |  | 19.47 | 20.32 |  | met |
-| model_phase_agreement | model.phase_agree_deg | >= 0 and <= 0.5 | deg |  |  |  |  | no value |
-| model_edge_agreement | model.edge_agree_db | >= 0 and <= 0.1 | dB |  |  |  |  | no value |
-| ota_swing_gain | tb_ota_swing.gain_drop_pct | >= 0 and <= 10 | % | 1.06 | 6.833 | 1.724 | 0.5673 | met |
-| switch_ron | tb_tg_ron.ron_tg_worst_ohm | >= 0 and <= 3200 | Ohm | 1148 | 2266 | 3030 | 651.5 | met |
-| phase_nonoverlap | tb_phasegen.nonoverlap_ns | >= 0.3 | ns | 0.6115 | 0.9531 | 0.9118 | 0.4289 | met |
-| phase_gap | tb_phasegen.gap_ns | >= 0 and <= 3 | ns | 1.153 | 1.755 | 1.619 | 0.8383 | met |
-| phase_lead | tb_phasegen.lead_ns | >= 0.2 | ns | 0.4619 | 0.6762 | 0.5845 | 0.3554 | met |
-| phase_read_margin | tb_phasegen.read_margin_ns | >= 0.3 | ns | 0.5866 | 0.9098 | 0.9064 | 0.4062 | met |
+## Design notes
 
-Not yet built or not met (each stands in `signoff/pending` with its reason): the error model and
-so its rows (centre_frequency, q, model_agreement and the project's model_phase_agreement and
-model_edge_agreement); the noise estimate (276 uVrms against 200, the two OTAs' shares 180 and
-159 uVrms); the drawn and extracted integrator (the locked rows that say "extracted" are judged
-here on the schematic); the datasheet. Figures printed beside the rows by the same run, not
-judged: the transistor biquad's own fo and Q, fitted to nine tones (`tb_biquad_response`),
-fo 1.9997 / 1.9958 / 2.0029 / 1.9996 MHz and Q 1.001 / 0.999 / 0.999 / 1.002 at typical /
-slow_hot / slow_cold / fast_cold; the offset over the 30 mismatch samples, 0.03 +/- 0.35 mV (mean,
-sigma) at the read edge and -0.12 +/- 0.80 mV at the other edge (phase 1, where the output carries
-OTA1's own offset, finding R8); OTA gain a_db 56.4 / 54.1 / 57.5 / 57.0 dB (`tb_ota_loop`);
-INT1's settling split into its transfer and read phases, 16.1 and 17.5 ns at slow_hot, 17.4 and
-18.1 ns at slow_cold (`tb_int_settle`). The table is written by
-`python3 -m muntjac.report build/signoff/muntjac/spec/values.csv "the run"` from that run's values.
+- **Read arrangement and fo (design-review F3).** In INT1's phase 2 C2 is straight across its OTA,
+  so the output carries the OTA's error there; the read edge (the end of phase 2) is offset-free
+  because INT2 integrates C12's phase-2 sample, and the loop's integral action nulls the DC there
+  (`tb_biquad_offset` prints both edges). The charge model (`python3 -m muntjac.ratios
+  sensitivity`, ideal ratios, Cp 0.62 pF) gives fo -0.79 % at 56 dB as built and -0.63 % with
+  each integrator read in its cancelled phase, whose Q error is larger (1.0042 against 1.0026) and
+  whose output would be valid at the other edge; the arrangement was kept. With the ratios
+  predistorted at typical, 5 |1/A - 1/A_typ| is the fo spread that the OTA's gain over the corners
+  leaves (a_db in the run above).
+- **Power-up (F6).** A slow supply ramp once left the output common mode at 0.14 V for good: the
+  PMOS input pair starved by a high input common mode, while the bottom sources on the fixed bias
+  sank more than the top sources gave. The CMFB now drives all but one of the 25 bottom units, so it
+  can lift the output from any such state; `tb_biquad_powerup` (2 us ramp, clock and tone running)
+  wakes at every corner (row powerup_wake).
+- **Output common mode.** The switched-capacitor CMFB puts the output common mode at vcm plus the
+  gate offset that balances the OTA's currents. The local PMOS reference now sees the tail's Vsd
+  (its drain through a replica of the input pair) and its NMOS sink the folding node's Vds, so the
+  balance holds across supply: -1.9 to +4.8 mV over the corners on the schematic (row output_cm),
+  against -11 to +13 mV before.
+- **Noise (F1, R3).** The estimate (the `noise` command: .noise of the OTA through each phase's
+  closed loop, kT/C of every switched capacitor through the charge equations) is 197 uVrms at
+  typical against 200; the OTAs give about 125 and 114 uVrms of it, the capacitors about 100. The
+  aim of 180 uVrms was not reached: an input pair of W 240 um, L 0.13 um (less capacitance on the
+  summing nodes) gives 185.5 uVrms but its gain falls 73 % over the output swing at slow_hot; a
+  capacitor scale of 1.2 (about 169 uVrms by the estimate) needs about 25 % more OTA current for
+  the same settling, over the 4 mW power limit with the rest. Noise, settling and power pull
+  against each other here; the margin is small.
+- **Crossings.** `make crossings` runs each block bench at ff 1.08 V 85 C, ss 1.32 V 0 C and the
+  passives against the transistors; doc/crossings.md holds signoff's tables of that run. The OTA's
+  gain over the swing misses at ff, 1.08 V, 85 C with low R (signoff/pending: crossings).
+- **Layout.** `layout/muntjac_int1.tcl` draws INT1 from the kit's generators: the input pair and
+  the bottom sources interdigitated with dummies, the capacitors of both halves as unit cells on one
+  pitch with a dummy ring, the halves mirrored, the summing-node switches over the input pair.
+  ![INT1 layout](doc/layout.png)
+  Its summing nodes carry about 0.17 and 0.19 pF of wiring. The extracted netlist that the
+  benches simulate has each transistor's fingers merged back into one device
+  (`layout/merge_fingers.py`): Magic extracts each finger alone, which made the biquad several
+  times slower.
+- **What the kit's models cannot show.** The MIM model has no voltage coefficient, so the THD
+  figures do not include that source; the noise is an estimate from .noise and kT/C (ngspice has no
+  periodic noise analysis), labelled so.
 
 ## Set-up and use
 
 Two commands do all the set-up on a fresh machine of this project's kind (the EDA tools, ngspice,
-xschem and the kit under $PDK_ROOT come with it; the Makefile installs the pinned Python packages):
+xschem, Magic, KLayout and the kit under $PDK_ROOT come with it; the Makefile installs the pinned
+Python packages):
 
-    make          # netlists the leaf cells, then runs the whole biquad at typical (tb_biquad_tone)
+    make          # netlists, the drawn INT1 and its extraction, then the whole biquad at typical (tb_biquad_tone)
     make test     # the project's own tests, then `signoff run` on every configuration in signoff/
 
 `make test` is what CI runs (`.ci/run`). The project needs **signoff**, the sign-off tool on this
-machine's PATH (`signoff help`): it runs the benches at the specification's corners and holds every
-figure to the locked limits. Its last line is the verdict, and only **SIGNOFF PASS** is signed
-off; SIGNOFF OPEN means that everything that failed is on the open list, `signoff/pending`, which
-CI prints.
+machine's PATH (`signoff help`): it runs the benches at the specification's corners, checks the
+drawn INT1 (DRC, LVS, extraction) and holds every figure to the locked limits. Its last line is the
+verdict, and only **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that everything that failed
+is on the open list, `signoff/pending`, which CI prints. Longer sweeps outside CI: `make crossings`.
 
 ## Pins
 
@@ -105,13 +114,19 @@ CI prints.
 - `xschem/` leaf cells (netlisted by `make netlists` into build/xschem, never committed):
   muntjac_ota (folded cascode, used twice), muntjac_cmfb (switched-capacitor CMFB),
   muntjac_bias (constant-gm bias with start-up, and the summing-node level vsum),
-  muntjac_phasegen (non-overlapping phases from clk), muntjac_tg (transmission-gate unit),
+  muntjac_phasegen (non-overlapping phases from clk), muntjac_tg (transmission-gate unit, in the
+  CMFB), muntjac_sw (the arrays' switch: eight units as one fingered gate),
   muntjac_sc1, muntjac_sc2 (each integrator's switch and capacitor array).
 - `spice/` hand-written levels above: muntjac_int1, muntjac_int2, muntjac_biquad.
+- `layout/` the Magic Tcl script of the drawn INT1 and its helpers (LVS reference, EXTBlock over
+  the rppd, finger merge, layout picture); `make layout`, `make lvsnet`, `make pex`.
 - `benches/` ngspice decks, one per figure group; `muntjac/` the measurements (post scripts),
-  the noise estimate command, the charge-equation solver and the ratio design.
-- `signoff/muntjac.toml` the configuration (includes the locked `muntjac.limits.toml`);
-  `signoff/pending` the open items.
-- `tests/` pytest tests of the project's own measurements; `tests/faults/` planted faults.
-- `docs/review.md` the design-review findings and the runs that cover them;
-  `docs/failures.md` design failures met, with cause and fix.
+  the noise estimate command, the charge-equation solver, the ratio design and the README's tables.
+- `signoff/muntjac.toml` the configuration of the whole biquad (kind models, includes the locked
+  `muntjac.limits.toml`), `signoff/muntjac_int1.toml` the drawn INT1 alone (kind analog, includes
+  the locked `muntjac_int1.limits.toml`); `signoff/pending` the open items.
+- `crossings/` the crossings' configuration, script and notes (`make crossings`).
+- `tests/` pytest tests of the project's own code; `tests/faults/` planted faults.
+- `doc/design_review.rst` every review finding (R1 to R11, S1, S2, F1 to F6) with its fix and the
+  test or run that covers it; `doc/failures.md` design failures met, with cause and fix;
+  `doc/crossings.md` the crossings' record; `doc/layout.png` the drawn INT1.
