@@ -40,8 +40,10 @@ set TG_P   {4 0.2 2}
 # muntjac_sc1: Mlx, Mbv, Mlb (w=20u ng=4)
 set SC_N   {5 0.2 4}
 # muntjac_ota
-set OTA_MBL  {2 1 1}       ;# vbpl mirror input from vbn
-set OTA_MPL  {12 0.5 2}    ;# diode of the top-source mirror
+set OTA_MBL  {2 1 1}       ;# vbpl's current from vbn, drain on nbl under its cascode MBLC
+set OTA_MBLC {10 0.5 3}    ;# MBL's cascode (w=30u ng=3), gate vcn like MCNp/MCNn
+set OTA_MPL  {12 0.5 2}    ;# the top sources' reference, drain on tl (the replica pair's source)
+set OTA_MRI  {10 0.15 1}   ;# MRIp/MRIn: one finger of the input pair, at its row's ends
 set OTA_MSA  {12 0.5 2}    ;# input-cascode replica's source, a copy of MPL beside it
 set OTA_MRC  {5 0.15 1}    ;# input-cascode replica diode, bulk on tail like MC1/MC2
 set OTA_MT   {12 0.5 84}   ;# tail (w=1008u)
@@ -56,9 +58,9 @@ set OTA_MCU  2
 set OTA_MTo  {12 0.5 8}    ;# output-branch top sources MTp/MTn
 set OTA_MCP  {10 0.3 24}   ;# PMOS cascodes MCPp/MCPn
 set OTA_MCN  {10 0.5 12}   ;# NMOS cascodes MCNp/MCNn
-set OTA_MB1  {2 1 5}       ;# bottom sources on vcmfb (w=50u ng=25) as 5 units of 5 fingers
-set OTA_MB1U 5
-set OTA_MB2  {2 1 2}       ;# bottom sources on vbn (w=4u ng=2)
+set OTA_MB1  {2 1 6}       ;# bottom sources on vcmfb (w=48u ng=24) as 4 units of 6 fingers
+set OTA_MB1U 4
+set OTA_MB2  {2 1 1}       ;# bottom sources on vbn (w=2u ng=1)
 set OTA_RCP  {0.5 38.6}    ;# rppd w l
 set OTA_RCN  {0.5 45}
 set OTA_RA   {0.5 50}      ;# input-cascode replica: source resistor (ra to vss)
@@ -445,19 +447,22 @@ proc cmfb_half {x y h ch} {
     }
     return $x
 }
-# The OTA's PMOS row: mirror, tail, input pair (ABBA ABBA with dummies), cascodes, output branch.
+# The OTA's PMOS row: reference, tail, input pair (ABBA ABBA with dummies) with its replica
+# MRIp/MRIn at the ends (gate xn next to an A unit, gate xp next to a B's side), cascodes, output branch.
 proc ota_prow {x y ch} {
-    set x [mos p $::OTA_MPL $x $y vbpl vbpl vdd vdd $ch]
+    set x [mos p $::OTA_MPL $x $y tl vbpl vdd vdd $ch]
     set x [mos p $::OTA_MSA $x $y ra vbpl vdd vdd $ch]
     set x [mos p $::OTA_MT $x $y tail vbpl vdd vdd $ch]
     set x [mos p $::OTA_MPN $x $y vcn vbp vdd vdd $ch]
     set x [mos p $::OTA_MRP $x $y vcp vcp rp vdd $ch]
     set dum [list [lindex $::OTA_M12 0] [lindex $::OTA_M12 1] 2]
     set x [mos p $dum $x $y tail tail tail tail $ch]
+    set x [mos p $::OTA_MRI $x $y vbpl xn tl tl $ch]      ;# MRIp (gate inp = xn, as the A units)
     foreach u {A B B A A B B A} {
         if {$u eq "A"} { set x [mos p $::OTA_M12 $x $y dn xn tail tail $ch] } \
         else           { set x [mos p $::OTA_M12 $x $y dp xp tail tail $ch] }
     }
+    set x [mos p $::OTA_MRI $x $y vbpl xp tl tl $ch]      ;# MRIn (gate inn = xp, as the B units)
     set x [mos p $dum $x $y tail tail tail tail $ch]
     foreach u {A B B A} {
         if {$u eq "A"} { set x [mos p $::OTA_MC $x $y fn vgc dn tail $ch] } \
@@ -476,7 +481,8 @@ proc ota_nrow {x y ch} {
     set x [res $::OTA_RCN $x $y rn vss vss $ch]
     set x [res $::OTA_RA $x $y ra vss vss $ch]
     set x [res $::OTA_RG $x $y vgc vss vss $ch]
-    set x [mos n $::OTA_MBL $x $y vbpl vbn vss vss $ch]
+    set x [mos n $::OTA_MBL $x $y nbl vbn vss vss $ch]
+    set x [mos n $::OTA_MBLC $x $y vbpl vcn nbl vss $ch]
     set x [mos n $::OTA_MBP $x $y vcp vbn vss vss $ch]
     set x [mos n $::OTA_MRN $x $y vcn vcn rn vss $ch]
     set x [mos n $::OTA_MCN $x $y o1p vcn fp vss $ch]
@@ -484,7 +490,7 @@ proc ota_nrow {x y ch} {
     set dum [list [lindex $::OTA_MB1 0] [lindex $::OTA_MB1 1] 1]
     set x [mos n $dum $x $y vss vss vss vss $ch]
     set x [mos n $::OTA_MB2 $x $y fp vbn vss vss $ch]
-    foreach u {A B B A B A A B A B} {
+    foreach u {A B B A B A A B} {
         if {$u eq "A"} { set x [mos n $::OTA_MB1 $x $y fp vcmfb vss vss $ch] } \
         else           { set x [mos n $::OTA_MB1 $x $y fn vcmfb vss vss $ch] }
     }
@@ -574,7 +580,7 @@ set PORTS {vdd vss vcm vsum vbp vbn vinp vinn o1p o1n o2p o2n p1 p1b p2 p2b p1e 
 # channel C2 (the OTA) and C1 (the rest); C1's summing-node tracks lie at the top, next to the
 # array, and its phase tracks at the bottom, with the supplies and quiet nets between. A "."
 # is an empty track: the summing nodes xp, xn have one on each side (their coupling).
-set C2NETS {vss vdd vbn vbp vcmfb vbpl vcp vcn rp rn ra vgc tp tn tail dn dp fn fp o1p o1n
+set C2NETS {vss vdd vbn vbp vcmfb vbpl tl nbl vcp vcn rp rn ra vgc tp tn tail dn dp fn fp o1p o1n
             . xp . xn}
 set C1NETS {p1e p2e p1 p1b p2 p2b vdd vss vbn vcm vsum vinp vinn o2p o2n}
 # channel C0, between C1 and the arrays: the capacitors' nets, the summing nodes at the top
