@@ -5,7 +5,9 @@
 # Floorplan, bottom to top:
 #   OTA NMOS row (bottom sources, cascodes, bias branches, the four rppd)  \ risers up to channel C2
 #   OTA PMOS row (top sources, tail, interdigitated input pair, cascodes)  /
-#     the input cascodes' replica bias: MSA beside its copy MPL, MRC beside MC1/MC2
+#     the input cascodes' replica bias: MSA beside its copy MPL, MRC beside MC1/MC2; the top
+#     sources' reference MPL feeds tl, the source of the pair's replica MRIn/MRIp at the pair's
+#     two ends; MBL sits under its cascode MBLC (gate vcn) in the NMOS row
 #   channel C2: the OTA's nets, one Metal3 track each
 #   row B: the array's switches (muntjac_sw), its three NMOS a side, the CMFB's transmission gates
 #   channel C1: row B's phases, supplies, references and inputs, and the ports
@@ -14,11 +16,12 @@
 # Wiring: every device terminal is brought to Metal4 and runs up (a riser) to its net's Metal3
 # track in the channel above; capacitor units drop down on Metal4 to channel C0. A few Metal4
 # spines join C2 to C1 and C0 on the left. The summing nodes xp, xn are kept short: their two
-# spines stand at the input pair's right end, beside the two switches Mlx in the middle of row
-# B; in channels and array columns they have an empty track or slot on each side. Metal1/2 stay inside devices, Metal5 and TopMetal1 inside
-# the capacitor arrays. The arrays are drawn first; a device whose risers would meet a Metal4 line
-# already drawn moves right in 0.5 um steps; a check at the end refuses two Metal4 lines of
-# different nets too close. Every port of muntjac_int1 is labelled on its Metal3 track, in the
+# spines stand beside the two switches Mlx in the middle of row B, over the input pair's right
+# half, each in the first place free of Metal4 right of its Mlx's own riser; in channels and
+# array columns they have an empty track or slot on each side. Metal1/2 stay inside devices,
+# Metal5 and TopMetal1 inside the capacitor arrays. The arrays are drawn first; a device whose
+# risers would meet a Metal4 line already drawn moves right in 0.5 um steps; a check at the end
+# refuses two Metal4 lines of different nets too close. Every port of muntjac_int1 is labelled on its Metal3 track, in the
 # order of the .subckt line. Magic writes no EXTBlock over the rppd: `make layout` adds it
 # afterwards (layout/rppd_extblock.py). Device cells come from the kit's generators; a stale
 # .mag of one would be read in place of the new one, so `make layout` starts from an empty
@@ -447,8 +450,9 @@ proc cmfb_half {x y h ch} {
     }
     return $x
 }
-# The OTA's PMOS row: reference, tail, input pair (ABBA ABBA with dummies) with its replica
-# MRIp/MRIn at the ends (gate xn next to an A unit, gate xp next to a B's side), cascodes, output branch.
+# The OTA's PMOS row: reference, tail, input pair (ABBA ABBA with dummies), cascodes, output
+# branch. The pair's one-finger replica stands inside the dummies, one device at each end: MRIn
+# (gate xp, as the B units) on the left, MRIp (gate xn, as the A units) on the right.
 proc ota_prow {x y ch} {
     set x [mos p $::OTA_MPL $x $y tl vbpl vdd vdd $ch]
     set x [mos p $::OTA_MSA $x $y ra vbpl vdd vdd $ch]
@@ -457,12 +461,12 @@ proc ota_prow {x y ch} {
     set x [mos p $::OTA_MRP $x $y vcp vcp rp vdd $ch]
     set dum [list [lindex $::OTA_M12 0] [lindex $::OTA_M12 1] 2]
     set x [mos p $dum $x $y tail tail tail tail $ch]
-    set x [mos p $::OTA_MRI $x $y vbpl xn tl tl $ch]      ;# MRIp (gate inp = xn, as the A units)
+    set x [mos p $::OTA_MRI $x $y vbpl xp tl tl $ch]      ;# MRIn (gate inn = xp, as the B units)
     foreach u {A B B A A B B A} {
         if {$u eq "A"} { set x [mos p $::OTA_M12 $x $y dn xn tail tail $ch] } \
         else           { set x [mos p $::OTA_M12 $x $y dp xp tail tail $ch] }
     }
-    set x [mos p $::OTA_MRI $x $y vbpl xp tl tl $ch]      ;# MRIn (gate inn = xp, as the B units)
+    set x [mos p $::OTA_MRI $x $y vbpl xn tl tl $ch]      ;# MRIp (gate inp = xn, as the A units)
     set x [mos p $dum $x $y tail tail tail tail $ch]
     foreach u {A B B A} {
         if {$u eq "A"} { set x [mos p $::OTA_MC $x $y fn vgc dn tail $ch] } \
@@ -588,12 +592,12 @@ set C0NETS {vcmfb gap oap gbp obp gan oan gbn obn cinlp cinln cdlp cdln c21lp c2
             o1p o1n l1p l1n b1p b1n . xp . xn . vss}
 # spines on the left, through row B's left end: net and the channels it joins
 set SPINES {vdd {C2 C1} vss {C2 C1 C0} vbn {C2 C1} vcmfb {C2 C0} o1p {C2 C0} o1n {C2 C0}}
-# the summing nodes' spines stand at the right end of the input pair, beside the two Mlx, in
-# the first place free of Metal4 from C2 up to C0
+# the summing nodes' spines stand beside the two Mlx, over the input pair, in the first place
+# free of Metal4 from C2 up to C0 right of the Mlx's own riser (the track's left end in C0)
 proc xspine {net} {
     set lo [expr {[ty C2 $net] - 0.15}]
     set hi [expr {[ty C0 $net] + 0.15}]
-    set x $::HI(C2,$net)
+    set x $::LO(C0,$net)
     while {![free $x {0} $lo $hi]} { set x [expr {$x + 0.5}] }
     spine $net $x {C2 C0}
 }
