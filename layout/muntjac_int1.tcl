@@ -26,11 +26,11 @@
 # afterwards (layout/rppd_extblock.py). Device cells come from the kit's generators; a stale
 # .mag of one would be read in place of the new one, so `make layout` starts from an empty
 # build/layout.
-# Checked: `signoff run signoff/muntjac_int1.toml --only drc,lvs` (DRC zero, LVS matched) and
-# `signoff extract signoff/muntjac_int1.toml muntjac_int1`: 173 fF (xp) and 186 fF (xn) of wiring
-# capacitance on the summing nodes. Simulated extracted: tb_int1_settle at slow_hot only, whose
-# post stops on its slow record (it ends inside a third phase that INT1 alone does not use); its
-# two INT1 phases read from that record settle within 0.2 % in 17.8 ns, 0.1 % in 19.9 ns.
+# Checked: `signoff run signoff/muntjac_int1.toml --only drc,lvs` (DRC zero, LVS matched, 110
+# devices) and `make pex`: 177 fF (xp) and 191 fF (xn) of wiring capacitance on the summing
+# nodes, about 2.8 fF of each on the replica MRIn/MRIp's gates to tl. Simulated extracted:
+# tb_int1_settle at slow_hot only (signoff sim): settles within 0.2 % in 18.2 ns (transfer
+# phase 17.2 ns, read phase 18.2 ns) and within 0.1 % in 21.6 ns.
 
 # ---------------------------------------------------------------- sizes (build/xschem/*.spice)
 # Each MOS is {w l nf}: w is one finger's width (schematic w / ng), l the length, nf = ng.
