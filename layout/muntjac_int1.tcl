@@ -5,7 +5,9 @@
 # Floorplan, bottom to top:
 #   OTA NMOS row (bottom sources, cascodes, bias branches, the four rppd)  \ risers up to channel C2
 #   OTA PMOS row (top sources, tail, interdigitated input pair, cascodes)  /
-#     the input cascodes' replica bias: MSA beside its copy MPL, MRC beside MC1/MC2
+#     the input cascodes' replica bias: MSA beside its copy MPL, MRC beside MC1/MC2; the top
+#     sources' reference MPL feeds tl, the source of the pair's replica MRIn/MRIp at the pair's
+#     two ends; MBL sits under its cascode MBLC (gate vcn) in the NMOS row
 #   channel C2: the OTA's nets, one Metal3 track each
 #   row B: the array's switches (muntjac_sw), its three NMOS a side, the CMFB's transmission gates
 #   channel C1: row B's phases, supplies, references and inputs, and the ports
@@ -14,20 +16,21 @@
 # Wiring: every device terminal is brought to Metal4 and runs up (a riser) to its net's Metal3
 # track in the channel above; capacitor units drop down on Metal4 to channel C0. A few Metal4
 # spines join C2 to C1 and C0 on the left. The summing nodes xp, xn are kept short: their two
-# spines stand at the input pair's right end, beside the two switches Mlx in the middle of row
-# B; in channels and array columns they have an empty track or slot on each side. Metal1/2 stay inside devices, Metal5 and TopMetal1 inside
-# the capacitor arrays. The arrays are drawn first; a device whose risers would meet a Metal4 line
-# already drawn moves right in 0.5 um steps; a check at the end refuses two Metal4 lines of
-# different nets too close. Every port of muntjac_int1 is labelled on its Metal3 track, in the
+# spines stand beside the two switches Mlx in the middle of row B, over the input pair's right
+# half, each in the first place free of Metal4 right of its Mlx's own riser; in channels and
+# array columns they have an empty track or slot on each side. Metal1/2 stay inside devices,
+# Metal5 and TopMetal1 inside the capacitor arrays. The arrays are drawn first; a device whose
+# risers would meet a Metal4 line already drawn moves right in 0.5 um steps; a check at the end
+# refuses two Metal4 lines of different nets too close. Every port of muntjac_int1 is labelled on its Metal3 track, in the
 # order of the .subckt line. Magic writes no EXTBlock over the rppd: `make layout` adds it
 # afterwards (layout/rppd_extblock.py). Device cells come from the kit's generators; a stale
 # .mag of one would be read in place of the new one, so `make layout` starts from an empty
 # build/layout.
-# Checked: `signoff run signoff/muntjac_int1.toml --only drc,lvs` (DRC zero, LVS matched) and
-# `signoff extract signoff/muntjac_int1.toml muntjac_int1`: 173 fF (xp) and 186 fF (xn) of wiring
-# capacitance on the summing nodes. Simulated extracted: tb_int1_settle at slow_hot only, whose
-# post stops on its slow record (it ends inside a third phase that INT1 alone does not use); its
-# two INT1 phases read from that record settle within 0.2 % in 17.8 ns, 0.1 % in 19.9 ns.
+# Checked: `signoff run signoff/muntjac_int1.toml --only drc,lvs` (DRC zero, LVS matched, 110
+# devices) and `make pex`: 177 fF (xp) and 191 fF (xn) of wiring capacitance on the summing
+# nodes, about 2.8 fF of each on the replica MRIn/MRIp's gates to tl. Simulated extracted:
+# tb_int1_settle at slow_hot only (signoff sim): settles within 0.2 % in 18.2 ns (transfer
+# phase 17.2 ns, read phase 18.2 ns) and within 0.1 % in 21.6 ns.
 
 # ---------------------------------------------------------------- sizes (build/xschem/*.spice)
 # Each MOS is {w l nf}: w is one finger's width (schematic w / ng), l the length, nf = ng.
@@ -40,8 +43,10 @@ set TG_P   {4 0.2 2}
 # muntjac_sc1: Mlx, Mbv, Mlb (w=20u ng=4)
 set SC_N   {5 0.2 4}
 # muntjac_ota
-set OTA_MBL  {2 1 1}       ;# vbpl mirror input from vbn
-set OTA_MPL  {12 0.5 2}    ;# diode of the top-source mirror
+set OTA_MBL  {2 1 1}       ;# vbpl's current from vbn, drain on nbl under its cascode MBLC
+set OTA_MBLC {10 0.5 3}    ;# MBL's cascode (w=30u ng=3), gate vcn like MCNp/MCNn
+set OTA_MPL  {12 0.5 2}    ;# the top sources' reference, drain on tl (the replica pair's source)
+set OTA_MRI  {10 0.15 1}   ;# MRIp/MRIn: one finger of the input pair, at its row's ends
 set OTA_MSA  {12 0.5 2}    ;# input-cascode replica's source, a copy of MPL beside it
 set OTA_MRC  {5 0.15 1}    ;# input-cascode replica diode, bulk on tail like MC1/MC2
 set OTA_MT   {12 0.5 84}   ;# tail (w=1008u)
@@ -56,9 +61,9 @@ set OTA_MCU  2
 set OTA_MTo  {12 0.5 8}    ;# output-branch top sources MTp/MTn
 set OTA_MCP  {10 0.3 24}   ;# PMOS cascodes MCPp/MCPn
 set OTA_MCN  {10 0.5 12}   ;# NMOS cascodes MCNp/MCNn
-set OTA_MB1  {2 1 5}       ;# bottom sources on vcmfb (w=50u ng=25) as 5 units of 5 fingers
-set OTA_MB1U 5
-set OTA_MB2  {2 1 2}       ;# bottom sources on vbn (w=4u ng=2)
+set OTA_MB1  {2 1 6}       ;# bottom sources on vcmfb (w=48u ng=24) as 4 units of 6 fingers
+set OTA_MB1U 4
+set OTA_MB2  {2 1 1}       ;# bottom sources on vbn (w=2u ng=1)
 set OTA_RCP  {0.5 38.6}    ;# rppd w l
 set OTA_RCN  {0.5 45}
 set OTA_RA   {0.5 50}      ;# input-cascode replica: source resistor (ra to vss)
@@ -445,19 +450,23 @@ proc cmfb_half {x y h ch} {
     }
     return $x
 }
-# The OTA's PMOS row: mirror, tail, input pair (ABBA ABBA with dummies), cascodes, output branch.
+# The OTA's PMOS row: reference, tail, input pair (ABBA ABBA with dummies), cascodes, output
+# branch. The pair's one-finger replica stands inside the dummies, one device at each end: MRIn
+# (gate xp, as the B units) on the left, MRIp (gate xn, as the A units) on the right.
 proc ota_prow {x y ch} {
-    set x [mos p $::OTA_MPL $x $y vbpl vbpl vdd vdd $ch]
+    set x [mos p $::OTA_MPL $x $y tl vbpl vdd vdd $ch]
     set x [mos p $::OTA_MSA $x $y ra vbpl vdd vdd $ch]
     set x [mos p $::OTA_MT $x $y tail vbpl vdd vdd $ch]
     set x [mos p $::OTA_MPN $x $y vcn vbp vdd vdd $ch]
     set x [mos p $::OTA_MRP $x $y vcp vcp rp vdd $ch]
     set dum [list [lindex $::OTA_M12 0] [lindex $::OTA_M12 1] 2]
     set x [mos p $dum $x $y tail tail tail tail $ch]
+    set x [mos p $::OTA_MRI $x $y vbpl xp tl tl $ch]      ;# MRIn (gate inn = xp, as the B units)
     foreach u {A B B A A B B A} {
         if {$u eq "A"} { set x [mos p $::OTA_M12 $x $y dn xn tail tail $ch] } \
         else           { set x [mos p $::OTA_M12 $x $y dp xp tail tail $ch] }
     }
+    set x [mos p $::OTA_MRI $x $y vbpl xn tl tl $ch]      ;# MRIp (gate inp = xn, as the A units)
     set x [mos p $dum $x $y tail tail tail tail $ch]
     foreach u {A B B A} {
         if {$u eq "A"} { set x [mos p $::OTA_MC $x $y fn vgc dn tail $ch] } \
@@ -476,7 +485,8 @@ proc ota_nrow {x y ch} {
     set x [res $::OTA_RCN $x $y rn vss vss $ch]
     set x [res $::OTA_RA $x $y ra vss vss $ch]
     set x [res $::OTA_RG $x $y vgc vss vss $ch]
-    set x [mos n $::OTA_MBL $x $y vbpl vbn vss vss $ch]
+    set x [mos n $::OTA_MBL $x $y nbl vbn vss vss $ch]
+    set x [mos n $::OTA_MBLC $x $y vbpl vcn nbl vss $ch]
     set x [mos n $::OTA_MBP $x $y vcp vbn vss vss $ch]
     set x [mos n $::OTA_MRN $x $y vcn vcn rn vss $ch]
     set x [mos n $::OTA_MCN $x $y o1p vcn fp vss $ch]
@@ -484,7 +494,7 @@ proc ota_nrow {x y ch} {
     set dum [list [lindex $::OTA_MB1 0] [lindex $::OTA_MB1 1] 1]
     set x [mos n $dum $x $y vss vss vss vss $ch]
     set x [mos n $::OTA_MB2 $x $y fp vbn vss vss $ch]
-    foreach u {A B B A B A A B A B} {
+    foreach u {A B B A B A A B} {
         if {$u eq "A"} { set x [mos n $::OTA_MB1 $x $y fp vcmfb vss vss $ch] } \
         else           { set x [mos n $::OTA_MB1 $x $y fn vcmfb vss vss $ch] }
     }
@@ -574,7 +584,7 @@ set PORTS {vdd vss vcm vsum vbp vbn vinp vinn o1p o1n o2p o2n p1 p1b p2 p2b p1e 
 # channel C2 (the OTA) and C1 (the rest); C1's summing-node tracks lie at the top, next to the
 # array, and its phase tracks at the bottom, with the supplies and quiet nets between. A "."
 # is an empty track: the summing nodes xp, xn have one on each side (their coupling).
-set C2NETS {vss vdd vbn vbp vcmfb vbpl vcp vcn rp rn ra vgc tp tn tail dn dp fn fp o1p o1n
+set C2NETS {vss vdd vbn vbp vcmfb vbpl tl nbl vcp vcn rp rn ra vgc tp tn tail dn dp fn fp o1p o1n
             . xp . xn}
 set C1NETS {p1e p2e p1 p1b p2 p2b vdd vss vbn vcm vsum vinp vinn o2p o2n}
 # channel C0, between C1 and the arrays: the capacitors' nets, the summing nodes at the top
@@ -582,12 +592,12 @@ set C0NETS {vcmfb gap oap gbp obp gan oan gbn obn cinlp cinln cdlp cdln c21lp c2
             o1p o1n l1p l1n b1p b1n . xp . xn . vss}
 # spines on the left, through row B's left end: net and the channels it joins
 set SPINES {vdd {C2 C1} vss {C2 C1 C0} vbn {C2 C1} vcmfb {C2 C0} o1p {C2 C0} o1n {C2 C0}}
-# the summing nodes' spines stand at the right end of the input pair, beside the two Mlx, in
-# the first place free of Metal4 from C2 up to C0
+# the summing nodes' spines stand beside the two Mlx, over the input pair, in the first place
+# free of Metal4 from C2 up to C0 right of the Mlx's own riser (the track's left end in C0)
 proc xspine {net} {
     set lo [expr {[ty C2 $net] - 0.15}]
     set hi [expr {[ty C0 $net] + 0.15}]
-    set x $::HI(C2,$net)
+    set x $::LO(C0,$net)
     while {![free $x {0} $lo $hi]} { set x [expr {$x + 0.5}] }
     spine $net $x {C2 C0}
 }
