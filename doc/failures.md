@@ -123,8 +123,12 @@ simulations unless marked otherwise; the bench and corner that showed each are n
   that corner the bottom sources (the bias unit's density, W 2 L 1 um) need about 0.32 V, the NMOS
   cascode 0.14 V, and the PMOS cascode is left 0.085 V at +120 mV. Attempt 2: an NMOS cascode of
   240/0.5 um with its replica 30/0.5 um and shorter RCN/RCP (and an input pair of W 240, L 0.13 um)
-  met the row there (9.7 %) but left INT2's coupled transfer 0.23 to 0.27 % short at slow_hot;
-  backed out. Open: a wider, lower-overdrive NMOS unit for vbn would free about 0.1 V (bias block,
+  met the row there (9.7 %), but read INT2's transfer 0.23 to 0.27 % short at slow_hot (a reading
+  of the settling measurement's, mended since: see "INT2 not settled" above) and its input pair
+  alone changes its gain 73 % over the swing at slow_hot; backed out. Attempt 3: the same output
+  stack with the first-cut pair: 12.0 % there, but 51.1 dB at slow_hot against 52.7 (fo's spread
+  with the OTA's gain). With the OTA's reference branch since mended (the output common mode's
+  row), the crossing reads 36.0 % (doc/crossings.md). Open: a wider, lower-overdrive NMOS unit for vbn would free about 0.1 V (bias block,
   OTA bottom sources and the CMFB's reference together).
 - **Replica with a vbn-gated NMOS sink**: the sink stops at its own 0.25 V Vdsat and lifts the
   cascode gate at every corner (0.13 V at typical). Fix: a resistor load (RG).
