@@ -16,7 +16,7 @@ NETLISTS   := $(CELLS:%=build/xschem/%.spice)
 PYTHON     ?= python3
 JOBS       ?= 2
 
-.PHONY: all setup netlists typical test unit signoff crossings clean layout lvsnet pex
+.PHONY: int1-alone all setup netlists typical test unit signoff crossings clean layout lvsnet pex
 KLPYTHON   ?= $(or $(PYTHON_EXE),python3)
 MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 INT1LEAVES := $(foreach c,sc1 ota cmfb sw tg,build/xschem/muntjac_$(c).spice)
@@ -78,7 +78,18 @@ unit: setup
 signoff: netlists layout lvsnet pex
 	@for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || exit 1; done
 
-test: netlists unit signoff
+test: netlists unit signoff int1-alone
+
+# Stand-in for muntjac_int1's row int1_settling while signoff cannot judge it (signoff/pending):
+# the drawn INT1 alone, extracted, in tb_int1_settle at the row's corners, with the IP's bias,
+# phase generator and INT2's C12 switches from their schematics; signoff sim's own line for the
+# row must say met.
+int1-alone: netlists layout lvsnet pex
+	signoff sim signoff/muntjac_int1.toml tb_int1_settle --out build/int1_alone > build/int1_alone.log 2>&1 \
+	  || { cat build/int1_alone.log; exit 1; }
+	@cat build/int1_alone.log
+	@grep -q '^row int1_settling, met ' build/int1_alone.log \
+	  || { echo "int1-alone: int1_settling is not met on the extracted INT1"; exit 1; }
 
 # Each block bench once at the four crossings of crossings/muntjac_crossings.toml (outside signoff/,
 # so CI does not run it), by signoff sim; doc/crossings.md from signoff's own tables of the runs.

@@ -60,7 +60,7 @@ named here is not part of that run, the line says so.
      - The phase in which INT1 drives C12 into INT2 is a coupled two-OTA network.
      - Its slow time constant about twice a single OTA's, and ringing.
      - medium
-     - OTA sized for the coupled phase (tail 42 units).
+     - OTA sized for the coupled phase (tail 46 units, for the drawn INT1's output wiring).
      - ``tb_int_settle`` runs the whole biquad and measures both integrators; ``tb_ota_loop``
        breaks each OTA inside the whole loop with the phases held (8 cases, all coupled).
    * - R6

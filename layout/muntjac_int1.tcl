@@ -26,11 +26,12 @@
 # afterwards (layout/rppd_extblock.py). Device cells come from the kit's generators; a stale
 # .mag of one would be read in place of the new one, so `make layout` starts from an empty
 # build/layout.
-# Checked: `signoff run signoff/muntjac_int1.toml --only drc,lvs` (DRC zero, LVS matched, 110
-# devices) and `make pex`: 177 fF (xp) and 191 fF (xn) of wiring capacitance on the summing
-# nodes, about 2.8 fF of each on the replica MRIn/MRIp's gates to tl. Simulated extracted:
-# tb_int1_settle at slow_hot only (signoff sim): settles within 0.2 % in 18.2 ns (transfer
-# phase 17.2 ns, read phase 18.2 ns) and within 0.1 % in 21.6 ns.
+# Checked: `signoff run signoff/muntjac_int1.toml --only drc,lvs` (DRC zero, LVS matched; area
+# 1.197e5 um2) and `make pex`: 179 fF (xp) and 193 fF (xn) of wiring capacitance on the summing
+# nodes, about 0.47 pF on each output (most of it to vss: the output's lines stand between vss
+# lines in the array's columns), 15 fF from o1 to b1 and 22 fF between the outputs. Simulated
+# extracted: `make int1-alone` (tb_int1_settle at slow_hot and slow_cold) and the whole biquad
+# (signoff/muntjac.toml).
 
 # ---------------------------------------------------------------- sizes (build/xschem/*.spice)
 # Each MOS is {w l nf}: w is one finger's width (schematic w / ng), l the length, nf = ng.
@@ -49,7 +50,7 @@ set OTA_MPL  {12 0.5 2}    ;# the top sources' reference, drain on tl (the repli
 set OTA_MRI  {10 0.15 1}   ;# MRIp/MRIn: one finger of the input pair, at its row's ends
 set OTA_MSA  {12 0.5 2}    ;# input-cascode replica's source, a copy of MPL beside it
 set OTA_MRC  {5 0.15 1}    ;# input-cascode replica diode, bulk on tail like MC1/MC2
-set OTA_MT   {12 0.5 84}   ;# tail (w=1008u)
+set OTA_MT   {12 0.5 92}   ;# tail (w=1104u)
 set OTA_MRP  {10 0.3 3}    ;# PMOS cascode-bias replica
 set OTA_MBP  {1 1 1}
 set OTA_MPN  {2 1 1}
@@ -61,8 +62,8 @@ set OTA_MCU  2
 set OTA_MTo  {12 0.5 8}    ;# output-branch top sources MTp/MTn
 set OTA_MCP  {10 0.3 24}   ;# PMOS cascodes MCPp/MCPn
 set OTA_MCN  {10 0.5 12}   ;# NMOS cascodes MCNp/MCNn
-set OTA_MB1  {2 1 6}       ;# bottom sources on vcmfb (w=48u ng=24) as 4 units of 6 fingers
-set OTA_MB1U 4
+set OTA_MB1  {2 1 13}      ;# bottom sources on vcmfb (w=52u ng=26) as 2 units of 13 fingers
+set OTA_MB1U 2
 set OTA_MB2  {2 1 1}       ;# bottom sources on vbn (w=2u ng=1)
 set OTA_RCP  {0.5 38.6}    ;# rppd w l
 set OTA_RCN  {0.5 45}
@@ -92,7 +93,7 @@ set CAPMAP {
 
 # ---------------------------------------------------------------- pitches (um)
 set TP    0.7      ;# channel track pitch (Metal3 0.3 wide)
-set CAPX  18.0     ;# capacitor unit pitch, x (unit, then its column of Metal4 lines)
+set CAPX  18.5     ;# capacitor unit pitch, x (unit, then its column of eleven Metal4 slots)
 set CAPY  12.0     ;# capacitor unit pitch, y
 set GAPN  1.9      ;# gap left of an NMOS (its gate and bulk risers stand there)
 set GAPP  2.3      ;# gap left of a PMOS (and n-well spacing)
@@ -494,7 +495,7 @@ proc ota_nrow {x y ch} {
     set dum [list [lindex $::OTA_MB1 0] [lindex $::OTA_MB1 1] 1]
     set x [mos n $dum $x $y vss vss vss vss $ch]
     set x [mos n $::OTA_MB2 $x $y fp vbn vss vss $ch]
-    foreach u {A B B A B A A B} {
+    foreach u {A B B A} {
         if {$u eq "A"} { set x [mos n $::OTA_MB1 $x $y fp vcmfb vss vss $ch] } \
         else           { set x [mos n $::OTA_MB1 $x $y fn vcmfb vss vss $ch] }
     }
@@ -535,8 +536,11 @@ proc cap_array {x0 y0 ch} {
     # the Metal4 line of each net in a unit's column, by offset from the unit's centre: the
     # summing node x nearest the unit with two slots left empty beside it (its coupling to the
     # other lines), the top plates' nets before the bottom plates' (TopMetal1 pads keep their
-    # spacing to the next unit), "." an empty slot
-    set slot {x . . l1 b1 o1 vss cinl cdl c21l}
+    # spacing to the next unit), "." an empty slot. The output o1 stands between two vss lines:
+    # beside b1 (C2's far plate in phase 1) or l1 its coupling would add to C2 and move INT1's
+    # ratio (drawn next to b1, about 100 fF over the array: INT1's step 2.8 % short); vss2 is a
+    # shield line the full height of each column.
+    set slot {x . . l1 b1 vss o1 vss2 cinl cdl c21l}
     set rows {}
     foreach line $::CAPMAP { lappend rows [split [string map {" " ""} $line] ""] }
     set nr [llength $rows]
@@ -564,6 +568,13 @@ proc cap_array {x0 y0 ch} {
                 set xt [expr {$xc + $dir * (6.3 + 0.6 * $it)}]
                 set xb [expr {$xc + $dir * (6.3 + 0.6 * $ib)}]
                 capunit $::CU($t) $xc $yc $top $bot $xt $xb $ch
+                # the column's shield line, from its top dummy down to the channel
+                if {$r < 0} {
+                    set xs [expr {$xc + $dir * (6.3 + 0.6 * [lsearch $slot vss2])}]
+                    m4line vss $xs [expr {$yc + 1.0}] [ty $ch vss]
+                    stack $xs [ty $ch vss] 3 4
+                    hit $ch vss $xs
+                }
             }
         }
     }
@@ -584,14 +595,14 @@ set PORTS {vdd vss vcm vsum vbp vbn vinp vinn o1p o1n o2p o2n p1 p1b p2 p2b p1e 
 # channel C2 (the OTA) and C1 (the rest); C1's summing-node tracks lie at the top, next to the
 # array, and its phase tracks at the bottom, with the supplies and quiet nets between. A "."
 # is an empty track: the summing nodes xp, xn have one on each side (their coupling).
-set C2NETS {vss vdd vbn vbp vcmfb vbpl tl nbl vcp vcn rp rn ra vgc tp tn tail dn dp fn fp o1p o1n
+set C2NETS {vss vdd vbn vbp vcmfb vbpl tl nbl vcp vcn rp rn ra vgc tp tn tail dn dp fn fp o1p . o1n
             . xp . xn}
 set C1NETS {p1e p2e p1 p1b p2 p2b vdd vss vbn vcm vsum vinp vinn o2p o2n}
 # channel C0, between C1 and the arrays: the capacitors' nets, the summing nodes at the top
 set C0NETS {vcmfb gap oap gbp obp gan oan gbn obn cinlp cinln cdlp cdln c21lp c21ln
-            o1p o1n l1p l1n b1p b1n . xp . xn . vss}
+            o1p . o1n . l1p . l1n . b1p . b1n . xp . xn . vss}
 # spines on the left, through row B's left end: net and the channels it joins
-set SPINES {vdd {C2 C1} vss {C2 C1 C0} vbn {C2 C1} vcmfb {C2 C0} o1p {C2 C0} o1n {C2 C0}}
+set SPINES {vdd {C2 C1} vbn {C2 C1} vcmfb {C2 C0} o1p {C2 C0} vss {C2 C1 C0} o1n {C2 C0}}
 # the summing nodes' spines stand beside the two Mlx, over the input pair, in the first place
 # free of Metal4 from C2 up to C0 right of the Mlx's own riser (the track's left end in C0)
 proc xspine {net} {

@@ -7,11 +7,11 @@ E {}
 T {muntjac_ota: fully differential folded-cascode OTA with a PMOS input pair, one stage (used twice).
 Ports: vdd vss supply and bulks; inp inn inputs, common mode at vsum (0.30 to 0.42 V);
 outp outn outputs, common mode 0.6 V, +/-150 mV per side; outp - outn = +A (inp - inn);
-vcmfb: gate of the CMFB-controlled part of the bottom sources, 25 of the 27 units a side (vbn has
-the other 2), so vcmfb = vbn gives balanced currents; vbp vbn: the bias block's unit gates
+vcmfb: gate of the CMFB-controlled part of the bottom sources, 26 of the 27 units a side (vbn has
+the other 1), so vcmfb = vbn gives balanced currents; vbp vbn: the bias block's unit gates
 (PMOS W 4 L 1 um, NMOS W 2 L 1 um at Iu, 25 uA at typical).
-Currents at Iu = 25 uA: tail 42 local units (~1.07 mA), each cascode branch 4 units (0.1 mA),
-local reference Iu, two cascode-gate branches Iu/2, the input-cascode replica Iu: ~1.37 mA from vdd.
+Currents at Iu = 25 uA: tail 46 local units (~1.17 mA), each cascode branch 4 units (0.1 mA),
+local reference Iu, two cascode-gate branches Iu/2, the input-cascode replica Iu: ~1.47 mA from vdd.
 The switched-capacitor CMFB turns vcmfb - vbn one to one into an output common-mode error, so the
 currents are balanced at vcmfb = vbn: bottom sources in the vbn unit's 2 um fingers, two extra units
 for what they lose at their low Vds; vcmfb - vbn stays within -10 to +24 mV over corners.
@@ -79,8 +79,8 @@ sources must sink. With MPL a plain diode the tail's Vsd ran 0.15 to
 apart over the corners (-11 to +13 mV, tb_biquad_powerup).} 960 -1040 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -1000 0 0 {name=MT
 l=0.5u
-w=1008u
-ng=84
+w=1104u
+ng=92
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -89,10 +89,12 @@ C {devices/lab_pin.sym} 1820 -1030 0 0 {name=l9 lab=vdd}
 C {devices/lab_pin.sym} 1780 -1000 0 0 {name=l10 lab=vbpl}
 C {devices/lab_pin.sym} 1820 -970 0 0 {name=l11 lab=tail}
 C {devices/lab_pin.sym} 1820 -1000 0 0 {name=l12 lab=vdd}
-T {MT: tail, 42 local units (1008/0.5 um), ~1.07 mA:
-sets the input gm, 6.6 mS at slow_cold: with 30 units
-INT1 took 22.2 ns to settle there, with 42 units 18.1 ns
-(tb_int_settle); Vsd ~0.19 V at slow_cold.} 1860 -1040 0 0 0.2 0.2 {}
+T {MT: tail, 46 local units (1104/0.5 um), ~1.17 mA:
+sets the input gm: with 30 units INT1 took 22.2 ns to settle
+at slow_cold, with 42 units 18.1 ns (tb_int_settle, schematic);
+with INT1 drawn, INT2's coupled transfer took over 23 ns there
+with 42 units, 21.4 ns with 45; Vsd ~0.19 V at slow_cold.
+An even count: half of it sets the bottom sources' count (MB2).} 1860 -1040 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 -700 0 0 {name=RCP
 w=0.5u
 l=38.6u
@@ -327,8 +329,8 @@ C {devices/lab_pin.sym} 20 800 0 0 {name=l72 lab=vss}
 T {MCNn: = MCNp.} 60 760 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 800 0 0 {name=MB1p
 l=1u
-w=48u
-ng=24
+w=52u
+ng=26
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -337,9 +339,9 @@ C {devices/lab_pin.sym} 920 770 0 0 {name=l73 lab=fp}
 C {devices/lab_pin.sym} 880 800 0 0 {name=l74 lab=vcmfb}
 C {devices/lab_pin.sym} 920 830 0 0 {name=l75 lab=vss}
 C {devices/lab_pin.sym} 920 800 0 0 {name=l76 lab=vss}
-T {MB1p/MB1n: bottom source on vcmfb, 24 units (48/1 um in
+T {MB1p/MB1n: bottom source on vcmfb, 26 units (52/1 um in
 2 um fingers: the vbn unit's width, so no narrow-width error).
-The CMFB drives all but 1 of the 25 bottom units, so its range covers
+The CMFB drives all but 1 of the 27 bottom units, so its range covers
 every state a power-up can leave: with the input pair starved (input
 common mode high at 1.08 V) and vcmfb at 0 V, the top sources (4 units)
 outrun the fixed part (1 unit) and lift the output common mode again.} 960 760 0 0 0.2 0.2 {}
@@ -357,14 +359,15 @@ C {devices/lab_pin.sym} 1820 830 0 0 {name=l79 lab=vss}
 C {devices/lab_pin.sym} 1820 800 0 0 {name=l80 lab=vss}
 T {MB2p/MB2n: bottom source on vbn, 1 unit (2/1 um):
 fewer than the top sources' 4 units, never more (the power-up lock: see MB1).
-25 units = half the tail (21) + a cascode branch (4): the count that puts
-vcmfb on vbn, and so the output common mode on vcm, with MBL's Vds and
+27 units = half the tail (23) + a cascode branch (4): the count that puts
+vcmfb on vbn (each unit more or less moves the output common mode by about 6 mV), and so the output common mode on vcm, with MBL's Vds and
 the tail's Vsd tracked (MBLC, MRIp/MRIn): -1.9 to +4.8 mV over the
-corners (tb_biquad_powerup, schematic); 27 units read -16 to -9 mV.} 1860 760 0 0 0.2 0.2 {}
+corners with the tail at 42 units and 25 here (tb_biquad_powerup, schematic);
+27 units there read -16 to -9 mV.} 1860 760 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1100 0 0 {name=MB1n
 l=1u
-w=48u
-ng=24
+w=52u
+ng=26
 m=1
 model=sg13_lv_nmos
 spiceprefix=X

@@ -12,8 +12,8 @@ magnitude error does not cancel), and which the ratios' predistortion for the OT
 and the OTA's 53 to 58 dB over the corners hold instead (design notes below). The switches are
 complementary transmission gates, with bottom-plate (early-phase) switches at the summing nodes,
 and anti-slew capacitors hold the OTAs between phases. INT1, the band-pass integrator with its
-OTA, CMFB and switch and capacitor array, is drawn (Magic Tcl) and signed off on its extracted
-netlist; the rest is schematic.
+OTA, CMFB and switch and capacitor array, is drawn (Magic Tcl), and the whole biquad's gain,
+settling and THD are judged with its extracted netlist in place; the rest is schematic.
 
 ## Block diagram
 
@@ -75,7 +75,11 @@ and `spice/muntjac_int1.spice`.
   the bottom sources interdigitated with dummies, the capacitors of both halves as unit cells on one
   pitch with a dummy ring, the halves mirrored, the summing-node switches over the input pair.
   ![INT1 layout](doc/layout.png)
-  Its summing nodes carry about 0.17 and 0.19 pF of wiring. The extracted netlist that the
+  Its summing nodes carry about 0.18 and 0.19 pF of wiring, each output about 0.47 pF. The
+  output's Metal4 line in each array column stands between two vss lines: drawn next to b1 (C2's
+  far plate in the transfer phase) it added about 0.1 pF to C2 and cut INT1's step by 2.8 %, and
+  with that wiring INT2's coupled transfer missed 0.2 % at slow_cold; the OTA's tail went from 42
+  to 46 units for the drawn output's load (doc/failures.md). The extracted netlist that the
   benches simulate has each transistor's fingers merged back into one device
   (`layout/merge_fingers.py`): Magic extracts each finger alone, which made the biquad several
   times slower.

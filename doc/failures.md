@@ -31,6 +31,18 @@ simulations unless marked otherwise; the bench and corner that showed each are n
   alone), and the OTA's input gm (5.3 mS at slow_cold) was sized for one OTA. Fix: the OTA's tail
   from 30 to 42 units (bottom sources 21 to 27), 6.6 mS at slow_cold: INT1 18.1 ns and INT2
   20.3 ns at slow_cold, 17.5 and 19.5 ns at slow_hot; about 0.37 mW more for each OTA.
+- **INT2 not settled on the extracted INT1** (sign-off run of 6be839a, slow_cold): INT2's coupled
+  transfer ended its phase 0.2004 % from its settled value (band 0.2 %). Cause: in the drawn
+  array the output o1's Metal4 line stood next to b1's in every column (b1 is C2's far plate in
+  phase 1, so about 100 fF a half added to C2: INT1's step 125.0 mV against 128.6 on the
+  schematic), the two outputs' tracks ran side by side in the channels (70 fF), and each output
+  carried about 0.52 pF of wiring, which slowed INT1's read phase, the source of INT2's transfer.
+  Fix 1: o1 between two vss lines in each column, an empty track between the outputs and between
+  C2's and C3's plate tracks (o1-b1 15 fF, o1p-o1n 22 fF, INT1's step 129.6 mV): INT2 22.2 ns,
+  still over 22. Fix 2: the OTA's tail from 42 to 46 units, its bottom sources from 25 to 27
+  (a tail of 45 units with 25 bottom units would leave 1.5 units unbalanced, about +9 mV of output
+  common mode): INT2 21.2 ns at slow_cold and 19.5 ns at slow_hot, INT1 18.6 and 17.4 ns
+  (signoff sim, INT1 extracted).
 - **Settling bench ended inside its last window** (`tb_int_settle`): the 4x slower run stopped at
   4.5 us, inside INT2's read phase. Fix: 4.7 us.
 
