@@ -9,7 +9,7 @@ integrator): each stores its OTA's error voltage on a capacitor C3 in one phase 
 the next. What that buys here: Q (the integrators' phase error falls as 1/A^2), the midband gain
 and the OTA's offset. What it does not buy: fo, which still moves by about 5/A as built (the
 magnitude error does not cancel), and which the ratios' predistortion for the OTA's typical gain
-and the OTA's 53 to 58 dB over the corners hold instead (design notes below). The switches are
+and the OTA's 52.6 to 57.4 dB over the corners (tb_ota_swing, schematic) hold instead (design notes below). The switches are
 complementary transmission gates, with bottom-plate (early-phase) switches at the summing nodes,
 and anti-slew capacitors hold the OTAs between phases. INT1, the band-pass integrator with its
 OTA, CMFB and switch and capacitor array, is drawn (Magic Tcl), and the whole biquad's gain,

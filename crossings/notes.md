@@ -15,8 +15,8 @@
   and slow_cold), but not a corner whose passives differ from every listed corner's (`at` sets
   parameters, supply and temperature, not the resistor or capacitor corner).
 - **OTA gain over the output swing** (tb_ota_swing, row ota_swing_gain, the larger gain change
-  either way at +/-120 mV per side) misses at ff_hot_low (36.0 %) and ss_hot_lowrc (11.5 %) with
-  the OTA as it now is (input cascodes on a replica of the folding node, design-review F2; the
+  either way at +/-120 mV per side) misses at ff_hot_low (35.6 %) and ss_hot_lowrc (11.2 %) with
+  the OTA as it now is (tail 46 units; input cascodes on a replica of the folding node, design-review F2; the
   local reference tracking the tail's Vsd). The limit there is the output stack's headroom at
   1.08 V and the hot low-R bias current (Iu 33.5 to 35.7 uA against 25.0 at typical): the bottom
   sources at the bias unit's density need about 0.32 V, the NMOS cascode 0.14 V, and the PMOS
