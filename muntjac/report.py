@@ -5,12 +5,16 @@
 
 `table` prints one line a row of each configuration (locked rows included): its limit, its value
 at each corner of the run, what it was simulated on (the CSV's netlist column: schematic,
-extracted), and whether it is met there; rows with no value in the run say so. `compare` prints,
+extracted), the drawn blocks that the row's bench holds (a cell with a layout in the configuration
+whose name stands in the deck or in a file the deck includes: a sign-off run simulates it
+extracted, while the CSV says schematic for a bench with any block still schematic), and whether
+it is met there; rows with no value in the run say so. `compare` prints,
 for the named rows, the value at each corner on the schematic and on the extracted layout side by
 side. The caller names the runs that made the figures.
 """
 
 import csv
+import re
 import sys
 import tomllib
 from pathlib import Path
@@ -24,6 +28,39 @@ def rows(config):
     for include in [data.get("include")] if data.get("include") else []:
         found += tomllib.loads(Path(include).read_text()).get("spec", [])
     return found + data.get("spec", [])
+
+
+def code(spice):
+    """A SPICE text without its comments (lines from *, the rest of a line from ; or $)."""
+    lines = [re.split(r"[;$]", line)[0] for line in spice.splitlines() if not line.lstrip().startswith("*")]
+    return "\n".join(lines)
+
+
+def drawn_in_benches(config):
+    """{bench: [drawn cells in its deck]}: the configuration's cells with a layout, found as a word
+    on a line other than a comment in each [[bench]]'s deck or in a file that the deck .includes
+    (one level)."""
+    data = tomllib.loads(Path(config).read_text())
+    library = data.get("library", {})
+    drawn = [c["name"] for c in data.get("cell", []) if c.get("layout")]
+    if library.get("layout"):
+        overridden = {c["name"] for c in data.get("cell", []) if "layout" in c}
+        drawn += [c for c in library.get("cells", []) if c not in overridden]
+    found = {}
+    for bench in data.get("bench", []):
+        if "deck" not in bench:
+            found[bench["name"]] = []
+            continue
+        deck = Path(bench["deck"])
+        text = code(deck.read_text())
+        for line in text.splitlines():
+            words = line.split()
+            if len(words) >= 2 and words[0].lower() == ".include":
+                included = deck.parent / words[1].strip("'\"")
+                if included.is_file():
+                    text += "\n" + code(included.read_text())
+        found[bench["name"]] = [c for c in drawn if re.search(rf"\b{re.escape(c)}\b", text)]
+    return found
 
 
 def limit(row):
@@ -63,10 +100,11 @@ def cell(row, found):
 def table(pairs, run):
     """pairs: [(config, values_csv)]."""
     lines = [f"Figures from {run}.", "",
-             "| row | figure | limit | unit | " + " | ".join(CORNERS) + " | simulated on | met |",
-             "|---" * (6 + len(CORNERS)) + "|"]
+             "| row | figure | limit | unit | " + " | ".join(CORNERS) + " | simulated on | drawn blocks in the bench | met |",
+             "|---" * (7 + len(CORNERS)) + "|"]
     for config, values_csv in pairs:
         values = read_values(values_csv)
+        drawn = drawn_in_benches(config)
         for row in rows(config):
             name, got = row["name"], values.get(row["name"], {})
             cells, met, kinds = [], True, set()
@@ -80,8 +118,10 @@ def table(pairs, run):
                 kinds |= {netlist for _, _, netlist in found}
                 cells.append(text)
             status = "no value" if not got else ("met" if met else "missed")
+            bench = row.get("figure", "").split(".")[0]
+            blocks = ", ".join(drawn.get(bench, [])) or "none"
             lines.append(f"| {name} | {row.get('figure', '')} | {limit(row)} | {row.get('unit', '')} | "
-                         + " | ".join(cells) + f" | {', '.join(sorted(kinds))} | {status} |")
+                         + " | ".join(cells) + f" | {', '.join(sorted(kinds))} | {blocks} | {status} |")
     return "\n".join(lines)
 
 

@@ -8,8 +8,16 @@ from muntjac import report
 def files(tmp_path):
     limits = tmp_path / "limits.toml"
     limits.write_text('[[spec]]\nname = "gain"\nfigure = "b.gain_db"\nmin = -0.5\nmax = 0.5\nunit = "dB"\n')
+    (tmp_path / "top.spice").write_text("Xa 1 2 drawn_a\nXb 3 4 re_drawn_b\n* drawn_b in a comment\n")
+    deck = tmp_path / "b.sp"
+    deck.write_text("title\n* plain in a comment\n.include top.spice ; plain again\n.end\n")
     config = tmp_path / "config.toml"
-    config.write_text(f'include = "{limits}"\n[[spec]]\nname = "noise"\nfigure = "n.uv"\nmax = 200\n')
+    config.write_text(f'include = "{limits}"\n[[spec]]\nname = "noise"\nfigure = "n.uv"\nmax = 200\n'
+                      '[library]\ncells = ["drawn_a", "drawn_b", "plain"]\n'
+                      '[[cell]]\nname = "drawn_a"\nlayout = "a.gds"\n'
+                      '[[cell]]\nname = "drawn_b"\nlayout = "b.gds"\n'
+                      f'[[bench]]\nname = "b"\ndeck = "{deck}"\n'
+                      '[[bench]]\nname = "n"\ncommand = "true"\n')
     values = tmp_path / "values.csv"
     values.write_text("row,where,value,unit,netlist\ngain,typical,0.1,dB,extracted\ngain,slow_hot,0.7,dB,extracted\n")
     return config, values
@@ -20,8 +28,10 @@ def test_table_marks_values_against_limits_and_rows_without_values(tmp_path):
     text = report.table([(config, values)], "a test run")
     gain = next(line for line in text.splitlines() if line.startswith("| gain "))
     noise = next(line for line in text.splitlines() if line.startswith("| noise "))
-    assert "| 0.1 |" in gain and "0.7 (missed)" in gain and gain.endswith("| extracted | missed |")
-    assert noise.endswith("| no value |")
+    # drawn_a stands in the included file; drawn_b only in a comment and as part of a longer name;
+    # plain has no layout
+    assert "| 0.1 |" in gain and "0.7 (missed)" in gain and gain.endswith("| extracted | drawn_a | missed |")
+    assert noise.endswith("| none | no value |")
     assert "a test run" in text
 
 

@@ -37,7 +37,83 @@ and `spice/muntjac_int1.spice`.
 
 ## Results
 
-@RESULTS@
+Every figure below is a transistor simulation (ngspice, the kit's models); none is from a model.
+Figures from the sign-off run of c5b6b76 in CI on a clean clone (.ci/run).
+
+| row | figure | limit | unit | typical | slow_hot | slow_cold | fast_cold | simulated on | drawn blocks in the bench | met |
+|---|---|---|---|---|---|---|---|---|---|---|
+| gain_midband | tb_biquad_tone.gain_db | >= -0.5 and <= 0.5 | dB | 0.04994 | 0.05803 | 0.0676 | 0.05084 | schematic | muntjac_int1 | met |
+| settling | tb_int_settle.settle_ns | >= 0 and <= 22 | ns |  | 17.38 | 18.58 |  | schematic | muntjac_int1 | met |
+| offset | tb_biquad_offset.offset_mv | >= -10 and <= 10 | mV | -1.028 / 1.058 (3sigma of 30 samples) |  |  |  | schematic | muntjac_int1 | met |
+| thd | tb_biquad_tone.thd_db | <= -50 | dB | -82.27 | -73.63 | -68.89 | -88.85 | schematic | muntjac_int1 | met |
+| noise | noise.noise_uvrms | >= 0 and <= 200 | uVrms | 196.7 |  |  |  | schematic | none | met |
+| centre_frequency | model.fo_mhz | >= 1.98 and <= 2.02 | MHz |  |  |  |  |  | none | no value |
+| q | model.q | >= 0.95 and <= 1.05 |  |  |  |  |  |  | none | no value |
+| power | tb_biquad_tone.power_mw | >= 0 and <= 4 | mW | 3.416 |  |  |  | schematic | muntjac_int1 | met |
+| thd_stretch | tb_biquad_tone.thd_db | <= -60 (stretch) | dB | -82.27 |  |  |  | schematic | muntjac_int1 | met |
+| settling_stretch | tb_int_settle.settle01_ns | >= 0 and <= 22 (stretch) | ns |  | 18.89 | 20.1 |  | schematic | muntjac_int1 | met |
+| function_typical | tb_biquad_tone.gain_db | >= -0.5 and <= 0.5 | dB | 0.04994 |  |  |  | schematic | muntjac_int1 | met |
+| function_skirts | tb_biquad_response.skirt_db | >= 4 | dB | 4.944 | 4.954 | 4.926 | 4.954 | schematic | muntjac_int1 | met |
+| ota_stability | tb_ota_loop.pm_deg | >= 60 | deg | 76.59 to 88.45 (8 cases) | 77.77 to 90.21 (8 cases) | 77.59 to 92.6 (8 cases) | 73.15 to 87.91 (8 cases) | schematic | none | met |
+| cmfb_stability | tb_cmfb_loop.pm_deg | >= 45 | deg | 87.74 | 87.14 | 85.86 | 88.29 | schematic | none | met |
+| bias_startup | tb_bias_startup.start_us | >= 0 and <= 5 | us | 0.01201 / 0 | 0.1487 / 0 | 0.4621 / 0 | 0 | schematic | none | met |
+| model_agreement | model.gain_agree_db | >= 0 and <= 0.3 | dB |  |  |  |  |  | none | no value |
+| powerup_wake | tb_biquad_powerup.wake_us | >= 0 and <= 2 | us | 0.5518 | 0.8019 | 0.8021 | 0.3018 | schematic | muntjac_int1 | met |
+| output_cm | tb_biquad_powerup.end_cm_mv | >= -10 and <= 10 | mV | -4.049 | -4.013 | -4.62 | 2.254 | schematic | muntjac_int1 | met |
+| int2_settling | tb_int_settle.settle_int2_ns | >= 0 and <= 22 | ns |  | 19.51 | 21.24 |  | schematic | muntjac_int1 | met |
+| model_phase_agreement | model.phase_agree_deg | >= 0 and <= 0.5 | deg |  |  |  |  |  | none | no value |
+| model_edge_agreement | model.edge_agree_db | >= 0 and <= 0.1 | dB |  |  |  |  |  | none | no value |
+| ota_swing_gain | tb_ota_swing.gain_change_pct | >= 0 and <= 10 | % | 0.8946 | 6.407 | 2.86 | 0.7327 | schematic | none | met |
+| switch_ron | tb_tg_ron.ron_sw_worst_ohm | >= 0 and <= 400 | Ohm | 143.5 | 282.9 | 380.2 | 81.46 | schematic | none | met |
+| phase_nonoverlap | tb_phasegen.nonoverlap_ns | >= 0.3 | ns | 0.6058 | 0.9434 | 0.9026 | 0.4247 | schematic | none | met |
+| phase_gap | tb_phasegen.gap_ns | >= 0 and <= 3 | ns | 1.125 | 1.708 | 1.575 | 0.8194 | schematic | none | met |
+| phase_lead | tb_phasegen.lead_ns | >= 0.2 | ns | 0.4533 | 0.6624 | 0.5715 | 0.3495 | schematic | none | met |
+| phase_read_margin | tb_phasegen.read_margin_ns | >= 0.3 | ns | 0.5866 | 0.9098 | 0.9064 | 0.4062 | schematic | none | met |
+| int1_settling | tb_int1_settle.settle_ns | >= 0 and <= 22 | ns |  | 16.75 | 18.1 |  | schematic | muntjac_int1 | met |
+
+"simulated on" is signoff's own record (spec/values.csv), which says schematic for a bench in
+which any block is still a schematic; "drawn blocks in the bench" names the drawn cells that the
+bench holds, which a sign-off run simulates from their extracted netlists (capacitance only). So
+gain, settling, THD, offset, power, the skirts and the power-up rows are judged with INT1 extracted
+and INT2, the bias and the phase generator as schematics; the block rows (OTA, CMFB, bias,
+switches, phases) are schematic. The model's five rows have no value: the error model is not built
+yet (signoff/pending). int1_settling is muntjac_int1.toml's row: signoff does not judge it on the drawn INT1 while the
+bench's bias, phase generator and C12 switches are not drawn, and holds its item
+int1_settling/schematic (the figures above); `make int1-alone` simulates the extracted INT1 in that
+bench with the other three from their schematics (18.1 ns at slow_cold, 16.7 ns at slow_hot in the
+same CI run) and stands in for the row (signoff/pending).
+
+Schematic against extracted INT1:
+
+Figures from the schematic run (signoff sim signoff/muntjac.toml tb_biquad_tone tb_int_settle --schematic, on 2af0ae3, whose circuits c5b6b76 holds unchanged) and the sign-off run of c5b6b76 in CI, INT1 extracted.
+
+| row | corner | schematic | extracted |
+|---|---|---|---|
+| gain_midband | typical | 0.007359 | 0.04994 |
+| gain_midband | slow_hot | 0.01865 | 0.05803 |
+| gain_midband | slow_cold | 0.02456 | 0.0676 |
+| gain_midband | fast_cold | 0.003116 | 0.05084 |
+| settling | slow_hot | 16.31 | 17.38 |
+| settling | slow_cold | 17.58 | 18.58 |
+| int2_settling | slow_hot | 17.82 | 19.51 |
+| int2_settling | slow_cold | 19.46 | 21.24 |
+| thd | typical | -87.67 | -82.27 |
+| thd | slow_hot | -86.61 | -73.63 |
+| thd | slow_cold | -72.7 | -68.89 |
+| thd | fast_cold | -93.49 | -88.85 |
+
+The drawn INT1 costs 1.0 to 1.8 ns of settling at the slow corners (its summing nodes' and
+outputs' wiring) and 4 to 13 dB of THD (the worst, -68.9 dB at slow_cold, is 18.9 dB inside the
+limit); the gain moves by 0.04 to 0.05 dB.
+
+CI (`.ci/run` on a clean clone of c5b6b76 with an empty HOME, this machine, 8 cores): 17 min 3 s
+wall, 71.9 CPU-minutes (user + system), exit 0; pytest 70 passed; signoff/muntjac.toml SIGNOFF OPEN
+(lock, faults 2 of 2 passed; spec 20 of 25, the five model rows open), signoff/muntjac_int1.toml
+SIGNOFF OPEN (lock, DRC, LVS, pex, fault 1 of 1 passed; int1_settling open); `make int1-alone` met.
+Nothing is signed off: only SIGNOFF PASS would be. The open items are in `signoff/pending`: the
+error model and its five rows, the model's planted fault, the datasheet, the OTA's gain over the
+swing at two crossings (three attempts recorded) and int1_settling's judgement on the drawn INT1
+alone.
 
 ## Design notes
 
@@ -94,7 +170,7 @@ xschem, Magic, KLayout and the kit under $PDK_ROOT come with it; the Makefile in
 Python packages):
 
     make          # netlists, the drawn INT1 and its extraction, then the whole biquad at typical (tb_biquad_tone)
-    make test     # the project's own tests, then `signoff run` on every configuration in signoff/
+    make test     # the project's own tests, `signoff run` on every configuration in signoff/, then make int1-alone
 
 `make test` is what CI runs (`.ci/run`). The project needs **signoff**, the sign-off tool on this
 machine's PATH (`signoff help`): it runs the benches at the specification's corners, checks the
