@@ -43,6 +43,9 @@ Ra2b a2bs a2b 100
 * failed), about their values at every corner
 .nodeset v(xota1.vbpl)={vdd-0.5} v(xota1.tl)=0.88 v(xota1.vcn)=0.55 v(xota2.vbpl)={vdd-0.5} v(xota2.tl)=0.88 v(xota2.vcn)=0.55 v(xa.vbpl)={vdd-0.5} v(xa.tl)=0.88 v(xa.vcn)=0.55 v(xg.vbpl)={vdd-0.5} v(xg.tl)=0.88 v(xg.vcn)=0.55 v(xc.vbpl)={vdd-0.5} v(xc.tl)=0.88 v(xc.vcn)=0.55
 .nodeset v(vbn)=0.5 v(vbp)=0.5 v(vsum)=0.36 v(cmfb_a)=0.53 v(oa_p)=0.6 v(oa_n)=0.6 v(cmfb_c)=0.53 v(oc_p)=0.6 v(oc_n)=0.6
+* and of the loop's outputs, CMFB gates and summing nodes (without them a phase-2 case at slow_cold
+* reached its operating point only by ngspice's transient fallback, with the OTA's tail at 46 units)
+.nodeset v(o1p)=0.6 v(o1n)=0.6 v(o2p)=0.6 v(o2n)=0.6 v(vcmfb1)=0.53 v(vcmfb2)=0.53 v(x1p)=0.36 v(x1n)=0.36 v(x2p)=0.36 v(x2n)=0.36
 
 * DC level of a CMFB's vcmfb with its phases held (the switched capacitors' steady state)
 .subckt cmdc op on vcmfb vbn vcm

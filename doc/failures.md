@@ -43,6 +43,12 @@ simulations unless marked otherwise; the bench and corner that showed each are n
   (a tail of 45 units with 25 bottom units would leave 1.5 units unbalanced, about +9 mV of output
   common mode): INT2 21.2 ns at slow_cold and 19.5 ns at slow_hot, INT1 18.6 and 17.4 ns
   (signoff sim, INT1 extracted).
+- **tb_ota_loop's operating point by transient fallback** (CI run of c5b6b76, slow_cold, the first
+  phase-2 case): gmin and source stepping failed and ngspice found the point by its transient
+  fallback (signoff noted that a node might float). Cause: only the bias and the local references
+  had starting levels. Fix: .nodeset of the loop's outputs (0.6 V), CMFB gates and summing nodes;
+  every case at the four corners converges by gmin stepping (signoff sim tb_ota_loop), pm_deg 73.1
+  to 92.6 deg as before.
 - **Settling bench ended inside its last window** (`tb_int_settle`): the 4x slower run stopped at
   4.5 us, inside INT2's read phase. Fix: 4.7 us.
 
