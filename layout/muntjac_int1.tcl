@@ -56,14 +56,11 @@ set OTA_MBP  {1 1 1}
 set OTA_MPN  {2 1 1}
 set OTA_MRN  {7.5 0.5 2}   ;# NMOS cascode-bias replica
 set OTA_M12  {10 0.15 10}  ;# input pair: each side (w=400u ng=40) as 4 units of 10 fingers
-set OTA_M12U 4
 set OTA_MC   {10 0.15 10}  ;# MC1/MC2 (w=200u ng=20) as 2 units of 10 fingers
-set OTA_MCU  2
 set OTA_MTo  {12 0.5 8}    ;# output-branch top sources MTp/MTn
 set OTA_MCP  {10 0.3 24}   ;# PMOS cascodes MCPp/MCPn
 set OTA_MCN  {10 0.5 12}   ;# NMOS cascodes MCNp/MCNn
 set OTA_MB1  {2 1 13}      ;# bottom sources on vcmfb (w=52u ng=26) as 2 units of 13 fingers
-set OTA_MB1U 2
 set OTA_MB2  {2 1 1}       ;# bottom sources on vbn (w=2u ng=1)
 set OTA_RCP  {0.5 38.6}    ;# rppd w l
 set OTA_RCN  {0.5 45}

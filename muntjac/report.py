@@ -57,8 +57,9 @@ def drawn_in_benches(config):
             words = line.split()
             if len(words) >= 2 and words[0].lower() == ".include":
                 included = deck.parent / words[1].strip("'\"")
-                if included.is_file():
-                    text += "\n" + code(included.read_text())
+                if not included.is_file():
+                    raise ValueError(f"{deck}: its .include {words[1]} is not a file")
+                text += "\n" + code(included.read_text())
         found[bench["name"]] = [c for c in drawn if re.search(rf"\b{re.escape(c)}\b", text)]
     return found
 

@@ -52,4 +52,9 @@ def test_garbled_or_missing_values_fail(tmp_path):
         report.table([(config, bad)], "run")
     assert report.main(["report", "table", "run", f"{config}:{tmp_path / 'none.csv'}"]) == 1
     assert report.main(["report", "table", "run", "no-colon"]) == 1
+    # a deck that includes a file that is not there: its drawn blocks can't be told
+    _, values = files(tmp_path)
+    (tmp_path / "b.sp").write_text("title\n.include gone.spice\n.end\n")
+    with pytest.raises(ValueError):
+        report.table([(config, values)], "run")
     assert report.main(["report"]) == 2
