@@ -134,19 +134,23 @@ alone.
 - **Output common mode.** The switched-capacitor CMFB puts the output common mode at vcm plus the
   gate offset that balances the OTA's currents. The local PMOS reference now sees the tail's Vsd
   (its drain through a replica of the input pair) and its NMOS sink the folding node's Vds, so the
-  balance holds across supply: -1.9 to +4.8 mV over the corners on the schematic (row output_cm),
-  against -11 to +13 mV before.
+  balance holds across supply: -4.6 to +2.3 mV over the corners with INT1 extracted (row
+  output_cm, the CI run of c5b6b76), against -11 to +13 mV before on the schematic. The bottom
+  sources' count is half the tail plus a cascode branch (27 units with the tail at 46): each unit
+  more or less moves the output common mode by about 6 mV.
 - **Noise (F1, R3).** The estimate (the `noise` command: .noise of the OTA through each phase's
-  closed loop, kT/C of every switched capacitor through the charge equations) is 197 uVrms at
-  typical against 200; the OTAs give about 125 and 114 uVrms of it, the capacitors about 100. The
+  closed loop, kT/C of every switched capacitor through the charge equations) is 196.7 uVrms at
+  typical against 200 (schematic, the CI run of c5b6b76); the OTAs give about 125 and 113 uVrms
+  of it, the capacitors about 100. The
   aim of 180 uVrms was not reached: an input pair of W 240 um, L 0.13 um (less capacitance on the
   summing nodes) gives 185.5 uVrms but its gain falls 73 % over the output swing at slow_hot; a
   capacitor scale of 1.2 (about 169 uVrms by the estimate) needs about 25 % more OTA current for
-  the same settling, over the 4 mW power limit with the rest. Noise, settling and power pull
+  the same settling, over the 4 mW power limit with the rest (3.42 mW now, typical, the same
+  run). Noise, settling and power pull
   against each other here; the margin is small.
 - **Crossings.** `make crossings` runs each block bench at ff 1.08 V 85 C, ss 1.32 V 0 C and the
   passives against the transistors; doc/crossings.md holds signoff's tables of that run. The OTA's
-  gain over the swing misses at ff, 1.08 V, 85 C with low R (signoff/pending: crossings).
+  gain over the swing misses at ff, 1.08 V, 85 C and at ss, 1.08 V, 85 C with low R (35.6 and 11.2 %, schematic, `make crossings` on c5b6b76; signoff/pending: crossings).
 - **Layout.** `layout/muntjac_int1.tcl` draws INT1 from the kit's generators: the input pair and
   the bottom sources interdigitated with dummies, the capacitors of both halves as unit cells on one
   pitch with a dummy ring, the halves mirrored, the summing-node switches over the input pair.
