@@ -150,7 +150,7 @@ alone.
   against each other here; the margin is small.
 - **Crossings.** `make crossings` runs each block bench at ff 1.08 V 85 C, ss 1.32 V 0 C and the
   passives against the transistors; doc/crossings.md holds signoff's tables of that run. The OTA's
-  gain over the swing misses at ff, 1.08 V, 85 C and at ss, 1.08 V, 85 C with low R (35.6 and 11.2 %, schematic, `make crossings` on c5b6b76; signoff/pending: crossings).
+  gain over the swing misses at ff, 1.08 V, 85 C and at ss, 1.08 V, 85 C with low R (35.6 and 11.2 %, schematic, `make crossings` on 1880c84; signoff/pending: crossings).
 - **Layout.** `layout/muntjac_int1.tcl` draws INT1 from the kit's generators: the input pair and
   the bottom sources interdigitated with dummies, the capacitors of both halves as unit cells on one
   pitch with a dummy ring, the halves mirrored, the summing-node switches over the input pair.
