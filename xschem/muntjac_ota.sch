@@ -13,8 +13,8 @@ the other 1), so vcmfb = vbn gives balanced currents; vbp vbn: the bias block's 
 Currents at Iu = 25 uA: tail 46 local units (~1.17 mA), each cascode branch 4 units (0.1 mA),
 local reference Iu, two cascode-gate branches Iu/2, the input-cascode replica Iu: ~1.47 mA from vdd.
 The switched-capacitor CMFB turns vcmfb - vbn one to one into an output common-mode error, so the
-currents are balanced at vcmfb = vbn: bottom sources in the vbn unit's 2 um fingers, two extra units
-for what they lose at their low Vds; vcmfb - vbn stays within -10 to +24 mV over corners.
+currents are balanced at vcmfb = vbn: bottom sources in the vbn unit's 2 um fingers, as many units
+as half the tail plus a cascode branch (MB2's note).
 The vbp unit (W 4 L 1 um) has ~0.33 V of Vdsat, too much under a 1.08 V supply, so the tail and
 top sources mirror a local PMOS reference unit (MPL, W 24 L 0.5 um, Vdsat ~0.15 V) that an NMOS
 unit on vbn feeds with Iu.
@@ -93,7 +93,8 @@ T {MT: tail, 46 local units (1104/0.5 um), ~1.17 mA:
 sets the input gm: with 30 units INT1 took 22.2 ns to settle
 at slow_cold, with 42 units 18.1 ns (tb_int_settle, schematic);
 with INT1 drawn, INT2's coupled transfer took over 23 ns there
-with 42 units, 21.4 ns with 45; Vsd ~0.19 V at slow_cold.
+with 42 units, 21.4 ns with 45, 21.2 ns with 46 (signoff sim,
+INT1 extracted); Vsd ~0.19 V at slow_cold.
 An even count: half of it sets the bottom sources' count (MB2).} 1860 -1040 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 -700 0 0 {name=RCP
 w=0.5u
@@ -360,10 +361,11 @@ C {devices/lab_pin.sym} 1820 800 0 0 {name=l80 lab=vss}
 T {MB2p/MB2n: bottom source on vbn, 1 unit (2/1 um):
 fewer than the top sources' 4 units, never more (the power-up lock: see MB1).
 27 units = half the tail (23) + a cascode branch (4): the count that puts
-vcmfb on vbn (each unit more or less moves the output common mode by about 6 mV), and so the output common mode on vcm, with MBL's Vds and
-the tail's Vsd tracked (MBLC, MRIp/MRIn): -1.9 to +4.8 mV over the
-corners with the tail at 42 units and 25 here (tb_biquad_powerup, schematic);
-27 units there read -16 to -9 mV.} 1860 760 0 0 0.2 0.2 {}
+vcmfb on vbn, and so the output common mode on vcm, with MBL's Vds and
+the tail's Vsd tracked (MBLC, MRIp/MRIn): -4.6 to +2.3 mV over the corners
+(tb_biquad_powerup, INT1 extracted, CI run of c5b6b76). Each unit more or
+less moves it by about 6 mV: with the tail at 42 units, 25 here read
+-1.9 to +4.8 mV and 27 read -16 to -9 mV (schematic).} 1860 760 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1100 0 0 {name=MB1n
 l=1u
 w=52u
