@@ -163,8 +163,9 @@ def read_columns(path, columns):
     return data
 
 
-def ota_figures(folder, header, netlist, vdd, vcm, cload=3e-12):
-    """(A in V/V, f_u in Hz with cload per side, input capacitance in F, (f, S(f) in V^2/Hz, A(f)))."""
+def ota_figures(folder, header, netlist, vdd, vcm, cload=3e-12, quasi_static=False):
+    """(A in V/V, f_u in Hz with cload per side, input capacitance in F at 100 MHz, (f, S(f) in V^2/Hz,
+    A(f))); with quasi_static, also the input capacitance at 1 MHz (what the end of a phase sees)."""
     deck = Path(folder) / "noise_ota.sp"
     deck.write_text(OTA_DECK.format(header=header, netlist=netlist, vdd=vdd, vcm=vcm, cload=cload))
     done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True, timeout=600)
@@ -173,7 +174,7 @@ def ota_figures(folder, header, netlist, vdd, vcm, cload=3e-12):
     if done.returncode != 0 or re.search(r"(?m)^\s*(Error|error:)", text):
         raise MeasurementError("ngspice failed on the OTA deck; see noise_ota.log")
     values = {}
-    for name in ("a_dc", "fu_hz", "cin_im"):
+    for name in ("a_dc", "fu_hz", "cin_im", "cin_1m"):
         match = re.findall(rf"(?m)^{name}\s*=\s*(\S+)", text)
         if not match:
             raise MeasurementError(f"ngspice gave no {name}; see noise_ota.log")
@@ -184,7 +185,8 @@ def ota_figures(folder, header, netlist, vdd, vcm, cload=3e-12):
     response = read_columns(Path(folder) / "noise_gain.txt", 3)
     if noise.shape[0] != response.shape[0] or not np.allclose(noise[:, 0], response[:, 0], rtol=1e-6):
         raise MeasurementError("the noise and gain grids differ")
-    return gain, values["fu_hz"], cin, (noise[:, 0], noise[:, 1] ** 2, response[:, 1] + 1j * response[:, 2])
+    figures = (gain, values["fu_hz"], cin, (noise[:, 0], noise[:, 1] ** 2, response[:, 1] + 1j * response[:, 2]))
+    return figures + (abs(values["cin_1m"]),) if quasi_static else figures
 
 
 def estimate(caps, gain, fu, cp, spectrum, temp_c, cload=3e-12):

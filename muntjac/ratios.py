@@ -74,6 +74,22 @@ def network_cancelled_reads(kin, kd, a12, a21, gain, cp=0.0, c2=C2, c3=C3, cm=CM
     return Network(caps, [("x1", "o1", gain, cp), ("x2", "o2", gain, cp)], phases)
 
 
+def network_conventional(kin, kd, a12, a21, gain, cp=0.0, c2=C2, cm=CM):
+    """A conventional (stray-insensitive LDI) biquad with the same ratios, phases and read edge: C2
+    straight across each OTA in both phases, no C3; each branch's far plate goes to its OTA's input
+    in the integrating phase and to ground in the other (design-review F3's comparison)."""
+    caps = [("C2a", "x1", "o1", c2), ("Cin", "cinl", "b1", kin * c2), ("Cd", "cdl", "b1", kd * c2),
+            ("C21", "c21l", "b1", a21 * c2), ("Cm1", "o1", "cdl", cm),
+            ("C2b", "x2", "o2", c2), ("C12", "c12l", "b2", a12 * c2), ("Cm2", "o2", "c12l", cm)]
+    phases = {
+        "1": {"closed": [("b1", "x1")], "driven": {"cinl": {}, "cdl": {}, "c21l": {"o2": 1}, "b2": {}, "c12l": {}}},
+        "2": {"closed": [("b2", "x2")],
+              "driven": {"b1": {}, "cinl": {"vin": 1}, "cdl": {"o1": -1}, "c12l": {"o1": -1}, "c21l": {}}},
+    }
+    caps = [c for c in caps if c[3] > 0]
+    return Network(caps, [("x1", "o1", gain, cp), ("x2", "o2", gain, cp)], phases)
+
+
 def response_cancelled_reads(net, f):
     """Input (sampled at the end of phase 2) to INT1's output at the end of phase 1."""
     return net.response(["2", "1"], "o1", f, FS, {"2"})

@@ -39,7 +39,7 @@ def code(spice):
 def drawn_in_benches(config):
     """{bench: [drawn cells in its deck]}: the configuration's cells with a layout, found as a word
     on a line other than a comment in each [[bench]]'s deck or in a file that the deck .includes
-    (one level)."""
+    (one level), or named in a command bench's cell list."""
     data = tomllib.loads(Path(config).read_text())
     library = data.get("library", {})
     drawn = [c["name"] for c in data.get("cell", []) if c.get("layout")]
@@ -48,8 +48,10 @@ def drawn_in_benches(config):
         drawn += [c for c in library.get("cells", []) if c not in overridden]
     found = {}
     for bench in data.get("bench", []):
-        if "deck" not in bench:
-            found[bench["name"]] = []
+        if "deck" not in bench:  # a command: the cells it lists
+            cells = bench.get("cell", [])
+            cells = [cells] if isinstance(cells, str) else cells
+            found[bench["name"]] = [c for c in drawn if c in cells]
             continue
         deck = Path(bench["deck"])
         text = code(deck.read_text())

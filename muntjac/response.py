@@ -15,15 +15,17 @@ SAMPLES = 60
 TONES = np.array([0.75, 1.0, 1.25, 1.5, 2.0, 2.5, 3.0, 3.33333333, 4.0]) * 1e6
 
 
-def gains(table, vdd):
+def gains(table, vdd, tones=TONES, start=START, samples=SAMPLES):
+    """Complex gains at the tones' frequencies: the differential output over the source EMF, both
+    sampled at the rising clk edges from `start` on (`samples` of them)."""
     t, clk = table["time"], table["v(clk)"]
     edges = crossings(t, clk, vdd / 2)
-    edges = edges[edges >= START][:SAMPLES]
-    if edges.size < SAMPLES:
-        raise MeasurementError(f"{edges.size} clock edges after {START} s, {SAMPLES} needed")
+    edges = edges[edges >= start][:samples]
+    if edges.size < samples:
+        raise MeasurementError(f"{edges.size} clock edges after {start} s, {samples} needed")
     y = sample(t, table["v(voutp)"] - table["v(voutn)"], edges)
     x = sample(t, table["v(sp)"] - table["v(sn)"], edges)
-    return tones_ls(edges, y, TONES) / tones_ls(edges, x, TONES)
+    return tones_ls(edges, y, tones) / tones_ls(edges, x, tones)
 
 
 def figures(h):

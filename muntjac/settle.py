@@ -57,7 +57,8 @@ def settling(fast, slow, out_fast, out_slow, wf, ws, tolerances):
     """Settling times in a transfer phase and the read phase after it, each against the slow run's
     value at the end of the same phase (both runs read EDGE before the early phase falls), in a band that is a share (each of `tolerances`) of the
     transfer's step: {tolerance: [transfer, read]}, None for a phase still outside the band when its
-    early phase falls. Also each phase's residual error at that moment, as a share of the step."""
+    early phase falls. Also each phase's residual error at that moment, signed, as a share of the step:
+    (fast - slow) / step, negative where the fast run falls short."""
     before = sample(slow["time"], out_slow, [ws[0][0] - 1e-9])[0]
     step = sample(slow["time"], out_slow, [ws[0][1] - EDGE])[0] - before
     if abs(step) < 1e-3:
@@ -65,7 +66,7 @@ def settling(fast, slow, out_fast, out_slow, wf, ws, tolerances):
     times, residuals = {tolerance: [] for tolerance in tolerances}, []
     for (a, b), (_sa, sb) in zip(wf, ws):
         final = sample(slow["time"], out_slow, [sb - EDGE])[0]
-        residuals.append(abs(sample(fast["time"], out_fast, [b - EDGE])[0] - final) / abs(step))
+        residuals.append((sample(fast["time"], out_fast, [b - EDGE])[0] - final) / step)
         for tolerance in tolerances:
             try:
                 times[tolerance].append(settle_time(fast["time"], out_fast, a, b - EDGE, final, step, tolerance))
@@ -96,8 +97,8 @@ def figures(fast, slow, vdd, alone=False):
                 results[f"{figure}{name}_read_ns"] = 1e9 * read
             if transfer is not None and read is not None:
                 results[f"{figure}{name}_ns"] = 1e9 * max(transfer, read)
-        results[f"residual{name}_transfer_pct"] = 100 * res_t
-        results[f"residual{name}_read_pct"] = 100 * res_r
+        results[f"residual{name}_transfer_pct"] = 100 * abs(res_t)
+        results[f"residual{name}_read_pct"] = 100 * abs(res_r)
         results[f"step{name}_mv"] = 1e3 * step
     return results
 

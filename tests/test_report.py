@@ -17,7 +17,8 @@ def files(tmp_path):
                       '[[cell]]\nname = "drawn_a"\nlayout = "a.gds"\n'
                       '[[cell]]\nname = "drawn_b"\nlayout = "b.gds"\n'
                       f'[[bench]]\nname = "b"\ndeck = "{deck}"\n'
-                      '[[bench]]\nname = "n"\ncommand = "true"\n')
+                      '[[bench]]\nname = "n"\ncommand = "true"\n'
+                      '[[bench]]\nname = "m"\ncommand = "true"\ncell = ["plain", "drawn_b"]\n')
     values = tmp_path / "values.csv"
     values.write_text("row,where,value,unit,netlist\ngain,typical,0.1,dB,extracted\ngain,slow_hot,0.7,dB,extracted\n")
     return config, values
@@ -32,6 +33,7 @@ def test_table_marks_values_against_limits_and_rows_without_values(tmp_path):
     # plain has no layout
     assert "| 0.1 |" in gain and "0.7 (missed)" in gain and gain.endswith("| extracted | drawn_a | missed |")
     assert noise.endswith("| none | no value |")
+    assert report.drawn_in_benches(config)["m"] == ["drawn_b"]  # a command's listed cells
     assert "a test run" in text
 
 

@@ -1,0 +1,390 @@
+"""The error model: the biquad's response across frequency from the charge equations of the circuit
+as drawn (muntjac.circuit, muntjac.scnet), with five effects, each taken from a bench of the blocks
+at the same corner; and the model command, which runs those benches and its own short transistor
+biquad, and compares.
+
+  V_end = M_p V_start + B_p u                    each phase p, by charge conservation
+  V[n] = P V[n-1] + q vin[n],   P = M2 M1         a clock cycle: phase 1, then phase 2 (vin sampled)
+  H(z) = c^T (z I - P)^-1 q z                     read at the end of phase 2 (the rising clk edge)
+  H_pin(f) = H(e^{j 2 pi f / fs}) e^{j 2 pi f t_s} / (1 + j 2 pi f tau_in)
+                                                  from the source EMF: the input switch freezes its
+                                                  sample t_s after the read edge (p2e falls), and the
+                                                  source's 1 kOhm and the switch's Ron charge the
+                                                  sampling plate with a lag tau_in
+  fo = the peak of |H_pin|, Q = fo / BW on the real frequency axis, gain = |H_pin(2 MHz)|.
+
+The five effects:
+  finite gain          each OTA: V(outp) - V(outn) = A (V(inp) - V(inn) + u), common mode held, with
+                       its input capacitance Cp to ground on each input: A (the DC gain) and Cp (at
+                       1 MHz) from an OTA bench at the corner. They hold in both phases: the phases
+                       change only the OTA's capacitive load, which sets neither the DC gain nor the
+                       quasi-static input capacitance that the end of a phase sees;
+  offset               u: each OTA's input offset, carried through both phases: the output per volt
+                       of offset at the read edge (end of phase 2) and at the other edge;
+  incomplete settling  each integrator k ends phase p short of its settled change by rho_k,p, the
+                       share that its step left in the integrator step bench at the corner (the
+                       same cycle with the clock four times slower is the settled reference):
+                       V_end = V_settled + rho (V_settled - V_start), on the integrator's nodes
+                       that its OTA or charge sets in that phase (first order);
+  capacitor mismatch   each cap_cmim unit of w x l um scaled by 1 + 1 % um / sqrt(w l) N(0, 1) (the
+                       kit's MIM matching, capacitors_mod_mismatch.lib of its ngspice models),
+                       MC_SAMPLES fixed-seed samples: 3 sigma of fo, Q and the gain;
+  kT/C noise           muntjac.noise's estimate: every switched capacitor's kT/C and the OTAs'
+                       .noise, through the charge equations of the half circuit.
+Printed beside them: fo, Q and the gain against the OTA gain, 30 to 70 dB, for these integrators
+(the circuit as drawn) and for a conventional LDI biquad with the same ratios (design-review F3).
+"""
+
+import json
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import noise, ratios, response, settle
+from .circuit import Circuit, elements, own_levels
+from .measure import MeasurementError, centre_and_q, crossings, read_table
+
+FS = 20e6
+FO = 2e6
+R_SOURCE = 1e3                  # Ohm: each input's source (the benches' frame)
+TONES = np.array([1.25e6, 2.0e6, 3.33333333e6])
+TONE_V = 0.01                   # V per side of each tone: small, as in tb_biquad_response
+START, SAMPLES = 2e-6, 40       # the tones' record: 40 clock edges after 2 us
+MIM_SIGMA_UM = 0.01             # a cap_cmim's relative sigma times sqrt(w l in um2)
+MC_SAMPLES, MC_SEED = 200, 1
+GRID = np.linspace(0.3e6, 8e6, 7701)
+GRID_MC = np.linspace(0.8e6, 5e6, 1051)
+SWEEP_DB = np.arange(30, 71, 5)
+CHUNK = 512
+
+
+class Model:
+    """The charge model of one circuit at one corner's block parameters."""
+
+    def __init__(self, circuit, gain, cp, residuals=None, sample_delay=0.0, input_tau=0.0, scale=None):
+        """residuals: {(integrator, phase): rho}; sample_delay t_s and input_tau in s; scale: mismatch."""
+        self.circuit, self.gain, self.cp = circuit, gain, cp
+        self.sample_delay, self.input_tau = sample_delay, input_tau
+        self.net = circuit.network(gain, cp, scale)
+        self.maps = {}
+        for phase in ("1", "2"):
+            m, b = self.net.phase_map(phase)
+            rho = np.zeros(len(self.net.nodes))
+            for (k, p), value in (residuals or {}).items():
+                if p != phase:
+                    continue
+                for i, node in enumerate(self.net.nodes):
+                    set_here = np.any(m[i] != 0) or np.any(b[i, 1:] != 0)
+                    if circuit.owner(node) == k and set_here and b[i, 0] == 0:
+                        rho[i] = value
+            m = (1 + rho)[:, None] * m - np.diag(rho)
+            b = (1 + rho)[:, None] * b
+            self.maps[phase] = (m, b)
+        n = len(self.net.nodes)
+        self.read = np.zeros(n)
+        self.read[self.net.index["voutp"]], self.read[self.net.index["voutn"]] = 1.0, -1.0
+
+    def h(self, f):
+        """Discrete-time gain from vin (sampled at the end of phase 2) to the output at the end of
+        phase 2 of the same cycle: c^T x, (z I - P) x = z q, solved at each frequency (P is
+        defective: nodes that a phase resets give it repeated zero eigenvalues)."""
+        (m1, _), (m2, b2) = self.maps["1"], self.maps["2"]
+        p, q = m2 @ m1, b2[:, 0]
+        z = np.exp(2j * np.pi * np.atleast_1d(np.asarray(f, float)) / FS)
+        out, eye = [], np.eye(len(p))
+        for lo in range(0, z.size, CHUNK):
+            zz = z[lo:lo + CHUNK]
+            v = np.linalg.solve(zz[:, None, None] * eye - p, (q[None, :] * zz[:, None])[..., None])[..., 0]
+            out.append(v @ self.read)
+        return np.concatenate(out)
+
+    def h_pin(self, f):
+        """Gain from the source EMF, sampled as the bench samples it (at the read edge)."""
+        w = 2 * np.pi * np.atleast_1d(np.asarray(f, float))
+        return self.h(f) * np.exp(1j * w * self.sample_delay) / (1 + 1j * w * self.input_tau)
+
+    def figures(self, grid=GRID):
+        """(fo in Hz, Q, |H_pin(2 MHz)|)."""
+        fo, q, _ = centre_and_q(grid, np.abs(self.h_pin(grid)))
+        return fo, q, abs(self.h_pin([FO])[0])
+
+    def offsets(self):
+        """{OTA k: (output at the read edge, at the other edge)} per volt of that OTA's input offset:
+        the periodic steady state with the offset in both phases (lstsq: an island that no phase
+        resets keeps whatever charge it had, which does not reach the differential output)."""
+        (m1, b1), (m2, b2) = self.maps["1"], self.maps["2"]
+        p = m2 @ m1
+        found = {}
+        for k, name in enumerate(self.circuit.offsets, start=1):
+            j = self.net.inputs.index(name)
+            rhs = m2 @ b1[:, j] + b2[:, j]
+            v2 = np.linalg.lstsq(np.eye(len(p)) - p, rhs, rcond=None)[0]
+            v1 = m1 @ v2 + b1[:, j]
+            found[k] = (float(self.read @ v2), float(self.read @ v1))
+        return found
+
+
+def mismatch(circuit, gain, cp, residuals, sample_delay, input_tau, samples=MC_SAMPLES, seed=MC_SEED):
+    """3 sigma of fo (%), Q (%) and the gain (dB) over `samples` fixed-seed draws of the MIM units."""
+    rng = np.random.default_rng(seed)
+    live = set(circuit.live)
+    mims = [(i, units, area) for i, (_, a, b, _, units, area) in enumerate(circuit.caps) if units and {a, b} & live]
+    if not mims:
+        raise MeasurementError("the circuit has no cap_cmim to vary")
+    rows = []
+    for _ in range(samples):
+        scale = {i: 1 + MIM_SIGMA_UM / math.sqrt(area) / math.sqrt(units) * rng.standard_normal()
+                 for i, units, area in mims}
+        rows.append(Model(circuit, gain, cp, residuals, sample_delay, input_tau, scale).figures(GRID_MC))
+    fo, q, g = np.array(rows).T
+    return {"fo_3sigma_pct": 300 * np.std(fo) / np.mean(fo), "q_3sigma_pct": 300 * np.std(q) / np.mean(q),
+            "gain_3sigma_db": 3 * np.std(20 * np.log10(g))}
+
+
+def sweep(circuit, cp, sc_caps):
+    """fo (MHz), Q and gain (dB) against the OTA gain (SWEEP_DB): the circuit as drawn, and a
+    conventional LDI biquad (muntjac.ratios.network_conventional) with the ratios of its schematic
+    capacitors (sc_caps: muntjac.noise.capacitors) and the same Cp; each with ideal settling and
+    sampling."""
+    c = {key[1]: v for key, v in sc_caps.items() if key[0] == "muntjac_sc1"}
+    c2 = {key[1]: v for key, v in sc_caps.items() if key[0] == "muntjac_sc2"}
+    C2 = c["c2p"]
+    kin, kd, a12, a21 = c["cinp"] / C2, c["cdp"] / C2, c2["c12p"] / C2, c["c21p"] / C2
+    built, conventional = [], []
+    for a_db in SWEEP_DB:
+        gain = 10 ** (a_db / 20)
+        fo, q, g = Model(circuit, gain, cp).figures()
+        built.append((fo / 1e6, q, 20 * math.log10(g)))
+        net = ratios.network_conventional(kin, kd, a12, a21, gain, cp, c2=C2, cm=c["cmp"])
+        fo, q, _ = centre_and_q(GRID, np.abs(ratios.response(net, GRID)))
+        conventional.append((fo / 1e6, q, 20 * math.log10(abs(ratios.response(net, [FO])[0]))))
+    pack = lambda rows: {"fo_mhz": [r[0] for r in rows], "q": [r[1] for r in rows], "gain_db": [r[2] for r in rows]}
+    return {"a_db": [float(a) for a in SWEEP_DB], "built": pack(built), "conventional": pack(conventional)}
+
+
+def agreement(h_model, h_transistors):
+    """|model - transistors|: the gain at 2 MHz (dB), the phase at 2 MHz (deg), and the worse of
+    the gains at 1.25 and 3.33 MHz (dB); both arrays at TONES."""
+    h_model, h_transistors = np.asarray(h_model, complex), np.asarray(h_transistors, complex)
+    if h_model.shape != TONES.shape or h_transistors.shape != TONES.shape or not np.all(np.abs(h_transistors) > 0):
+        raise MeasurementError("the agreement needs both gains at the three tones")
+    db = 20 * np.log10(np.abs(h_model) / np.abs(h_transistors))
+    phase = np.degrees(np.angle(h_model[1] / h_transistors[1]))
+    return {"gain_agree_db": abs(db[1]), "phase_agree_deg": abs(phase), "edge_agree_db": max(abs(db[0]), abs(db[2]))}
+
+
+# ---------------------------------------------------------------- the benches the model takes its parameters from
+
+FRAME = """* frame: the supply ramps up from 0 in 200 ns and every node starts at 0 V; clk 0 to vdd through
+* 100 Ohm; vcm through 1 kOhm; each input through 1 kOhm; 2 pF on each output
+Vdd vdd 0 pwl(0 0 200n {vdd})
+Vclk clks 0 {clock}
+Rclk clks clk 100
+Vvcm vcms 0 {vcm}
+Rvcm vcms vcm 1k
+{source}
+Rsp sp vinp 1k
+Rsn sn vinn 1k
+Xdut vdd 0 clk vcm vinp vinn voutp voutn muntjac_biquad
+Clp voutp 0 2p
+Cln voutn 0 2p
+"""
+CLOCK = "pulse(0 {vdd} 0 200p 200p 24.8n 50n)"
+STEP_AT = 1010e-9       # mid phase 1 of cycle 20, as in tb_int_settle
+STEP_V = 0.15           # V per side
+
+
+def step_clock(vdd, slow_from=None):
+    """The bench clock (0 to vdd, 200 ps edges, period 50 ns, high first) as a PWL; from `slow_from`
+    on (a rising edge) its period is 200 ns."""
+    points, t = [], 0.0
+    while t < 1.6e-6:
+        period = 200e-9 if slow_from is not None and t >= slow_from - 1e-12 else 50e-9
+        points += [(t, 0), (t + 0.2e-9, vdd), (t + period / 2, vdd), (t + period / 2 + 0.2e-9, 0)]
+        t += period
+    return "pwl(" + " ".join(f"{a * 1e9:.4f}n {b:g}" for a, b in points) + ")"
+
+
+def deck(title, header, netlist, body, control):
+    """An ngspice deck of the biquad under test: the corner's header, the netlist of its cells, the
+    project's own levels above them (INT2, the biquad), then the bench."""
+    levels = own_levels()
+    biquad = re.sub(r"(?im)^\s*\.include\s+\S+\s*$", "", levels[0])
+    return (f"{title}\n.include {header}\n.include {netlist}\n{levels[1]}\n{biquad}\n{body}\n"
+            f".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n{control}\n.endc\n.end\n")
+
+
+def run(folder, name, text):
+    path = Path(folder) / f"{name}.sp"
+    path.write_text(text)
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (Path(folder) / f"{name}.log").write_text(log)
+    if done.returncode != 0 or re.search(r"(?mi)^\s*error", log) or "simulation interrupted" in log.lower():
+        raise MeasurementError(f"ngspice failed on {name}.sp; see {name}.log")
+    return log
+
+
+def integrator_steps(folder, header, netlist, vdd, vcm):
+    """The integrator step bench: a 150 mV step per side into the biquad, once at fs and once with
+    the clock four times slower from the cycle of the step on (the same history up to it): each
+    integrator's signed residual at the end of its transfer and read phases as a share of its step
+    ({(integrator, phase): rho}), and t_s, the read edge to p2e's fall (s)."""
+    source = (f"Vsp sp 0 pwl(0 {vcm} {STEP_AT * 1e9:g}n {vcm} {STEP_AT * 1e9 + 1:g}n {vcm + STEP_V})\n"
+              f"Vsn sn 0 pwl(0 {vcm} {STEP_AT * 1e9:g}n {vcm} {STEP_AT * 1e9 + 1:g}n {vcm - STEP_V})")
+    wave = "v(clk) v(xdut.p1) v(xdut.p1e) v(xdut.p2) v(xdut.p2e) v(voutp) v(voutn) v(xdut.o2p) v(xdut.o2n)"
+    tables = {}
+    # the print step caps ngspice's time step: 0.05 ns at fs, 0.2 ns for the slow reference (as in
+    # tb_int_settle); reltol 1e-4, the band being 0.2 % of a step of about 130 mV
+    for name, clock, stop, step in (("step_fast", step_clock(vdd), 1.13e-6, "0.05n"),
+                                    ("step_slow", step_clock(vdd, 1000e-9), 1.51e-6, "0.2n")):
+        body = FRAME.format(vdd=vdd, vcm=vcm, clock=clock, source=source) + ".options reltol=1e-4\n"
+        control = f"save {wave}\ntran {step} {stop * 1e9:g}n uic\nwrdata {name}.txt {wave}"
+        run(folder, name, deck(f"* muntjac model: integrator steps ({name})", header, netlist, body, control))
+        tables[name] = read_table(Path(folder) / f"{name}.txt", ["time"] + wave.split())
+    fast, slow = tables["step_fast"], tables["step_slow"]
+    wf, ws = settle.windows(fast, vdd, STEP_AT), settle.windows(slow, vdd, STEP_AT)
+    residuals = {}
+    for k, p, n, phases, names in ((1, "v(voutp)", "v(voutn)", slice(0, 2), ("1", "2")),
+                                   (2, "v(xdut.o2p)", "v(xdut.o2n)", slice(1, 3), ("2", "1"))):
+        _, (transfer, read), _ = settle.settling(fast, slow, fast[p] - fast[n], slow[p] - slow[n],
+                                                 wf[phases], ws[phases], [0.002])
+        residuals[(k, names[0])], residuals[(k, names[1])] = transfer, read
+    t = fast["time"]
+    reads = crossings(t, fast["v(clk)"], vdd / 2, "rise")
+    falls = crossings(t, fast["v(xdut.p2e)"], vdd / 2, "fall")
+    delays = [falls[falls > r][0] - r for r in reads[(reads > 0.5e-6) & (reads < falls[-1])]]
+    if len(delays) < 5 or not 0 < np.median(delays) < 5e-9:
+        raise MeasurementError("no p2e fall follows the read edges within 5 ns")
+    return residuals, float(np.median(delays))
+
+
+def switch_ron(folder, header, netlist, vdd, vcm):
+    """The input switch (muntjac_sw, closed) at vcm: its on-resistance (Ohm)."""
+    body = (f"Vdd vdd 0 {vdd}\nVen en 0 {vdd}\nVenb enb 0 0\nVa a 0 {vcm}\nVb b 0 {vcm - 0.005}\n"
+            "Xsw a b en enb vdd 0 muntjac_sw\n")
+    control = "op\nlet ron = 0.005 / abs(i(vb))\nprint ron"
+    return printed(run(folder, "ron", deck("* muntjac model: the input switch's on-resistance", header, netlist, body, control)), "ron")
+
+
+def printed(log, name):
+    """The last `name = number` that ngspice printed; a missing, garbled or non-finite one fails."""
+    match = re.findall(rf"(?m)^{name}\s*=\s*(\S+)", log)
+    try:
+        number = float(match[-1]) if match else math.nan
+    except ValueError:
+        number = math.nan
+    if not math.isfinite(number):
+        raise MeasurementError(f"ngspice printed no number {name}")
+    return number
+
+
+def transistor_tones(folder, header, netlist, vdd, vcm):
+    """The model's own short transistor biquad: three small tones at once (TONE_V per side each),
+    their complex gains from the once-a-cycle samples (muntjac.response.gains)."""
+    tones = " + ".join(f"sin(2*pi*{f:.9g}*time)" for f in TONES)
+    source = f"Bsp sp 0 V = {vcm} + {TONE_V}*({tones})\nBsn sn 0 V = {2 * vcm} - v(sp)"
+    body = FRAME.format(vdd=vdd, vcm=vcm, clock=CLOCK.format(vdd=vdd), source=source)
+    stop = START + (SAMPLES + 1) / FS
+    control = (f"save v(clk) v(voutp) v(voutn) v(sp) v(sn)\ntran 0.5n {stop * 1e9:g}n uic\n"
+               "wrdata tones.txt v(clk) v(sp) v(sn) v(voutp) v(voutn)")
+    run(folder, "tones", deck("* muntjac model: its own transistor biquad, three small tones", header, netlist, body, control))
+    table = read_table(Path(folder) / "tones.txt", ["time", "v(clk)", "v(sp)", "v(sn)", "v(voutp)", "v(voutn)"])
+    return response.gains(table, vdd, TONES, START, SAMPLES)
+
+
+def input_lag(circuit, ron):
+    """tau_in = (R_SOURCE + Ron) C_plate + R_SOURCE C_pin: the sampling plate's capacitance (Cin
+    and its wiring) through the source and the switch, the input pin's own wiring through the
+    source; the mean of the two halves. The switches' junctions are not in the netlist's capacitors."""
+    plates = circuit.input_plates()
+    if len(plates) != 2:
+        raise MeasurementError(f"expected one sampling plate a side, found {sorted(plates)}")
+    pins = {pin: sum(c for _, a, b, c, _, _ in circuit.caps if pin in (a, b) and a != b) for pin in ("vinp", "vinn")}
+    return (R_SOURCE + ron) * np.mean(list(plates.values())) + R_SOURCE * np.mean(list(pins.values()))
+
+
+def main():
+    try:
+        folder = os.environ["SIGNOFF_DIR"]
+        netlist, header = os.environ["SIGNOFF_NETLIST"], os.environ["SIGNOFF_HEADER"]
+        vdd, vcm = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VCM"])
+        temp = float(os.environ["SIGNOFF_TEMP"])
+        text = Path(netlist).read_text()
+        circuit = Circuit(elements(text, own_levels()))
+        sc_caps = noise.capacitors(text)
+        gain, fu, cp_fast, spectrum, cp = noise.ota_figures(folder, header, netlist, vdd, vcm, quasi_static=True)
+        residuals, t_s = integrator_steps(folder, header, netlist, vdd, vcm)
+        ron = switch_ron(folder, header, netlist, vdd, vcm)
+        tau = input_lag(circuit, ron)
+        model = Model(circuit, gain, cp, residuals, t_s, tau)
+        fo, q, g = model.figures()
+        h_model = model.h_pin(TONES)
+        h_tr = transistor_tones(folder, header, netlist, vdd, vcm)
+        agree = agreement(h_model, h_tr)
+        spread = mismatch(circuit, gain, cp, residuals, t_s, tau)
+        total, shares, _ = noise.estimate(sc_caps, gain, fu, cp_fast, spectrum, temp)
+        offsets = model.offsets()
+        swept = sweep(circuit, cp, sc_caps)
+    except (MeasurementError, KeyError, ValueError, OSError, np.linalg.LinAlgError) as error:
+        print(f"Error: error model failed: {error}")
+        return 1
+    db = lambda h: 20 * np.log10(np.abs(h))
+    deg = lambda h: np.degrees(np.angle(h))
+    curve_f = np.linspace(0.3e6, 8e6, 309)
+    curve = model.h_pin(curve_f)
+    record = {
+        "corner": os.environ.get("SIGNOFF_CORNER", ""),
+        "netlist": netlist,
+        "params": {"ota_gain_vv": gain, "ota_cin_ff": cp * 1e15, "ron_ohm": ron,
+                   "settling_residual": {f"int{k}_{p}": r for (k, p), r in residuals.items()},
+                   "sample_delay_ns": t_s * 1e9, "input_rc_ns": tau * 1e9},
+        "fo_mhz": fo / 1e6, "q": q, "gain_db": 20 * math.log10(g),
+        "curve": {"f_hz": curve_f.tolist(), "mag_db": db(curve).tolist(), "phase_deg": deg(curve).tolist()},
+        "tones": {"f_hz": TONES.tolist(), "model_db": db(h_model).tolist(), "model_deg": deg(h_model).tolist(),
+                  "transistor_db": db(h_tr).tolist(), "transistor_deg": deg(h_tr).tolist()},
+        "agreement": agree,
+        "mismatch": {"samples": MC_SAMPLES, "seed": MC_SEED, "unit_sigma_pct": 100 * MIM_SIGMA_UM / 10, **spread},
+        "noise": {"noise_uvrms": total * 1e6, "shares_uvrms": {k: v * 1e6 for k, v in shares.items()}},
+        "offset": {f"ota{k}_{edge}_vv": v[i] for k, v in offsets.items() for i, edge in enumerate(("read", "other"))},
+        "gain_sweep": swept,
+    }
+    (Path(folder) / "model.json").write_text(json.dumps(record, indent=1))
+    print("* the error model (charge equations of the circuit as drawn) against its own transistor run")
+    print(f"ota_gain_db = {20 * math.log10(gain):.6g}")
+    print(f"ota_cin_ff = {cp * 1e15:.6g}")
+    for (k, p), r in residuals.items():
+        print(f"residual_int{k}_phase{p}_pct = {100 * r:.6g}")
+    print(f"sample_delay_ns = {t_s * 1e9:.6g}")
+    print(f"input_switch_ron_ohm = {ron:.6g}")
+    print(f"input_rc_ns = {tau * 1e9:.6g}")
+    for f, hm, ht in zip(("1p25", "2m", "3p33"), h_model, h_tr):
+        print(f"model_{f}_db = {db(hm):.6g}")
+        print(f"transistor_{f}_db = {db(ht):.6g}")
+    print(f"model_2m_deg = {deg(h_model[1]):.6g}")
+    print(f"transistor_2m_deg = {deg(h_tr[1]):.6g}")
+    print(f"gain_db = {20 * math.log10(g):.6g}")
+    for name, v in agree.items():
+        print(f"{name} = {v:.6g}")
+    for name, v in spread.items():
+        print(f"{name} = {v:.6g}")
+    print(f"noise_uvrms = {total * 1e6:.6g}")
+    for name, v in record["offset"].items():
+        print(f"offset_{name} = {v:.6g}")
+    for i, a_db in enumerate(swept["a_db"]):
+        b, c = swept["built"], swept["conventional"]
+        print(f"* A = {a_db:g} dB: these integrators fo {b['fo_mhz'][i]:.4f} MHz, Q {b['q'][i]:.4f}, "
+              f"{b['gain_db'][i]:+.3f} dB; conventional LDI fo {c['fo_mhz'][i]:.4f} MHz, Q {c['q'][i]:.4f}, "
+              f"{c['gain_db'][i]:+.3f} dB")
+    print(f"fo_mhz = {fo / 1e6:.6g}")
+    print(f"q = {q:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
