@@ -6,6 +6,11 @@
 #   make pex      its extracted netlist for simulation, fingers merged: build/pex/muntjac_int1.spice
 #   make crossings  the block benches at the crossings, outside CI: doc/crossings.md (JOBS=2: two
 #                 simulations at once)
+#   make datasheet RUN="signoff run on a clean clone of COMMIT, .ci/run, DATE"
+#                 doc/datasheet.md and doc/datasheet_*.png from the last sign-off run's folders
+#                 (build/signoff/muntjac and build/signoff/muntjac_int1, left by make test or CI), which
+#                 RUN names; DATASHEET_FLAGS="--no-model" while the error model has not run,
+#                 "--no-mismatch" while doc/mismatch.md is absent (the datasheet then says so)
 SHELL      := /bin/bash
 PDK_ROOT   ?= /opt/pdk
 XSCHEMRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
@@ -16,7 +21,7 @@ NETLISTS   := $(CELLS:%=build/xschem/%.spice)
 PYTHON     ?= python3
 JOBS       ?= 2
 
-.PHONY: int1-alone all setup netlists typical test unit signoff crossings clean layout lvsnet pex
+.PHONY: int1-alone all setup netlists typical test unit signoff crossings clean layout lvsnet pex datasheet
 KLPYTHON   ?= $(or $(PYTHON_EXE),python3)
 MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 INT1LEAVES := $(foreach c,sc1 ota cmfb sw tg,build/xschem/muntjac_$(c).spice)
@@ -95,6 +100,14 @@ int1-alone: netlists layout lvsnet pex
 # so CI does not run it), by signoff sim; doc/crossings.md from signoff's own tables of the runs.
 crossings: netlists
 	JOBS=$(JOBS) crossings/run.sh
+
+# The datasheet from the last sign-off run (muntjac/datasheet.py): it reads the run folders, never
+# runs a simulation, and fails on any input missing or garbled, writing nothing.
+RUN             ?=
+DATASHEET_FLAGS ?=
+datasheet:
+	@test -n "$(RUN)" || { echo 'datasheet: name the run: make datasheet RUN="signoff run on a clean clone of COMMIT, .ci/run, DATE"'; exit 1; }
+	$(PYTHON) -m muntjac.datasheet build/signoff/muntjac build/signoff/muntjac_int1 --run "$(RUN)" --out doc $(DATASHEET_FLAGS)
 
 clean:
 	rm -rf build

@@ -53,18 +53,24 @@ def windows(table, vdd, t_step, prefix="v(xdut.p"):
 EDGE = 0.2e-9
 
 
+def references(slow, out_slow, ws):
+    """The slow run's step in the transfer phase (its value EDGE before the early phase falls, less
+    its value 1 ns before the phase rises) and its settled value EDGE before the end of each phase."""
+    before = sample(slow["time"], out_slow, [ws[0][0] - 1e-9])[0]
+    step = sample(slow["time"], out_slow, [ws[0][1] - EDGE])[0] - before
+    if abs(step) < 1e-3:
+        raise MeasurementError(f"the input step moved the integrator by only {step * 1e3:.3g} mV")
+    return step, [sample(slow["time"], out_slow, [sb - EDGE])[0] for _sa, sb in ws]
+
+
 def settling(fast, slow, out_fast, out_slow, wf, ws, tolerances):
     """Settling times in a transfer phase and the read phase after it, each against the slow run's
     value at the end of the same phase (both runs read EDGE before the early phase falls), in a band that is a share (each of `tolerances`) of the
     transfer's step: {tolerance: [transfer, read]}, None for a phase still outside the band when its
     early phase falls. Also each phase's residual error at that moment, as a share of the step."""
-    before = sample(slow["time"], out_slow, [ws[0][0] - 1e-9])[0]
-    step = sample(slow["time"], out_slow, [ws[0][1] - EDGE])[0] - before
-    if abs(step) < 1e-3:
-        raise MeasurementError(f"the input step moved the integrator by only {step * 1e3:.3g} mV")
+    step, finals = references(slow, out_slow, ws)
     times, residuals = {tolerance: [] for tolerance in tolerances}, []
-    for (a, b), (_sa, sb) in zip(wf, ws):
-        final = sample(slow["time"], out_slow, [sb - EDGE])[0]
+    for (a, b), final in zip(wf, finals):
         residuals.append(abs(sample(fast["time"], out_fast, [b - EDGE])[0] - final) / abs(step))
         for tolerance in tolerances:
             try:
