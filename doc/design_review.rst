@@ -29,15 +29,21 @@ named here is not part of that run, the line says so.
        gain about 56 dB; a_db printed at every corner.
      - ``tb_ota_loop`` prints a_db at every corner; ``tests/test_scnet.py``
        (finite gain moves fo but hardly Q; the predistortion restores fo, Q and gain; both read
-       arrangements against A). Open: the model's test at A = 75, 100 and 133 against its
-       first-order form comes with the error model (pending ``error_model``).
+       arrangements against A); ``tests/test_model.py::test_finite_gain_error_against_its_first_order_form``
+       (the error model at A = 75, 100 and 133 within 6 % of the first-order shift with each
+       integrator's magnitude error D/A of its read phase, D = (1 + Cp/C3)(1 + C3/C2 + sum C1/C2),
+       from ``test_a_lone_integrator_read_in_both_phases``).
    * - R2
      - The model's agreement on midband gain alone is blind to fo and Q.
      - A model 10 % wrong in fo agrees within 0.3 dB at 2 MHz.
      - high
      - The model is also compared on the 2 MHz phase and at 1.25 and 3.33 MHz.
-     - Rows ``model_phase_agreement`` and ``model_edge_agreement``; ``tb_biquad_response`` prints
-       phase_2m_deg, gain_1p25_db, gain_3p33_db. Open: the model (pending).
+     - Rows ``model_phase_agreement`` and ``model_edge_agreement`` of the command bench ``model``
+       at every corner (against its own transistor biquad with three small tones);
+       ``tests/test_model.py::test_a_model_without_its_finite_gain_passes_midband_gain_and_fails_the_phase``
+       applies ``tests/faults/model_no_finite_gain.patch`` to a copy of the model: against the
+       model as it is at A = 660 it agrees on midband gain within 0.007 dB and misses the phase
+       by 0.85 deg.
    * - R3
      - The noise budget counted three of the switched capacitors.
      - C1 = 0.5 pF: 210 to 265 uVrms with every source, over 200.
@@ -101,7 +107,9 @@ named here is not part of that run, the line says so.
      - Cm on a node not driven in both phases scales each integrator by about 0.8.
      - high
      - Cm between nodes driven in both phases.
-     - ``tests/test_scnet.py`` (Cm on driven nodes leaves the transfer, misplaced it does not).
+     - ``tests/test_scnet.py`` (Cm on driven nodes leaves the transfer, misplaced it does not);
+       ``tests/test_model.py::test_anti_slew_capacitor_placed_and_misplaced`` (the same through
+       the error model, Cm moved onto b1 in a netlist).
    * - R11
      - Q was not defined.
      - A bilinear Qp = 1 prototype gives fo/BW = 1.10.
@@ -113,7 +121,8 @@ named here is not part of that run, the line says so.
      - INT2 a few per cent short lowers fo by about 2 % with every gain row passing.
      - high
      - ``tb_int_settle`` measures INT2 (row ``int2_settling``, slow corners).
-     - ``tb_int_settle``. Open: feeding it to the model (pending ``error_model``).
+     - ``tb_int_settle``; the error model takes each integrator's residual at the end of its
+       transfer and read phases from its own step bench at the corner (``model``).
    * - S2
      - The user could not tell when the output is valid.
      - The output is offset-free only at the end of an internal phase.
@@ -154,9 +163,13 @@ named here is not part of that run, the line says so.
        evidence (as built -0.79 % fo at 56 dB, cancelled reads -0.63 %, with a larger Q error
        and the output valid at the other edge).
      - ``python3 -m muntjac.ratios sensitivity``;
-       ``tests/test_scnet.py::test_read_arrangements_against_the_ota_gain``. Open: the model's
-       lone-integrator test and the datasheet's fo-against-A plot (pending ``error_model``,
-       ``datasheet``).
+       ``tests/test_scnet.py::test_read_arrangements_against_the_ota_gain``;
+       ``tests/test_model.py::test_a_lone_integrator_read_in_both_phases`` (read at the end of
+       phase 2 its gain falls by D/A, at the end of phase 1 by (D - 1)/A; the offset does not
+       accumulate and only the phase-2 read carries it) and
+       ``test_the_read_edge_is_free_of_ota1s_offset_and_the_other_edge_is_not``; the command
+       ``model`` prints fo, Q and gain against A (30 to 70 dB) as built and for a conventional LDI
+       biquad with the same ratios, plotted in doc/datasheet.md.
    * - F4
      - CI ran 39 minutes and 230 CPU-minutes.
      - Offset samples 55 % of the CPU; 8 transmission-gate instances a switch.

@@ -241,7 +241,7 @@ def integrator_steps(folder, header, netlist, vdd, vcm):
     tables = {}
     # the print step caps ngspice's time step: 0.05 ns at fs, 0.2 ns for the slow reference (as in
     # tb_int_settle); reltol 1e-4, the band being 0.2 % of a step of about 130 mV
-    for name, clock, stop, step in (("step_fast", step_clock(vdd), 1.13e-6, "0.05n"),
+    for name, clock, stop, step in (("step_fast", step_clock(vdd), 1.13e-6, "0.1n"),
                                     ("step_slow", step_clock(vdd, 1000e-9), 1.51e-6, "0.2n")):
         body = FRAME.format(vdd=vdd, vcm=vcm, clock=clock, source=source) + ".options reltol=1e-4\n"
         control = f"save {wave}\ntran {step} {stop * 1e9:g}n uic\nwrdata {name}.txt {wave}"

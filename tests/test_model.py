@@ -228,3 +228,38 @@ def test_mismatch_is_seeded_and_needs_mim_units():
     one = model.mismatch(circuit, 1e9, 0.0, None, 0.0, 0.0, samples=20)
     two = model.mismatch(circuit, 1e9, 0.0, None, 0.0, 0.0, samples=20)
     assert one == two and one["fo_3sigma_pct"] > 0
+
+
+def test_a_model_without_its_finite_gain_passes_midband_gain_and_fails_the_phase(tmp_path):
+    """Design-review R2: tests/faults/model_no_finite_gain.patch, applied to a copy of the model,
+    drops the OTAs' finite gain. Against the model as it is (A = 660, the OTA's gain at typical),
+    standing in for the transistors, the copy still agrees on midband gain within the 0.3 dB of
+    model_agreement but not on the 2 MHz phase (0.5 deg) or the edge tones (0.1 dB); the unpatched
+    copy agrees on all three."""
+    import shutil
+    import subprocess
+    import sys
+
+    reference = model.Model(case(), 660.0, 0.6e-12).h_pin(model.TONES)
+    script = ("import json, sys; sys.path.insert(0, '.'); import numpy as np\n"
+              "from muntjac import model, ratios\n"
+              "from muntjac.circuit import Circuit, elements, own_levels\n"
+              f"text = open({str(ROOT / 'tests' / 'cases' / 'biquad_ideal.spice')!r}).read()\n"
+              "c2 = ratios.C2; kin, kd, k = ratios.ideal_coefficients(); a = k ** 0.5\n"
+              "text = text.format(c2=c2, c3=c2, cin=kin * c2, cd=kd * c2, c21=a * c2, c12=a * c2, cm=ratios.CM)\n"
+              f"circuit = Circuit(elements(text, own_levels({str(ROOT)!r})))\n"
+              "h = model.Model(circuit, 660.0, 0.6e-12).h_pin(model.TONES)\n"
+              "print(json.dumps([[x.real, x.imag] for x in h]))\n")
+    found = {}
+    for name, patch in (("plain", None), ("patched", ROOT / "tests" / "faults" / "model_no_finite_gain.patch")):
+        copy = tmp_path / name
+        shutil.copytree(ROOT / "muntjac", copy / "muntjac", ignore=shutil.ignore_patterns("__pycache__"))
+        if patch:
+            subprocess.run(["patch", "-p1", "-s", "-i", str(patch)], cwd=copy, check=True)
+        done = subprocess.run([sys.executable, "-c", script], cwd=copy, capture_output=True, text=True, check=True)
+        h = np.array([complex(re, im) for re, im in __import__("json").loads(done.stdout)])
+        found[name] = model.agreement(h, reference)
+    assert max(found["plain"].values()) < 1e-9
+    bug = found["patched"]
+    assert bug["gain_agree_db"] < 0.3
+    assert bug["phase_agree_deg"] > 0.5 or bug["edge_agree_db"] > 0.1
