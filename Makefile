@@ -6,6 +6,7 @@
 #   make pex      its extracted netlist for simulation, fingers merged: build/pex/muntjac_int1.spice
 #   make crossings  the block benches at the crossings, outside CI: doc/crossings.md (JOBS=2: two
 #                 simulations at once)
+#   make mismatch  the 2 MHz tone over 30 mismatch samples, INT1 extracted, outside CI: doc/mismatch.md
 SHELL      := /bin/bash
 PDK_ROOT   ?= /opt/pdk
 XSCHEMRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
@@ -15,8 +16,9 @@ CELLS      := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS   := $(CELLS:%=build/xschem/%.spice)
 PYTHON     ?= python3
 JOBS       ?= 2
+MISMATCH_JOBS ?= 3
 
-.PHONY: int1-alone all setup netlists typical test unit signoff crossings clean layout lvsnet pex
+.PHONY: int1-alone all setup netlists typical test unit signoff crossings mismatch clean layout lvsnet pex
 KLPYTHON   ?= $(or $(PYTHON_EXE),python3)
 MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 INT1LEAVES := $(foreach c,sc1 ota cmfb sw tg,build/xschem/muntjac_$(c).spice)
@@ -95,6 +97,14 @@ int1-alone: netlists layout lvsnet pex
 # so CI does not run it), by signoff sim; doc/crossings.md from signoff's own tables of the runs.
 crossings: netlists
 	JOBS=$(JOBS) crossings/run.sh
+
+# tb_biquad_tone over 30 fixed-seed mismatch samples at typical (mismatch/muntjac_mismatch.toml,
+# outside signoff/, so CI does not run it), by signoff sim; doc/mismatch.md from signoff's own
+# per-sample values of the run. Mismatch brings back the even harmonics that the differential
+# circuit cancels: hd2_db is the figure to watch. About 100 s of one core a sample: some 17 minutes
+# with three simulations at once (MISMATCH_JOBS).
+mismatch: netlists layout lvsnet pex
+	JOBS=$(MISMATCH_JOBS) mismatch/run.sh
 
 clean:
 	rm -rf build

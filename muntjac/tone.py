@@ -1,10 +1,12 @@
-"""Post script of tb_biquad_tone: gain, phase and THD of the 2 MHz tone from the once-a-cycle
-output samples taken at the rising edge of clk at the pin (the end of phase 2, where the output
-is valid), over whole periods after 2 us.
+"""Post script of tb_biquad_tone: gain, phase, THD and the second and third harmonics of the 2 MHz
+tone from the once-a-cycle output samples taken at the rising edge of clk at the pin (the end of
+phase 2, where the output is valid), over whole periods after 2 us.
 
 Reads $SIGNOFF_DIR/tone.txt (wrdata with wr_singlescale and wr_vecnames: time, v(clk), the source
 EMF of each input, v(voutp), v(voutn)). The gain is the output tone over the input EMF's tone,
-both sampled at the same clock edges, so the bench's amplitude is not typed in twice.
+both sampled at the same clock edges, so the bench's amplitude is not typed in twice. hd2_db is
+the second harmonic (4 MHz) below the fundamental: the differential output cancels it while both
+halves match, so it is the figure that mismatch moves.
 """
 
 import sys
@@ -29,6 +31,7 @@ def figures(table, vdd):
         "gain_db": gain_db(y, PERIODS, amp_in),
         "phase_deg": (ph_out - ph_in + 180) % 360 - 180,
         "thd_db": thd,
+        "hd2_db": hd[2],
         "hd3_db": hd[3],
         "vout_amp_mv": amp_out * 1e3,
     }

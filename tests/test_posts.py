@@ -157,3 +157,62 @@ def test_settle_reads_both_runs_before_the_early_phase_edge():
     kick = settle.figures(kicked(fast), kicked(slow), VDD)   # 0.5 % of INT1's step, 1 % of INT2's
     for name in ("settle_ns", "settle_int2_ns"):
         assert kick[name] == pytest.approx(plain[name], abs=0.05)
+
+
+def tone_record(hd2_db, hd3_db, step=0.5e-9):
+    """tb_biquad_tone's record on the bench's own 0.5 ns grid: a 0.1 V EMF a side, and an output
+    of 50 mV a side with a second and a third harmonic at the given levels below it, held between
+    clock edges."""
+    t = np.arange(0, 4.2e-6 + step / 2, step)
+    emf = 0.1 * np.sin(2 * np.pi * 2e6 * t)
+    edges = 0.1e-9 + 50e-9 * np.arange(0, 90) - 10e-9
+    w = 2 * np.pi * 2e6 * (0.1e-9 + 50e-9 * np.arange(edges.size))
+    y = 0.05 * (np.sin(w) + 10 ** (hd2_db / 20) * np.sin(2 * w + 0.7) + 10 ** (hd3_db / 20) * np.sin(3 * w))
+    return {"time": t, "v(clk)": clock(t), "v(sp)": 0.6 + emf, "v(sn)": 0.6 - emf,
+            "v(voutp)": 0.6 + held(t, y, edges), "v(voutn)": 0.6 - held(t, y, edges)}
+
+
+def write_wrdata(path, table):
+    names = ["time", "v(clk)", "v(sp)", "v(sn)", "v(voutp)", "v(voutn)"]
+    rows = np.column_stack([table[name] for name in names])
+    path.write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{v:.12e}" for v in row) for row in rows) + "\n")
+
+
+def run_tone_post(folder, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    code = tone.main()
+    lines = capsys.readouterr().out.splitlines()
+    return code, dict(line.split(" = ") for line in lines if " = " in line), lines
+
+
+@pytest.mark.parametrize("hd2, hd3", [(-70.0, -60.0), (-60.0, -70.0)])
+def test_tone_reads_the_second_harmonic_apart_from_the_third(tmp_path, monkeypatch, capsys, hd2, hd3):
+    write_wrdata(tmp_path / "tone.txt", tone_record(hd2, hd3))
+    code, printed, _ = run_tone_post(tmp_path, monkeypatch, capsys)
+    assert code == 0
+    assert float(printed["hd2_db"]) == pytest.approx(hd2, abs=0.1)
+    assert float(printed["hd3_db"]) == pytest.approx(hd3, abs=0.1)
+    expected_thd = 10 * math.log10(10 ** (hd2 / 10) + 10 ** (hd3 / 10))
+    assert float(printed["thd_db"]) == pytest.approx(expected_thd, abs=0.1)
+    assert float(printed["gain_db"]) == pytest.approx(20 * math.log10(0.5), abs=1e-3)
+
+
+def test_tone_fails_on_a_missing_garbled_or_short_record(tmp_path, monkeypatch, capsys):
+    code, printed, lines = run_tone_post(tmp_path, monkeypatch, capsys)  # no tone.txt
+    assert code == 1 and not printed and lines[0].startswith("Error: tone measurement failed")
+    table = tone_record(-70.0, -60.0)
+    write_wrdata(tmp_path / "tone.txt", table)
+    text = (tmp_path / "tone.txt").read_text().splitlines()
+    text[5000] = text[5000].replace("e", "x", 1)  # one garbled number
+    (tmp_path / "tone.txt").write_text("\n".join(text) + "\n")
+    code, printed, lines = run_tone_post(tmp_path, monkeypatch, capsys)
+    assert code == 1 and not printed and lines[0].startswith("Error:")
+    write_wrdata(tmp_path / "tone.txt", {k: v[:6000] for k, v in table.items()})  # ends at 3 us, before its 40 samples
+    code, printed, lines = run_tone_post(tmp_path, monkeypatch, capsys)
+    assert code == 1 and not printed and lines[0].startswith("Error:")
+    names = " ".join(["time", "v(clk)", "v(sp)", "v(sn)", "v(voutp)"])  # no v(voutn)
+    rows = np.column_stack([table[n] for n in names.split()])
+    (tmp_path / "tone.txt").write_text(names + "\n" + "\n".join(" ".join(f"{v:.9e}" for v in r) for r in rows) + "\n")
+    code, printed, lines = run_tone_post(tmp_path, monkeypatch, capsys)
+    assert code == 1 and not printed and lines[0].startswith("Error:")
