@@ -11,6 +11,7 @@
 #                 (build/signoff/muntjac and build/signoff/muntjac_int1, left by make test or CI), which
 #                 RUN names; DATASHEET_FLAGS="--no-model" while the error model has not run,
 #                 "--no-mismatch" while doc/mismatch.md is absent (the datasheet then says so)
+#   make mismatch  the 2 MHz tone over 30 mismatch samples, INT1 extracted, outside CI: doc/mismatch.md
 SHELL      := /bin/bash
 PDK_ROOT   ?= /opt/pdk
 XSCHEMRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
@@ -20,8 +21,9 @@ CELLS      := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS   := $(CELLS:%=build/xschem/%.spice)
 PYTHON     ?= python3
 JOBS       ?= 2
+MISMATCH_JOBS ?= 3
 
-.PHONY: int1-alone all setup netlists typical test unit signoff crossings clean layout lvsnet pex datasheet
+.PHONY: int1-alone all setup netlists typical test unit signoff crossings mismatch clean layout lvsnet pex datasheet
 KLPYTHON   ?= $(or $(PYTHON_EXE),python3)
 MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 INT1LEAVES := $(foreach c,sc1 ota cmfb sw tg,build/xschem/muntjac_$(c).spice)
@@ -105,9 +107,18 @@ crossings: netlists
 # runs a simulation, and fails on any input missing or garbled, writing nothing.
 RUN             ?=
 DATASHEET_FLAGS ?=
+DATASHEET_OUT   ?= doc
 datasheet:
 	@test -n "$(RUN)" || { echo 'datasheet: name the run: make datasheet RUN="signoff run on a clean clone of COMMIT, .ci/run, DATE"'; exit 1; }
-	$(PYTHON) -m muntjac.datasheet build/signoff/muntjac build/signoff/muntjac_int1 --run "$(RUN)" --out doc $(DATASHEET_FLAGS)
+	$(PYTHON) -m muntjac.datasheet build/signoff/muntjac build/signoff/muntjac_int1 --run "$(RUN)" --out $(DATASHEET_OUT) $(DATASHEET_FLAGS)
+
+# tb_biquad_tone over 30 fixed-seed mismatch samples at typical (mismatch/muntjac_mismatch.toml,
+# outside signoff/, so CI does not run it), by signoff sim; doc/mismatch.md from signoff's own
+# per-sample values of the run. Mismatch brings back the even harmonics that the differential
+# circuit cancels: hd2_db is the figure to watch. About 100 s of one core a sample: some 17 minutes
+# with three simulations at once (MISMATCH_JOBS).
+mismatch: netlists layout lvsnet pex
+	JOBS=$(MISMATCH_JOBS) mismatch/run.sh
 
 clean:
 	rm -rf build

@@ -1,6 +1,6 @@
 muntjac tb_biquad_tone: the whole biquad passes a 400 mVpp differential 2 MHz tone (rows gain_midband, thd, power, function_typical, thd_stretch)
 * Prints gain_db (output tone over the source EMF's tone, once-a-cycle samples at the rising clk
-* edge), phase_deg, thd_db and hd3_db (muntjac/tone.py, the post script), power_mw (supply).
+* edge), phase_deg, thd_db, hd2_db and hd3_db (muntjac/tone.py, the post script), power_mw (supply).
 .include ../spice/muntjac_biquad.spice
 
 * frame: the supply ramps up from 0 in 200 ns and every node starts at 0 V (a power-up: the
