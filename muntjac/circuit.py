@@ -157,6 +157,16 @@ def elements(netlist_text, own_texts=(), top=TOP):
     return flatten(cells, top, ports, "", own)
 
 
+def netlist_kind(netlist_text):
+    """How a netlist holds the biquad's INT1: 'INT1 extracted, the other blocks schematic' where its
+    muntjac_int1 is flat (a drawn cell's extraction, no muntjac_sc1 inside), else 'schematic'."""
+    cells = subckts(netlist_text)
+    if "muntjac_int1" not in cells:
+        raise ValueError("the netlist has no muntjac_int1")
+    nested = any(line[0] == "x" and instance(line)[2] == "muntjac_sc1" for line in cells["muntjac_int1"][1])
+    return "schematic" if nested else "INT1 extracted, the other blocks schematic"
+
+
 def own_levels(root="."):
     """The texts of the project's hand-written SPICE levels."""
     return [Path(root, "spice", f"{name}.spice").read_text() for name in ("muntjac_biquad", "muntjac_int2", "muntjac_int1")]

@@ -29,6 +29,7 @@ from pathlib import Path
 import numpy as np
 
 from . import measure, report, response, settle, tone
+from .circuit import netlist_kind
 from .measure import MeasurementError, clocked_samples, read_table
 
 BAND = 0.002  # the settling rows' band, a share of the step
@@ -133,7 +134,13 @@ def load_model(path, corner):
             raise DatasheetError(f"{path}: corner {data['corner']!r}, in the folder of {corner}")
         if not isinstance(data["netlist"], str) or not data["netlist"]:
             raise DatasheetError(f"{path}: no netlist named")
-        model = {"corner": corner, "netlist": data["netlist"]}
+        netlist = data["netlist"]
+        if netlist.endswith(".spice"):  # a model.json that names its netlist's file: the run's copy says what it holds
+            try:
+                netlist = netlist_kind((path.parent / "cells.spice").read_text())
+            except (OSError, ValueError) as error:
+                raise DatasheetError(f"{path.parent / 'cells.spice'}: {error}") from None
+        model = {"corner": corner, "netlist": netlist}
         for group, names in MODEL_NUMBERS.items():
             source = data[group] if group else data
             model[group or "figures"] = {name: number(source[name], f"{path}: {group}.{name}") for name in names}

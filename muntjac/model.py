@@ -46,7 +46,7 @@ from pathlib import Path
 import numpy as np
 
 from . import noise, ratios, response, settle
-from .circuit import Circuit, elements, own_levels
+from .circuit import Circuit, elements, netlist_kind, own_levels
 from .measure import MeasurementError, centre_and_q, crossings, read_table
 
 FS = 20e6
@@ -340,7 +340,7 @@ def main():
     curve = model.h_pin(curve_f)
     record = {
         "corner": os.environ.get("SIGNOFF_CORNER", ""),
-        "netlist": netlist,
+        "netlist": netlist_kind(text),
         "params": {"ota_gain_vv": gain, "ota_cin_ff": cp * 1e15, "ron_ohm": ron,
                    "settling_residual": {f"int{k}_{p}": r for (k, p), r in residuals.items()},
                    "sample_delay_ns": t_s * 1e9, "input_rc_ns": tau * 1e9},

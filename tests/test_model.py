@@ -263,3 +263,13 @@ def test_a_model_without_its_finite_gain_passes_midband_gain_and_fails_the_phase
     bug = found["patched"]
     assert bug["gain_agree_db"] < 0.3
     assert bug["phase_agree_deg"] > 0.5 or bug["edge_agree_db"] > 0.1
+
+
+def test_the_kind_of_netlist_is_told_from_int1():
+    from muntjac.circuit import netlist_kind
+    hand_written = (ROOT / "spice" / "muntjac_int1.spice").read_text()
+    assert netlist_kind(hand_written) == "schematic"
+    flat = ".subckt muntjac_int1 vdd vss\nX0 a b cap_cmim w=10u l=10u\n.ends\n"
+    assert netlist_kind(flat) == "INT1 extracted, the other blocks schematic"
+    with pytest.raises(ValueError):
+        netlist_kind(".subckt other a\n.ends\n")
