@@ -36,6 +36,7 @@ from pathlib import Path
 import numpy as np
 
 from . import ratios
+from .circuit import mim_farads
 from .measure import MeasurementError
 
 K_BOLTZMANN = 1.380649e-23
@@ -105,8 +106,7 @@ def capacitors(netlist_text):
         if not body:
             raise MeasurementError(f"the netlist has no {cell}")
         for name, w, l, m in re.findall(r"(?im)^x(\w+) \S+ \S+ cap_cmim w=(\S+) l=(\S+) m=(\d+)", body[0]):
-            w_um, l_um = float(w) * 1e6, float(l) * 1e6
-            found[(cell, name.lower())] = int(m) * (1.5 * w_um * l_um + 0.08 * (w_um + l_um)) * 1e-15
+            found[(cell, name.lower())] = int(m) * mim_farads(float(w) * 1e6, float(l) * 1e6)
     return found
 
 
