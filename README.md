@@ -46,7 +46,7 @@ The transistor rows are ngspice simulations with the kit's models; the five rows
 block benches at the corner, INT1 extracted); noise is an estimate from .noise and kT/C. The
 datasheet, [doc/datasheet.md](doc/datasheet.md), is generated from the same run, with its curves.
 
-Figures from the sign-off run of c0d9ec7 in CI on a clean clone (.ci/run).
+Figures from the sign-off run of e4653cd in CI on a clean clone (.ci/run); the run of c0d9ec7 gave every one of them to the last digit.
 
 | row | figure | limit | unit | typical | slow_hot | slow_cold | fast_cold | simulated on | drawn blocks in the bench | met |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -94,7 +94,7 @@ int1-alone` simulates the extracted INT1 in that bench with the other three from
 
 Schematic against extracted INT1:
 
-Figures from the schematic run (signoff sim signoff/muntjac.toml tb_biquad_tone tb_int_settle --schematic, on 2af0ae3) and the sign-off run of c0d9ec7 in CI, INT1 extracted; the circuits of 2af0ae3, c5b6b76 and c0d9ec7 are the same (c0d9ec7 gives c5b6b76's transistor figures to the last digit).
+Figures from the schematic run (signoff sim signoff/muntjac.toml tb_biquad_tone tb_int_settle --schematic, on 2af0ae3) and the sign-off run of e4653cd in CI, INT1 extracted; the circuits of 2af0ae3, c5b6b76 and e4653cd are the same (e4653cd gives c5b6b76's transistor figures to the last digit).
 
 | row | corner | schematic | extracted |
 |---|---|---|---|
@@ -115,13 +115,15 @@ The drawn INT1 costs 1.0 to 1.8 ns of settling at the slow corners (its summing 
 outputs' wiring) and 4 to 13 dB of THD (the worst, -68.9 dB at slow_cold, is 18.9 dB inside the
 limit); the gain moves by 0.04 to 0.05 dB.
 
-CI (`.ci/run` on a clean clone of c0d9ec7 with an empty HOME, this machine, 8 cores): 27 min 22 s
-wall, 118.0 CPU-minutes (117.1 user, 0.9 system), exit 0; pytest 122 passed; signoff/muntjac.toml
+CI (`.ci/run` on a clean clone of e4653cd with an empty HOME, this machine, 8 cores): 28 min 24 s
+wall, 123.9 CPU-minutes (123.0 user, 0.9 system), exit 0; pytest 123 passed; signoff/muntjac.toml
 **SIGNOFF PASS** (lock; spec 25 of 25; faults 3 of 3: ota_bias_halved, bias_startup_cut and
 model_c12_units), signoff/muntjac_int1.toml SIGNOFF OPEN (lock, DRC, LVS, pex, fault 1 of 1
-passed; int1_settling open); `make int1-alone` met; `make datasheet` built from the run. The
-error model and its planted fault cost about 38 of the 118 CPU-minutes (about 4.7 a corner, run
-again at each corner for the fault); on a 2-core machine the whole CI would take about an hour.
+passed; int1_settling open); `make int1-alone` met; `make datasheet` built from the run. (The run
+of c0d9ec7 before it: 27 min 22 s, 118.0 CPU-minutes, the same verdicts.) That is just over the
+aim of about 120 CPU-minutes: the error model and its planted fault cost about 38 of them (about
+4.7 a corner, run again at each corner for the fault); on a 2-core machine the whole CI would take
+about an hour.
 The open items are in `signoff/pending`: the OTA's gain over the swing at two crossings (three
 attempts recorded) and int1_settling's judgement on the drawn INT1 alone (a 'tool:' item).
 signoff/muntjac.toml passes as a configuration, but the specification is not whole while those
@@ -144,7 +146,8 @@ stand.
   whole as V(outp) - V(outn) = A (V(inp) - V(inn) + u) with its input capacitance (the drawn INT1's
   OTA nets from `spice/muntjac_int1.spice`); every other net is AC ground. Its charge equations,
   fully differential (46 nodes with INT1 extracted), give H(z) from the sample to the read edge.
-  At each corner it takes, from benches it runs through the corner's models and the same netlist:
+  At each corner it takes, from benches it runs through the corner's models and the same netlist
+  (figures from the CI run of e4653cd):
   the OTA's DC gain and 1 MHz input capacitance (424 to 744 V/V, 688 to 837 fF); each integrator's
   signed residual at the end of its transfer and read phases (a step, against the same history
   with the clock four times slower from the step's cycle: at most 0.08 % of the step); the input
@@ -157,7 +160,7 @@ stand.
   extracted) the model sits 0.24 to 0.34 deg ahead at 2 MHz and 0.008 to 0.03 dB low: a small
   remainder it does not hold (the switches' junction and overlap capacitance are not in its
   capacitors; their charge injection is not modelled). fo against the OTA's gain, typical (model,
-  the same run):
+  the CI run of e4653cd):
 
   | OTA gain | fo, Q, gain as built | fo, Q, gain, conventional LDI with the same ratios |
   |---|---|---|
@@ -195,7 +198,7 @@ stand.
   the same settling, over the 4 mW power limit with the rest (3.42 mW now, typical, the same
   run). Noise, settling and power pull
   against each other here; the margin is small. The error model prints the same estimate at
-  every corner (the CI run of c0d9ec7): 210.3 uVrms at slow_hot (the OTAs' lower gain and hotter
+  every corner (the CI run of e4653cd): 210.3 uVrms at slow_hot (the OTAs' lower gain and hotter
   kT), 182.4 at slow_cold, 191.3 at fast_cold; the specification sets the row at typical only.
 - **Mismatch (doc/mismatch.md, `make mismatch` on e1b6374).** Over 30 fixed-seed mismatch samples
   at typical, INT1 extracted: gain 0.043 to 0.059 dB, THD -85.1 to -79.0 dB, HD2 -87.1 to

@@ -1,6 +1,6 @@
 # muntjac-biquad datasheet
 
-Generated on 2026-12-22 by `python3 -m muntjac.datasheet build/signoff/muntjac build/signoff/muntjac_int1 --run "signoff run on a clean clone of c0d9ec7 (.ci/run, empty HOME, 2026-12-22)" --out doc` (muntjac/datasheet.py; not edited by hand) from the sign-off run: signoff run on a clean clone of c0d9ec7 (.ci/run, empty HOME, 2026-12-22).
+Generated on 2026-12-22 by `python3 -m muntjac.datasheet build/signoff/muntjac build/signoff/muntjac_int1 --run "signoff run on a clean clone of e4653cd (.ci/run, empty HOME, 2026-12-22)" --out doc` (muntjac/datasheet.py; not edited by hand) from the sign-off run: signoff run on a clean clone of e4653cd (.ci/run, empty HOME, 2026-12-22).
 
 - `build/signoff/muntjac` (signoff 1.6c, `signoff/muntjac.toml`): verdict **PASS**.
 - `build/signoff/muntjac_int1` (signoff 1.6c, `signoff/muntjac_int1.toml`): verdict **OPEN**; rows not passed in it: int1_settling.
@@ -155,7 +155,7 @@ The error model's 3 sigma spreads from capacitor mismatch:
 
 ## 7. Curves
 
-(a) Response over the four corners. Lines: the error model's |H| (model.json); circles: the model's own short transistor run's three tones (INT1 extracted, the other blocks schematic). Crosses: tb_biquad_response's nine tones (extracted INT1, rest schematic), from response.txt by muntjac.response.gains. Run: signoff run on a clean clone of c0d9ec7 (.ci/run, empty HOME, 2026-12-22).
+(a) Response over the four corners. Lines: the error model's |H| (model.json); circles: the model's own short transistor run's three tones (INT1 extracted, the other blocks schematic). Crosses: tb_biquad_response's nine tones (extracted INT1, rest schematic), from response.txt by muntjac.response.gains. Run: signoff run on a clean clone of e4653cd (.ci/run, empty HOME, 2026-12-22).
 
 ![response](datasheet_response.png)
 
@@ -168,15 +168,15 @@ tb_biquad_response's own biquad fit to its nine tones (fo the peak of the fitted
 | slow_cold | 1.996 | 1.006 |
 | fast_cold | 1.995 | 1.01 |
 
-(b) Output spectrum at typical: tb_biquad_tone's tone.txt, 40 once-a-cycle samples at the rising clk edge from 2 us (4 periods), as muntjac.tone takes them; DFT in dB against the tone (extracted INT1, rest schematic). Run: signoff run on a clean clone of c0d9ec7 (.ci/run, empty HOME, 2026-12-22).
+(b) Output spectrum at typical: tb_biquad_tone's tone.txt, 40 once-a-cycle samples at the rising clk edge from 2 us (4 periods), as muntjac.tone takes them; DFT in dB against the tone (extracted INT1, rest schematic). Run: signoff run on a clean clone of e4653cd (.ci/run, empty HOME, 2026-12-22).
 
 ![spectrum](datasheet_spectrum.png)
 
-(c) Settling at slow_cold: INT1's differential output in tb_int_settle (settle_fast.txt) against the 4x slower run's value (settle_slow.txt) at the end of each phase, in % of the transfer's 129.7 mV step, as muntjac.settle measures it, with the 0.2 % band (extracted INT1, rest schematic). Run: signoff run on a clean clone of c0d9ec7 (.ci/run, empty HOME, 2026-12-22).
+(c) Settling at slow_cold: INT1's differential output in tb_int_settle (settle_fast.txt) against the 4x slower run's value (settle_slow.txt) at the end of each phase, in % of the transfer's 129.7 mV step, as muntjac.settle measures it, with the 0.2 % band (extracted INT1, rest schematic). Run: signoff run on a clean clone of e4653cd (.ci/run, empty HOME, 2026-12-22).
 
 ![settling](datasheet_settling.png)
 
-(d) fo and Q against the OTA's gain, as built (finite-gain-insensitive integrators) and for a conventional LDI biquad with the same capacitor ratios: the error model (model.json at typical, gain_sweep); dotted lines: the OTA's gain at each corner (params.ota_gain_vv), coloured as in (a). Run: signoff run on a clean clone of c0d9ec7 (.ci/run, empty HOME, 2026-12-22).
+(d) fo and Q against the OTA's gain, as built (finite-gain-insensitive integrators) and for a conventional LDI biquad with the same capacitor ratios: the error model (model.json at typical, gain_sweep); dotted lines: the OTA's gain at each corner (params.ota_gain_vv), coloured as in (a). Run: signoff run on a clean clone of e4653cd (.ci/run, empty HOME, 2026-12-22).
 
 ![gain sweep](datasheet_gain_sweep.png)
 
