@@ -161,8 +161,8 @@ def sweep(circuit, cp, sc_caps):
         fo, q, g = Model(circuit, gain, cp).figures()
         built.append((fo / 1e6, q, 20 * math.log10(g)))
         net = ratios.network_conventional(kin, kd, a12, a21, gain, cp, c2=C2, cm=c["cmp"])
-        fo, q, _ = centre_and_q(GRID, np.abs(ratios.response(net, GRID)))
-        conventional.append((fo / 1e6, q, 20 * math.log10(abs(ratios.response(net, [FO])[0]))))
+        fo, q, g = ratios.figures(net)
+        conventional.append((fo / 1e6, q, 20 * math.log10(g)))
     pack = lambda rows: {"fo_mhz": [r[0] for r in rows], "q": [r[1] for r in rows], "gain_db": [r[2] for r in rows]}
     return {"a_db": [float(a) for a in SWEEP_DB], "built": pack(built), "conventional": pack(conventional)}
 
