@@ -115,15 +115,16 @@ The drawn INT1 costs 1.0 to 1.8 ns of settling at the slow corners (its summing 
 outputs' wiring) and 4 to 13 dB of THD (the worst, -68.9 dB at slow_cold, is 18.9 dB inside the
 limit); the gain moves by 0.04 to 0.05 dB.
 
-CI (`.ci/run` on a clean clone of e4653cd with an empty HOME, this machine, 8 cores): 28 min 24 s
-wall, 123.9 CPU-minutes (123.0 user, 0.9 system), exit 0; pytest 123 passed; signoff/muntjac.toml
+CI (`.ci/run` on a clean clone of 5c9513a with an empty HOME, this machine, 8 cores): 25 min 23 s
+wall, 113.4 CPU-minutes (112.6 user, 0.8 system), exit 0; pytest 123 passed; signoff/muntjac.toml
 **SIGNOFF PASS** (lock; spec 25 of 25; faults 3 of 3: ota_bias_halved, bias_startup_cut and
 model_c12_units), signoff/muntjac_int1.toml SIGNOFF OPEN (lock, DRC, LVS, pex, fault 1 of 1
-passed; int1_settling open); `make int1-alone` met; `make datasheet` built from the run. (The run
-of c0d9ec7 before it: 27 min 22 s, 118.0 CPU-minutes, the same verdicts.) That is just over the
-aim of about 120 CPU-minutes: the error model and its planted fault cost about 38 of them (about
-4.7 a corner, run again at each corner for the fault); on a 2-core machine the whole CI would take
-about an hour.
+passed; int1_settling open); `make int1-alone` met; `make datasheet` built from the run; every
+figure the same as in the run of e4653cd above. The two runs before it, of the same circuits and
+benches, took 27 min 22 s and 118.0 CPU-minutes (c0d9ec7) and 28 min 24 s and 123.9 CPU-minutes
+(e4653cd): about the aim of 120 CPU-minutes, and over it in one run. The error model and its
+planted fault cost about 38 of them (about 4.7 a corner, run again at each corner for the fault);
+on a 2-core machine the whole CI would take about an hour.
 The open items are in `signoff/pending`: the OTA's gain over the swing at two crossings (three
 attempts recorded) and int1_settling's judgement on the drawn INT1 alone (a 'tool:' item).
 signoff/muntjac.toml passes as a configuration, but the specification is not whole while those
