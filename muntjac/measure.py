@@ -9,6 +9,7 @@ figure that cannot be measured is never returned as 0.
 import math
 import os
 import pathlib
+import re
 
 import numpy as np
 
@@ -199,6 +200,19 @@ def tones_ls(t, y, freqs):
         raise MeasurementError("the tones are too close for this record")
     n = freqs.size
     return x[:n] - 1j * x[n:2 * n]
+
+
+def printed(log, name):
+    """The last `name = number` that ngspice printed (a trailing comma dropped); a missing, garbled
+    or non-finite one fails."""
+    match = re.findall(rf"(?m)^{name}\s*=\s*(\S+)", log)
+    try:
+        number = float(match[-1].rstrip(",")) if match else math.nan
+    except ValueError:
+        number = math.nan
+    if not math.isfinite(number):
+        raise MeasurementError(f"ngspice printed no number {name}")
+    return number
 
 
 def post_main(what, files, figures):

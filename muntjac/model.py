@@ -47,7 +47,7 @@ import numpy as np
 
 from . import noise, ratios, response, settle
 from .circuit import Circuit, elements, netlist_kind, own_levels
-from .measure import MeasurementError, centre_and_q, crossings, read_table
+from .measure import MeasurementError, centre_and_q, crossings, printed, read_table
 
 FS = 20e6
 FO = 2e6
@@ -272,18 +272,6 @@ def switch_ron(folder, header, netlist, vdd, vcm):
     return printed(run(folder, "ron", deck("* muntjac model: the input switch's on-resistance", header, netlist, body, control)), "ron")
 
 
-def printed(log, name):
-    """The last `name = number` that ngspice printed; a missing, garbled or non-finite one fails."""
-    match = re.findall(rf"(?m)^{name}\s*=\s*(\S+)", log)
-    try:
-        number = float(match[-1]) if match else math.nan
-    except ValueError:
-        number = math.nan
-    if not math.isfinite(number):
-        raise MeasurementError(f"ngspice printed no number {name}")
-    return number
-
-
 def transistor_tones(folder, header, netlist, vdd, vcm):
     """The model's own short transistor biquad: three small tones at once (TONE_V per side each),
     their complex gains from the once-a-cycle samples (muntjac.response.gains)."""
@@ -331,6 +319,7 @@ def main():
         total, shares, _ = noise.estimate(sc_caps, gain, fu, cp_fast, spectrum, temp)
         offsets = model.offsets()
         swept = sweep(circuit, cp, sc_caps)
+        kind = netlist_kind(text)
     except (MeasurementError, KeyError, ValueError, OSError, np.linalg.LinAlgError) as error:
         print(f"Error: error model failed: {error}")
         return 1
@@ -340,7 +329,7 @@ def main():
     curve = model.h_pin(curve_f)
     record = {
         "corner": os.environ.get("SIGNOFF_CORNER", ""),
-        "netlist": netlist_kind(text),
+        "netlist": kind,
         "params": {"ota_gain_vv": gain, "ota_cin_ff": cp * 1e15, "ron_ohm": ron,
                    "settling_residual": {f"int{k}_{p}": r for (k, p), r in residuals.items()},
                    "sample_delay_ns": t_s * 1e9, "input_rc_ns": tau * 1e9},

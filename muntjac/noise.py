@@ -37,7 +37,7 @@ import numpy as np
 
 from . import ratios
 from .circuit import mim_farads
-from .measure import MeasurementError
+from .measure import MeasurementError, printed
 
 K_BOLTZMANN = 1.380649e-23
 FS = ratios.FS
@@ -173,12 +173,7 @@ def ota_figures(folder, header, netlist, vdd, vcm, cload=3e-12, quasi_static=Fal
     (Path(folder) / "noise_ota.log").write_text(text)
     if done.returncode != 0 or re.search(r"(?m)^\s*(Error|error:)", text):
         raise MeasurementError("ngspice failed on the OTA deck; see noise_ota.log")
-    values = {}
-    for name in ("a_dc", "fu_hz", "cin_im", "cin_1m"):
-        match = re.findall(rf"(?m)^{name}\s*=\s*(\S+)", text)
-        if not match:
-            raise MeasurementError(f"ngspice gave no {name}; see noise_ota.log")
-        values[name] = float(match[-1].rstrip(","))
+    values = {name: printed(text, name) for name in ("a_dc", "fu_hz", "cin_im", "cin_1m")}
     gain = 10 ** (values["a_dc"] / 20)
     cin = abs(values["cin_im"])  # Im(I) / (2 pi f V) at 100 MHz, where the loops cross and the noise is
     noise = read_columns(Path(folder) / "noise_in.txt", 2)  # inoise_spectrum is V/sqrt(Hz)

@@ -13,6 +13,7 @@ import pytest
 from muntjac import model, ratios
 from muntjac.circuit import Circuit, elements, own_levels, subckts, value
 from muntjac.measure import MeasurementError, centre_and_q
+from muntjac.measure import printed as measure_printed
 from muntjac.scnet import Network
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -185,10 +186,10 @@ def test_agreement_refuses_missing_or_dead_input():
 
 
 def test_printed_figures_must_be_there_and_numbers():
-    assert model.printed("x\nron = 143.2\n", "ron") == 143.2
+    assert measure_printed("x\nron = 143.2\n", "ron") == 143.2
     for log in ("no figure here\n", "ron = nan\n", "ron = garbled\n"):
         with pytest.raises(MeasurementError):
-            model.printed(log, "ron")
+            measure_printed(log, "ron")
 
 
 def test_the_command_fails_on_a_missing_or_garbled_netlist(tmp_path, monkeypatch, capsys):
