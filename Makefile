@@ -1,9 +1,10 @@
 # muntjac-biquad: build and run.
 #   make          netlists, then the whole biquad at typical (tb_biquad_tone), figures printed
 #   make test     the project's own tests, then signoff run on every configuration (what CI runs)
-#   make layout   the drawn INT1 (Magic, batch): build/gds/muntjac_int1.gds
+#   make layout   the drawn INT1 (Magic, batch): build/gds/muntjac_int1.gds, its route table printed
 #   make lvsnet   its LVS reference: build/lvs/muntjac_int1.spice
-#   make pex      its extracted netlist for simulation, fingers merged: build/pex/muntjac_int1.spice
+#   make pex      its extracted netlist for simulation, fingers merged: build/pex/muntjac_int1.spice,
+#                 with each p/n pair's wiring capacitance and mismatch printed
 #   make crossings  the block benches at the crossings, outside CI: doc/crossings.md (JOBS=2: two
 #                 simulations at once)
 #   make datasheet RUN="signoff run on a clean clone of COMMIT, .ci/run, DATE"
@@ -26,6 +27,7 @@ MISMATCH_JOBS ?= 3
 .PHONY: int1-alone all setup netlists typical test unit signoff crossings mismatch clean layout lvsnet pex datasheet
 KLPYTHON   ?= $(or $(PYTHON_EXE),python3)
 MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+DRAWN      := muntjac_int1
 INT1LEAVES := $(foreach c,sc1 ota cmfb sw tg,build/xschem/muntjac_$(c).spice)
 all: typical
 
@@ -50,16 +52,18 @@ build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
 	@grep -q '^\*\*\.subckt $* ' $@ || { echo "xschem: no .subckt $* in $@"; exit 1; }
 	@! grep -n '\bnet[0-9]\+\b' $@ || { echo "xschem: unnamed net in $@ (an unconnected pin?)"; exit 1; }
 
-# The drawn INT1: one Magic Tcl script, run in batch from a clean cell folder (a stale .mag of a
-# generated device would be read in place of the new one).
-layout: build/gds/muntjac_int1.gds
-build/gds/muntjac_int1.gds: layout/muntjac_int1.tcl layout/rppd_extblock.py
+# The drawn cells: a Magic Tcl script each, run in batch from a clean cell folder (a stale .mag of a
+# generated device would be read in place of the new one). Each script prints its route table
+# (ROUTE lines of its log). Magic writes no EXTBlock over the rppd: KLayout adds it.
+layout: $(DRAWN:%=build/gds/%.gds)
+build/gds/%.gds: layout/%.tcl layout/muntjac_int1.tcl layout/rppd_extblock.py
 	@command -v magic >/dev/null || { echo "missing tool: magic"; exit 1; }
-	rm -rf build/layout && mkdir -p build/gds && rm -f $@
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/muntjac_int1.tcl > build/gds/muntjac_int1.log 2>&1 \
-	  || { tail -20 build/gds/muntjac_int1.log; exit 1; }
-	@test -s $@ || { echo "magic wrote no $@"; tail -20 build/gds/muntjac_int1.log; exit 1; }
-	$(KLPYTHON) layout/rppd_extblock.py $@
+	rm -rf build/layout/$* && mkdir -p build/gds && rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl > build/gds/$*.log 2>&1 \
+	  || { tail -20 build/gds/$*.log; rm -f $@; exit 1; }
+	@test -s $@ || { echo "magic wrote no $@"; tail -20 build/gds/$*.log; exit 1; }
+	@sed -n 's/^ROUTE /  /p' build/gds/$*.log
+	$(if $(filter muntjac_int%,$*),$(KLPYTHON) layout/rppd_extblock.py $@)
 
 # INT1's LVS reference: spice/muntjac_int1.spice and its leaves without their estimated wire loads.
 lvsnet: build/lvs/muntjac_int1.spice
@@ -67,14 +71,22 @@ build/lvs/muntjac_int1.spice: spice/muntjac_int1.spice layout/lvsnet.py $(INT1LE
 	@mkdir -p build/lvs
 	$(PYTHON) layout/lvsnet.py spice/muntjac_int1.spice $(INT1LEAVES) > $@.tmp && mv $@.tmp $@
 
-# INT1's extracted netlist as simulated: Magic's extraction (signoff extract, capacitance only) with
-# each transistor's fingers merged back into one device (layout/merge_fingers.py).
-pex: build/pex/muntjac_int1.spice
-build/pex/muntjac_int1.spice: build/gds/muntjac_int1.gds build/lvs/muntjac_int1.spice layout/merge_fingers.py
+# The extracted netlists as simulated: Magic's extraction (signoff extract, capacitance only, run with
+# -D pex= since the file is what that extraction makes) with each transistor's fingers merged back
+# into one device (layout/merge_fingers.py). For the integrators, each p/n pair's wiring capacitance
+# and mismatch is printed (layout/netcaps.py), and a pair more than 2 % apart fails.
+PAIRS_NOT  := vbp xota_vcp xota_rp
+SHOWN      := p1 p1b p2 p2b p1e p2e vcm vsum
+pex: $(DRAWN:%=build/pex/%.spice)
+build/pex/muntjac_int1.spice: CONFIG := signoff/muntjac_int1.toml
+build/pex/muntjac_int1.spice: build/lvs/muntjac_int1.spice
+build/pex/%.spice: build/gds/%.gds layout/merge_fingers.py layout/netcaps.py
 	@mkdir -p build/pex
-	signoff extract -D pex= signoff/muntjac_int1.toml muntjac_int1 > build/pex/extract.log 2>&1 \
-	  || { tail -20 build/pex/extract.log; exit 1; }
-	$(PYTHON) layout/merge_fingers.py build/extracted/muntjac_int1.spice > $@.tmp && mv $@.tmp $@
+	signoff extract -D pex= $(CONFIG) $* > build/pex/extract_$*.log 2>&1 \
+	  || { tail -20 build/pex/extract_$*.log; exit 1; }
+	$(PYTHON) layout/merge_fingers.py build/extracted/$*.spice > $@.tmp && mv $@.tmp $@
+	$(if $(filter muntjac_int%,$*),$(PYTHON) layout/netcaps.py $@ --not $(PAIRS_NOT) --show $(SHOWN) --limit 2 \
+	  || { rm -f $@; exit 1; })
 
 typical: netlists layout lvsnet pex
 	signoff sim signoff/muntjac.toml tb_biquad_tone --corner typical
