@@ -1,10 +1,11 @@
 # muntjac-biquad: build and run.
 #   make          netlists, then the whole biquad at typical (tb_biquad_tone), figures printed
 #   make test     the project's own tests, then signoff run on every configuration (what CI runs)
-#   make layout   the drawn INT1 (Magic, batch): build/gds/muntjac_int1.gds, its route table printed
+#   make layout   the drawn cells (Magic, batch): build/gds/muntjac_int1.gds and muntjac_sw.gds, each
+#                 with its route table printed
 #   make lvsnet   its LVS reference: build/lvs/muntjac_int1.spice
-#   make pex      its extracted netlist for simulation, fingers merged: build/pex/muntjac_int1.spice,
-#                 with each p/n pair's wiring capacitance and mismatch printed
+#   make pex      the extracted netlists for simulation, fingers merged: build/pex/CELL.spice, with
+#                 each p/n pair's wiring capacitance and mismatch printed
 #   make crossings  the block benches at the crossings, outside CI: doc/crossings.md (JOBS=2: two
 #                 simulations at once)
 #   make datasheet RUN="signoff run on a clean clone of COMMIT, .ci/run, DATE"
@@ -27,7 +28,7 @@ MISMATCH_JOBS ?= 3
 .PHONY: int1-alone all setup netlists typical test unit signoff crossings mismatch clean layout lvsnet pex datasheet
 KLPYTHON   ?= $(or $(PYTHON_EXE),python3)
 MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-DRAWN      := muntjac_int1
+DRAWN      := muntjac_sw muntjac_int1
 INT1LEAVES := $(foreach c,sc1 ota cmfb sw tg,build/xschem/muntjac_$(c).spice)
 all: typical
 
@@ -52,9 +53,10 @@ build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
 	@grep -q '^\*\*\.subckt $* ' $@ || { echo "xschem: no .subckt $* in $@"; exit 1; }
 	@! grep -n '\bnet[0-9]\+\b' $@ || { echo "xschem: unnamed net in $@ (an unconnected pin?)"; exit 1; }
 
-# The drawn cells: a Magic Tcl script each, run in batch from a clean cell folder (a stale .mag of a
-# generated device would be read in place of the new one). Each script prints its route table
-# (ROUTE lines of its log). Magic writes no EXTBlock over the rppd: KLayout adds it.
+# The drawn cells: a Magic Tcl script each (the switch's sources INT1's procedures), run in batch
+# from a clean cell folder (a stale .mag of a generated device would be read in place of the new
+# one). Each script prints its route table (ROUTE lines of its log). Magic writes no EXTBlock over
+# the rppd: KLayout adds it to the integrators.
 layout: $(DRAWN:%=build/gds/%.gds)
 build/gds/%.gds: layout/%.tcl layout/muntjac_int1.tcl layout/rppd_extblock.py
 	@command -v magic >/dev/null || { echo "missing tool: magic"; exit 1; }
@@ -78,8 +80,9 @@ build/lvs/muntjac_int1.spice: spice/muntjac_int1.spice layout/lvsnet.py $(INT1LE
 PAIRS_NOT  := vbp xota_vcp xota_rp
 SHOWN      := p1 p1b p2 p2b p1e p2e vcm vsum
 pex: $(DRAWN:%=build/pex/%.spice)
+build/pex/muntjac_sw.spice: CONFIG := signoff/muntjac_sw.toml
 build/pex/muntjac_int1.spice: CONFIG := signoff/muntjac_int1.toml
-build/pex/muntjac_int1.spice: build/lvs/muntjac_int1.spice
+build/pex/muntjac_int1.spice: build/lvs/muntjac_int1.spice build/pex/muntjac_sw.spice
 build/pex/%.spice: build/gds/%.gds layout/merge_fingers.py layout/netcaps.py
 	@mkdir -p build/pex
 	signoff extract -D pex= $(CONFIG) $* > build/pex/extract_$*.log 2>&1 \
@@ -101,8 +104,8 @@ test: netlists unit signoff int1-alone
 
 # Stand-in for muntjac_int1's row int1_settling while signoff cannot judge it (signoff/pending):
 # the drawn INT1 alone, extracted, in tb_int1_settle at the row's corners, with the IP's bias,
-# phase generator and INT2's C12 switches from their schematics; signoff sim's own line for the
-# row must say met.
+# phase generator from their schematics and INT2's C12 branch on the drawn switch; signoff sim's
+# own line for the row must say met.
 int1-alone: netlists layout lvsnet pex
 	signoff sim signoff/muntjac_int1.toml tb_int1_settle --out build/int1_alone > build/int1_alone.log 2>&1 \
 	  || { cat build/int1_alone.log; exit 1; }
