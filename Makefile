@@ -1,10 +1,10 @@
 # muntjac-biquad: build and run.
 #   make          netlists, then the whole biquad at typical (tb_biquad_tone), figures printed
 #   make test     the project's own tests, then signoff run on every configuration (what CI runs)
-#   make layout   the drawn cells (Magic, batch): build/gds/muntjac_int1.gds and muntjac_sw.gds, each
-#                 with its route table printed
-#   make lvsnet   its LVS reference: build/lvs/muntjac_int1.spice
-#   make pex      the extracted netlists for simulation, fingers merged: build/pex/CELL.spice, with
+#   make layout   the drawn cells (Magic, batch): build/gds/muntjac_int1.gds, muntjac_int2.gds and
+#                 muntjac_sw.gds, each with its route table printed
+#   make lvsnet   the integrators' LVS references: build/lvs/muntjac_int1.spice, muntjac_int2.spice
+#   make pex      their extracted netlists for simulation, fingers merged: build/pex/CELL.spice, with
 #                 each p/n pair's wiring capacitance and mismatch printed
 #   make crossings  the block benches at the crossings, outside CI: doc/crossings.md (JOBS=2: two
 #                 simulations at once)
@@ -25,11 +25,12 @@ PYTHON     ?= python3
 JOBS       ?= 2
 MISMATCH_JOBS ?= 3
 
-.PHONY: int1-alone all setup netlists typical test unit signoff crossings mismatch clean layout lvsnet pex datasheet
+.PHONY: int1-alone int2-alone all setup netlists typical test unit signoff crossings mismatch clean layout lvsnet pex datasheet
 KLPYTHON   ?= $(or $(PYTHON_EXE),python3)
 MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-DRAWN      := muntjac_sw muntjac_int1
+DRAWN      := muntjac_sw muntjac_int1 muntjac_int2
 INT1LEAVES := $(foreach c,sc1 ota cmfb sw tg,build/xschem/muntjac_$(c).spice)
+INT2LEAVES := $(foreach c,sc2 ota cmfb sw tg,build/xschem/muntjac_$(c).spice)
 all: typical
 
 # Python packages the project imports, pinned; the EDA tools (ngspice, xschem, Magic, KLayout's
@@ -53,10 +54,10 @@ build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
 	@grep -q '^\*\*\.subckt $* ' $@ || { echo "xschem: no .subckt $* in $@"; exit 1; }
 	@! grep -n '\bnet[0-9]\+\b' $@ || { echo "xschem: unnamed net in $@ (an unconnected pin?)"; exit 1; }
 
-# The drawn cells: a Magic Tcl script each (the switch's sources INT1's procedures), run in batch
-# from a clean cell folder (a stale .mag of a generated device would be read in place of the new
-# one). Each script prints its route table (ROUTE lines of its log). Magic writes no EXTBlock over
-# the rppd: KLayout adds it to the integrators.
+# The drawn cells: a Magic Tcl script each (INT2's and the switch's source INT1's procedures), run
+# in batch from a clean cell folder (a stale .mag of a generated device would be read in place of
+# the new one). Each script prints its route table (ROUTE lines of its log). Magic writes no
+# EXTBlock over the rppd: KLayout adds it to the integrators.
 layout: $(DRAWN:%=build/gds/%.gds)
 build/gds/%.gds: layout/%.tcl layout/muntjac_int1.tcl layout/rppd_extblock.py
 	@command -v magic >/dev/null || { echo "missing tool: magic"; exit 1; }
@@ -67,11 +68,14 @@ build/gds/%.gds: layout/%.tcl layout/muntjac_int1.tcl layout/rppd_extblock.py
 	@sed -n 's/^ROUTE /  /p' build/gds/$*.log
 	$(if $(filter muntjac_int%,$*),$(KLPYTHON) layout/rppd_extblock.py $@)
 
-# INT1's LVS reference: spice/muntjac_int1.spice and its leaves without their estimated wire loads.
-lvsnet: build/lvs/muntjac_int1.spice
+# The integrators' LVS references: spice/CELL.spice and its leaves without their estimated wire loads.
+lvsnet: build/lvs/muntjac_int1.spice build/lvs/muntjac_int2.spice
 build/lvs/muntjac_int1.spice: spice/muntjac_int1.spice layout/lvsnet.py $(INT1LEAVES)
 	@mkdir -p build/lvs
 	$(PYTHON) layout/lvsnet.py spice/muntjac_int1.spice $(INT1LEAVES) > $@.tmp && mv $@.tmp $@
+build/lvs/muntjac_int2.spice: spice/muntjac_int2.spice layout/lvsnet.py $(INT2LEAVES)
+	@mkdir -p build/lvs
+	$(PYTHON) layout/lvsnet.py spice/muntjac_int2.spice $(INT2LEAVES) > $@.tmp && mv $@.tmp $@
 
 # The extracted netlists as simulated: Magic's extraction (signoff extract, capacitance only, run with
 # -D pex= since the file is what that extraction makes) with each transistor's fingers merged back
@@ -82,7 +86,9 @@ SHOWN      := p1 p1b p2 p2b p1e p2e vcm vsum
 pex: $(DRAWN:%=build/pex/%.spice)
 build/pex/muntjac_sw.spice: CONFIG := signoff/muntjac_sw.toml
 build/pex/muntjac_int1.spice: CONFIG := signoff/muntjac_int1.toml
+build/pex/muntjac_int2.spice: CONFIG := signoff/muntjac_int2.toml
 build/pex/muntjac_int1.spice: build/lvs/muntjac_int1.spice build/pex/muntjac_sw.spice
+build/pex/muntjac_int2.spice: build/lvs/muntjac_int2.spice build/pex/muntjac_sw.spice
 build/pex/%.spice: build/gds/%.gds layout/merge_fingers.py layout/netcaps.py
 	@mkdir -p build/pex
 	signoff extract -D pex= $(CONFIG) $* > build/pex/extract_$*.log 2>&1 \
@@ -100,7 +106,7 @@ unit: setup
 signoff: netlists layout lvsnet pex
 	@for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || exit 1; done
 
-test: netlists unit signoff int1-alone
+test: netlists unit signoff int1-alone int2-alone
 
 # Stand-in for muntjac_int1's row int1_settling while signoff cannot judge it (signoff/pending):
 # the drawn INT1 alone, extracted, in tb_int1_settle at the row's corners, with the IP's bias,
@@ -112,6 +118,16 @@ int1-alone: netlists layout lvsnet pex
 	@cat build/int1_alone.log
 	@grep -q '^row int1_settling, met ' build/int1_alone.log \
 	  || { echo "int1-alone: int1_settling is not met on the extracted INT1"; exit 1; }
+
+# The same stand-in for muntjac_int2's row int2_settling: the drawn INT2 alone, extracted, in
+# tb_int2_settle at the row's corners, with the IP's bias and phase generator from their schematics
+# and INT1's C21 branch on the drawn switch.
+int2-alone: netlists layout lvsnet pex
+	signoff sim signoff/muntjac_int2.toml tb_int2_settle --out build/int2_alone > build/int2_alone.log 2>&1 \
+	  || { cat build/int2_alone.log; exit 1; }
+	@cat build/int2_alone.log
+	@grep -q '^row int2_settling, met ' build/int2_alone.log \
+	  || { echo "int2-alone: int2_settling is not met on the extracted INT2"; exit 1; }
 
 # Each block bench once at the four crossings of crossings/muntjac_crossings.toml (outside signoff/,
 # so CI does not run it), by signoff sim; doc/crossings.md from signoff's own tables of the runs.

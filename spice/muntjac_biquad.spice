@@ -5,9 +5,9 @@
 *        voutp voutn (band-pass output; valid at the rising edge of clk, the end of phase 2).
 * H(z) = kin z^-1 (1 - z^-1) / (1 - (2 - kd - k) z^-1 + (1 - kd) z^-2) from the input sampled at
 * the end of phase 2 to the output read at the end of phase 2 one cycle later (muntjac/ratios.py).
-* muntjac_int1 is drawn: the sign-off supplies it, extracted from build/gds/muntjac_int1.gds (or its
-* schematic spice/muntjac_int1.spice with --schematic); INT2 is included here.
-.include muntjac_int2.spice
+* muntjac_int1 and muntjac_int2 are drawn: the sign-off supplies them, extracted from
+* build/gds/muntjac_int1.gds and muntjac_int2.gds (or their schematics spice/muntjac_int1.spice and
+* spice/muntjac_int2.spice with --schematic).
 .subckt muntjac_biquad vdd vss clk vcm vinp vinn voutp voutn
 Xbias vdd vss vbp vbn vsum muntjac_bias
 Xpg vdd vss clk p1 p1b p2 p2b p1e p1eb p2e p2eb muntjac_phasegen
