@@ -53,22 +53,22 @@ C {devices/ipin.sym} -1100 200 0 0 {name=p16 lab=p2b}
 C {devices/ipin.sym} -1100 240 0 0 {name=p17 lab=p1e}
 C {devices/ipin.sym} -1100 280 0 0 {name=p18 lab=p2e}
 T {--- half p ---} -800 -500 0 0 0.4 0.4 {}
-C {sg13g2_pr/cap_cmim.sym} -800 -400 0 0 {name=C2p model=cap_cmim w=10.0e-6 l=10.0e-6 m=13 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -800 -400 0 0 {name=C2p[12:0] model=cap_cmim w=10.0e-6 l=10.0e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} -800 -430 0 0 {name=l1 lab=l1p}
 C {devices/lab_pin.sym} -800 -370 0 0 {name=l2 lab=o1p}
-C {sg13g2_pr/cap_cmim.sym} -700 -400 0 0 {name=C3p model=cap_cmim w=10.0e-6 l=10.0e-6 m=13 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -700 -400 0 0 {name=C3p[12:0] model=cap_cmim w=10.0e-6 l=10.0e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} -700 -430 0 0 {name=l3 lab=xp}
 C {devices/lab_pin.sym} -700 -370 0 0 {name=l4 lab=b1p}
-C {sg13g2_pr/cap_cmim.sym} -600 -400 0 0 {name=Cinp model=cap_cmim w=9.724e-6 l=9.724e-6 m=6 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -600 -400 0 0 {name=Cinp[5:0] model=cap_cmim w=9.724e-6 l=9.724e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} -600 -430 0 0 {name=l5 lab=b1p}
 C {devices/lab_pin.sym} -600 -370 0 0 {name=l6 lab=cinlp}
-C {sg13g2_pr/cap_cmim.sym} -500 -400 0 0 {name=Cdp model=cap_cmim w=9.967e-6 l=9.967e-6 m=6 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -500 -400 0 0 {name=Cdp[5:0] model=cap_cmim w=9.967e-6 l=9.967e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} -500 -430 0 0 {name=l7 lab=b1p}
 C {devices/lab_pin.sym} -500 -370 0 0 {name=l8 lab=cdlp}
-C {sg13g2_pr/cap_cmim.sym} -400 -400 0 0 {name=C21p model=cap_cmim w=9.963e-6 l=9.963e-6 m=7 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -400 -400 0 0 {name=C21p[6:0] model=cap_cmim w=9.963e-6 l=9.963e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} -400 -430 0 0 {name=l9 lab=b1p}
 C {devices/lab_pin.sym} -400 -370 0 0 {name=l10 lab=c21lp}
-C {sg13g2_pr/cap_cmim.sym} -300 -400 0 0 {name=Cmp model=cap_cmim w=10.0e-6 l=10.0e-6 m=2 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -300 -400 0 0 {name=Cmp[1:0] model=cap_cmim w=10.0e-6 l=10.0e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} -300 -430 0 0 {name=l11 lab=o1p}
 C {devices/lab_pin.sym} -300 -370 0 0 {name=l12 lab=cdlp}
 T {summing-side NMOS switches at vsum ~0.35 V: W 20 um L 0.2 um (Ron sweep, tb_tg_ron)} -800 -300 0 0 0.2 0.2 {}
@@ -130,42 +130,42 @@ C {devices/lab_pin.sym} -60 30 0 0 {name=l57 lab=p2}
 C {devices/lab_pin.sym} -60 -30 0 0 {name=l58 lab=p2b}
 C {devices/lab_pin.sym} -40 -30 0 0 {name=l59 lab=vdd}
 C {devices/lab_pin.sym} -40 30 0 0 {name=l60 lab=vss}
-T {estimated wire loads: b1 25 fF (five plates' routing), l1 10 fF, x 8 fF (short, to the OTA), bottom plates 10 fF} -800 100 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} -800 200 0 0 {name=Cwbp model=cparasitic C=25f spiceprefix=X}
+T {estimated wire loads, from the drawn INT1's extraction (p/n mean): b1 370 fF, l1 217 fF, x 186 fF, bottom plates of Cin, Cd, C21 210, 212, 194 fF} -800 100 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} -800 200 0 0 {name=Cwbp model=cparasitic C=370f spiceprefix=X}
 C {devices/lab_pin.sym} -800 170 0 0 {name=l61 lab=b1p}
 C {devices/lab_pin.sym} -800 230 0 0 {name=l62 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} -700 200 0 0 {name=Cwlp model=cparasitic C=10f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} -700 200 0 0 {name=Cwlp model=cparasitic C=217f spiceprefix=X}
 C {devices/lab_pin.sym} -700 170 0 0 {name=l63 lab=l1p}
 C {devices/lab_pin.sym} -700 230 0 0 {name=l64 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} -600 200 0 0 {name=Cwxp model=cparasitic C=8f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} -600 200 0 0 {name=Cwxp model=cparasitic C=186f spiceprefix=X}
 C {devices/lab_pin.sym} -600 170 0 0 {name=l65 lab=xp}
 C {devices/lab_pin.sym} -600 230 0 0 {name=l66 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} -500 200 0 0 {name=Cwinp model=cparasitic C=10f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} -500 200 0 0 {name=Cwinp model=cparasitic C=210f spiceprefix=X}
 C {devices/lab_pin.sym} -500 170 0 0 {name=l67 lab=cinlp}
 C {devices/lab_pin.sym} -500 230 0 0 {name=l68 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} -400 200 0 0 {name=Cwdp model=cparasitic C=10f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} -400 200 0 0 {name=Cwdp model=cparasitic C=212f spiceprefix=X}
 C {devices/lab_pin.sym} -400 170 0 0 {name=l69 lab=cdlp}
 C {devices/lab_pin.sym} -400 230 0 0 {name=l70 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} -300 200 0 0 {name=Cw21p model=cparasitic C=10f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} -300 200 0 0 {name=Cw21p model=cparasitic C=194f spiceprefix=X}
 C {devices/lab_pin.sym} -300 170 0 0 {name=l71 lab=c21lp}
 C {devices/lab_pin.sym} -300 230 0 0 {name=l72 lab=vss}
 T {--- half n ---} 200 -500 0 0 0.4 0.4 {}
-C {sg13g2_pr/cap_cmim.sym} 200 -400 0 0 {name=C2n model=cap_cmim w=10.0e-6 l=10.0e-6 m=13 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 200 -400 0 0 {name=C2n[12:0] model=cap_cmim w=10.0e-6 l=10.0e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 200 -430 0 0 {name=l101 lab=l1n}
 C {devices/lab_pin.sym} 200 -370 0 0 {name=l102 lab=o1n}
-C {sg13g2_pr/cap_cmim.sym} 300 -400 0 0 {name=C3n model=cap_cmim w=10.0e-6 l=10.0e-6 m=13 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 300 -400 0 0 {name=C3n[12:0] model=cap_cmim w=10.0e-6 l=10.0e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 300 -430 0 0 {name=l103 lab=xn}
 C {devices/lab_pin.sym} 300 -370 0 0 {name=l104 lab=b1n}
-C {sg13g2_pr/cap_cmim.sym} 400 -400 0 0 {name=Cinn model=cap_cmim w=9.724e-6 l=9.724e-6 m=6 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 400 -400 0 0 {name=Cinn[5:0] model=cap_cmim w=9.724e-6 l=9.724e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 400 -430 0 0 {name=l105 lab=b1n}
 C {devices/lab_pin.sym} 400 -370 0 0 {name=l106 lab=cinln}
-C {sg13g2_pr/cap_cmim.sym} 500 -400 0 0 {name=Cdn model=cap_cmim w=9.967e-6 l=9.967e-6 m=6 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 500 -400 0 0 {name=Cdn[5:0] model=cap_cmim w=9.967e-6 l=9.967e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 500 -430 0 0 {name=l107 lab=b1n}
 C {devices/lab_pin.sym} 500 -370 0 0 {name=l108 lab=cdln}
-C {sg13g2_pr/cap_cmim.sym} 600 -400 0 0 {name=C21n model=cap_cmim w=9.963e-6 l=9.963e-6 m=7 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 600 -400 0 0 {name=C21n[6:0] model=cap_cmim w=9.963e-6 l=9.963e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 600 -430 0 0 {name=l109 lab=b1n}
 C {devices/lab_pin.sym} 600 -370 0 0 {name=l110 lab=c21ln}
-C {sg13g2_pr/cap_cmim.sym} 700 -400 0 0 {name=Cmn model=cap_cmim w=10.0e-6 l=10.0e-6 m=2 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 700 -400 0 0 {name=Cmn[1:0] model=cap_cmim w=10.0e-6 l=10.0e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 700 -430 0 0 {name=l111 lab=o1n}
 C {devices/lab_pin.sym} 700 -370 0 0 {name=l112 lab=cdln}
 T {summing-side NMOS switches at vsum ~0.35 V: W 20 um L 0.2 um (Ron sweep, tb_tg_ron)} 200 -300 0 0 0.2 0.2 {}
@@ -227,22 +227,65 @@ C {devices/lab_pin.sym} 940 30 0 0 {name=l157 lab=p2}
 C {devices/lab_pin.sym} 940 -30 0 0 {name=l158 lab=p2b}
 C {devices/lab_pin.sym} 960 -30 0 0 {name=l159 lab=vdd}
 C {devices/lab_pin.sym} 960 30 0 0 {name=l160 lab=vss}
-T {estimated wire loads: b1 25 fF (five plates' routing), l1 10 fF, x 8 fF (short, to the OTA), bottom plates 10 fF} 200 100 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 200 200 0 0 {name=Cwbn model=cparasitic C=25f spiceprefix=X}
+T {estimated wire loads, from the drawn INT1's extraction (p/n mean): b1 370 fF, l1 217 fF, x 186 fF, bottom plates of Cin, Cd, C21 210, 212, 194 fF} 200 100 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 200 200 0 0 {name=Cwbn model=cparasitic C=370f spiceprefix=X}
 C {devices/lab_pin.sym} 200 170 0 0 {name=l161 lab=b1n}
 C {devices/lab_pin.sym} 200 230 0 0 {name=l162 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 300 200 0 0 {name=Cwln model=cparasitic C=10f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 300 200 0 0 {name=Cwln model=cparasitic C=217f spiceprefix=X}
 C {devices/lab_pin.sym} 300 170 0 0 {name=l163 lab=l1n}
 C {devices/lab_pin.sym} 300 230 0 0 {name=l164 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 400 200 0 0 {name=Cwxn model=cparasitic C=8f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 400 200 0 0 {name=Cwxn model=cparasitic C=186f spiceprefix=X}
 C {devices/lab_pin.sym} 400 170 0 0 {name=l165 lab=xn}
 C {devices/lab_pin.sym} 400 230 0 0 {name=l166 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 500 200 0 0 {name=Cwinn model=cparasitic C=10f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 500 200 0 0 {name=Cwinn model=cparasitic C=210f spiceprefix=X}
 C {devices/lab_pin.sym} 500 170 0 0 {name=l167 lab=cinln}
 C {devices/lab_pin.sym} 500 230 0 0 {name=l168 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 600 200 0 0 {name=Cwdn model=cparasitic C=10f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 600 200 0 0 {name=Cwdn model=cparasitic C=212f spiceprefix=X}
 C {devices/lab_pin.sym} 600 170 0 0 {name=l169 lab=cdln}
 C {devices/lab_pin.sym} 600 230 0 0 {name=l170 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 700 200 0 0 {name=Cw21n model=cparasitic C=10f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 700 200 0 0 {name=Cw21n model=cparasitic C=194f spiceprefix=X}
 C {devices/lab_pin.sym} 700 170 0 0 {name=l171 lab=c21ln}
 C {devices/lab_pin.sym} 700 230 0 0 {name=l172 lab=vss}
+T {estimated wire loads of the shared nets, from the drawn INT1's extraction: outputs 469 fF (their columns, Cm, Cd's switches, the CMFB), inputs 30 fF, INT2's outputs 31 fF, vcm 276 fF, vsum 41 fF, phase lines 32 to 209 fF} -800 400 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} -800 500 0 0 {name=Cwop model=cparasitic C=469f spiceprefix=X}
+C {devices/lab_pin.sym} -800 470 0 0 {name=lwCwop lab=o1p}
+C {devices/lab_pin.sym} -800 530 0 0 {name=lvCwop lab=vss}
+C {sg13g2_pr/cap_cpara.sym} -700 500 0 0 {name=Cwon model=cparasitic C=469f spiceprefix=X}
+C {devices/lab_pin.sym} -700 470 0 0 {name=lwCwon lab=o1n}
+C {devices/lab_pin.sym} -700 530 0 0 {name=lvCwon lab=vss}
+C {sg13g2_pr/cap_cpara.sym} -600 500 0 0 {name=Cwip model=cparasitic C=30f spiceprefix=X}
+C {devices/lab_pin.sym} -600 470 0 0 {name=lwCwip lab=vinp}
+C {devices/lab_pin.sym} -600 530 0 0 {name=lvCwip lab=vss}
+C {sg13g2_pr/cap_cpara.sym} -500 500 0 0 {name=Cwin2 model=cparasitic C=30f spiceprefix=X}
+C {devices/lab_pin.sym} -500 470 0 0 {name=lwCwin2 lab=vinn}
+C {devices/lab_pin.sym} -500 530 0 0 {name=lvCwin2 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} -400 500 0 0 {name=Cwo2p model=cparasitic C=31f spiceprefix=X}
+C {devices/lab_pin.sym} -400 470 0 0 {name=lwCwo2p lab=o2p}
+C {devices/lab_pin.sym} -400 530 0 0 {name=lvCwo2p lab=vss}
+C {sg13g2_pr/cap_cpara.sym} -300 500 0 0 {name=Cwo2n model=cparasitic C=31f spiceprefix=X}
+C {devices/lab_pin.sym} -300 470 0 0 {name=lwCwo2n lab=o2n}
+C {devices/lab_pin.sym} -300 530 0 0 {name=lvCwo2n lab=vss}
+C {sg13g2_pr/cap_cpara.sym} -200 500 0 0 {name=Cwcm model=cparasitic C=276f spiceprefix=X}
+C {devices/lab_pin.sym} -200 470 0 0 {name=lwCwcm lab=vcm}
+C {devices/lab_pin.sym} -200 530 0 0 {name=lvCwcm lab=vss}
+C {sg13g2_pr/cap_cpara.sym} -100 500 0 0 {name=Cwsum model=cparasitic C=41f spiceprefix=X}
+C {devices/lab_pin.sym} -100 470 0 0 {name=lwCwsum lab=vsum}
+C {devices/lab_pin.sym} -100 530 0 0 {name=lvCwsum lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 0 500 0 0 {name=Cwp1 model=cparasitic C=149f spiceprefix=X}
+C {devices/lab_pin.sym} 0 470 0 0 {name=lwCwp1 lab=p1}
+C {devices/lab_pin.sym} 0 530 0 0 {name=lvCwp1 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 100 500 0 0 {name=Cwp1b model=cparasitic C=202f spiceprefix=X}
+C {devices/lab_pin.sym} 100 470 0 0 {name=lwCwp1b lab=p1b}
+C {devices/lab_pin.sym} 100 530 0 0 {name=lvCwp1b lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 200 500 0 0 {name=Cwp2 model=cparasitic C=172f spiceprefix=X}
+C {devices/lab_pin.sym} 200 470 0 0 {name=lwCwp2 lab=p2}
+C {devices/lab_pin.sym} 200 530 0 0 {name=lvCwp2 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 300 500 0 0 {name=Cwp2b model=cparasitic C=209f spiceprefix=X}
+C {devices/lab_pin.sym} 300 470 0 0 {name=lwCwp2b lab=p2b}
+C {devices/lab_pin.sym} 300 530 0 0 {name=lvCwp2b lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 400 500 0 0 {name=Cwp1e model=cparasitic C=32f spiceprefix=X}
+C {devices/lab_pin.sym} 400 470 0 0 {name=lwCwp1e lab=p1e}
+C {devices/lab_pin.sym} 400 530 0 0 {name=lvCwp1e lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 500 500 0 0 {name=Cwp2e model=cparasitic C=51f spiceprefix=X}
+C {devices/lab_pin.sym} 500 470 0 0 {name=lwCwp2e lab=p2e}
+C {devices/lab_pin.sym} 500 530 0 0 {name=lvCwp2e lab=vss}

@@ -36,16 +36,16 @@ C {devices/ipin.sym} -1100 120 0 0 {name=p14 lab=p2b}
 C {devices/ipin.sym} -1100 160 0 0 {name=p15 lab=p1e}
 C {devices/ipin.sym} -1100 200 0 0 {name=p16 lab=p2e}
 T {--- half p ---} -800 -500 0 0 0.4 0.4 {}
-C {sg13g2_pr/cap_cmim.sym} -800 -400 0 0 {name=C2p model=cap_cmim w=10.0e-6 l=10.0e-6 m=13 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -800 -400 0 0 {name=C2p[12:0] model=cap_cmim w=10.0e-6 l=10.0e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} -800 -430 0 0 {name=l1 lab=l2p}
 C {devices/lab_pin.sym} -800 -370 0 0 {name=l2 lab=o2p}
-C {sg13g2_pr/cap_cmim.sym} -700 -400 0 0 {name=C3p model=cap_cmim w=10.0e-6 l=10.0e-6 m=13 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -700 -400 0 0 {name=C3p[12:0] model=cap_cmim w=10.0e-6 l=10.0e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} -700 -430 0 0 {name=l3 lab=xp}
 C {devices/lab_pin.sym} -700 -370 0 0 {name=l4 lab=b2p}
-C {sg13g2_pr/cap_cmim.sym} -600 -400 0 0 {name=C12p model=cap_cmim w=9.963e-6 l=9.963e-6 m=7 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -600 -400 0 0 {name=C12p[6:0] model=cap_cmim w=9.963e-6 l=9.963e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} -600 -430 0 0 {name=l5 lab=b2p}
 C {devices/lab_pin.sym} -600 -370 0 0 {name=l6 lab=c12lp}
-C {sg13g2_pr/cap_cmim.sym} -500 -400 0 0 {name=Cmp model=cap_cmim w=10.0e-6 l=10.0e-6 m=2 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -500 -400 0 0 {name=Cmp[1:0] model=cap_cmim w=10.0e-6 l=10.0e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} -500 -430 0 0 {name=l7 lab=o2p}
 C {devices/lab_pin.sym} -500 -370 0 0 {name=l8 lab=c12lp}
 T {summing-side NMOS switches at vsum ~0.35 V: W 20 um L 0.2 um (Ron sweep, tb_tg_ron)} -800 -300 0 0 0.2 0.2 {}
@@ -79,30 +79,30 @@ C {devices/lab_pin.sym} -620 30 0 0 {name=l29 lab=p1}
 C {devices/lab_pin.sym} -620 -30 0 0 {name=l30 lab=p1b}
 C {devices/lab_pin.sym} -600 -30 0 0 {name=l31 lab=vdd}
 C {devices/lab_pin.sym} -600 30 0 0 {name=l32 lab=vss}
-T {estimated wire loads: b2 15 fF, l2 10 fF, x 8 fF, C12's bottom plate 15 fF (runs from INT1)} -800 100 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} -800 200 0 0 {name=Cwbp model=cparasitic C=15f spiceprefix=X}
+T {estimated wire loads, scaled from the drawn INT1's extraction: b2 230 fF (20 plates against b1's 32), l2 217 fF, x 186 fF, C12's bottom plate 195 fF (as C21's)} -800 100 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} -800 200 0 0 {name=Cwbp model=cparasitic C=230f spiceprefix=X}
 C {devices/lab_pin.sym} -800 170 0 0 {name=l33 lab=b2p}
 C {devices/lab_pin.sym} -800 230 0 0 {name=l34 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} -700 200 0 0 {name=Cwlp model=cparasitic C=10f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} -700 200 0 0 {name=Cwlp model=cparasitic C=217f spiceprefix=X}
 C {devices/lab_pin.sym} -700 170 0 0 {name=l35 lab=l2p}
 C {devices/lab_pin.sym} -700 230 0 0 {name=l36 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} -600 200 0 0 {name=Cwxp model=cparasitic C=8f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} -600 200 0 0 {name=Cwxp model=cparasitic C=186f spiceprefix=X}
 C {devices/lab_pin.sym} -600 170 0 0 {name=l37 lab=xp}
 C {devices/lab_pin.sym} -600 230 0 0 {name=l38 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} -500 200 0 0 {name=Cw12p model=cparasitic C=15f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} -500 200 0 0 {name=Cw12p model=cparasitic C=195f spiceprefix=X}
 C {devices/lab_pin.sym} -500 170 0 0 {name=l39 lab=c12lp}
 C {devices/lab_pin.sym} -500 230 0 0 {name=l40 lab=vss}
 T {--- half n ---} 200 -500 0 0 0.4 0.4 {}
-C {sg13g2_pr/cap_cmim.sym} 200 -400 0 0 {name=C2n model=cap_cmim w=10.0e-6 l=10.0e-6 m=13 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 200 -400 0 0 {name=C2n[12:0] model=cap_cmim w=10.0e-6 l=10.0e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 200 -430 0 0 {name=l101 lab=l2n}
 C {devices/lab_pin.sym} 200 -370 0 0 {name=l102 lab=o2n}
-C {sg13g2_pr/cap_cmim.sym} 300 -400 0 0 {name=C3n model=cap_cmim w=10.0e-6 l=10.0e-6 m=13 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 300 -400 0 0 {name=C3n[12:0] model=cap_cmim w=10.0e-6 l=10.0e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 300 -430 0 0 {name=l103 lab=xn}
 C {devices/lab_pin.sym} 300 -370 0 0 {name=l104 lab=b2n}
-C {sg13g2_pr/cap_cmim.sym} 400 -400 0 0 {name=C12n model=cap_cmim w=9.963e-6 l=9.963e-6 m=7 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 400 -400 0 0 {name=C12n[6:0] model=cap_cmim w=9.963e-6 l=9.963e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 400 -430 0 0 {name=l105 lab=b2n}
 C {devices/lab_pin.sym} 400 -370 0 0 {name=l106 lab=c12ln}
-C {sg13g2_pr/cap_cmim.sym} 500 -400 0 0 {name=Cmn model=cap_cmim w=10.0e-6 l=10.0e-6 m=2 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 500 -400 0 0 {name=Cmn[1:0] model=cap_cmim w=10.0e-6 l=10.0e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 500 -430 0 0 {name=l107 lab=o2n}
 C {devices/lab_pin.sym} 500 -370 0 0 {name=l108 lab=c12ln}
 T {summing-side NMOS switches at vsum ~0.35 V: W 20 um L 0.2 um (Ron sweep, tb_tg_ron)} 200 -300 0 0 0.2 0.2 {}
@@ -136,16 +136,53 @@ C {devices/lab_pin.sym} 380 30 0 0 {name=l129 lab=p1}
 C {devices/lab_pin.sym} 380 -30 0 0 {name=l130 lab=p1b}
 C {devices/lab_pin.sym} 400 -30 0 0 {name=l131 lab=vdd}
 C {devices/lab_pin.sym} 400 30 0 0 {name=l132 lab=vss}
-T {estimated wire loads: b2 15 fF, l2 10 fF, x 8 fF, C12's bottom plate 15 fF (runs from INT1)} 200 100 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 200 200 0 0 {name=Cwbn model=cparasitic C=15f spiceprefix=X}
+T {estimated wire loads, scaled from the drawn INT1's extraction: b2 230 fF (20 plates against b1's 32), l2 217 fF, x 186 fF, C12's bottom plate 195 fF (as C21's)} 200 100 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 200 200 0 0 {name=Cwbn model=cparasitic C=230f spiceprefix=X}
 C {devices/lab_pin.sym} 200 170 0 0 {name=l133 lab=b2n}
 C {devices/lab_pin.sym} 200 230 0 0 {name=l134 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 300 200 0 0 {name=Cwln model=cparasitic C=10f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 300 200 0 0 {name=Cwln model=cparasitic C=217f spiceprefix=X}
 C {devices/lab_pin.sym} 300 170 0 0 {name=l135 lab=l2n}
 C {devices/lab_pin.sym} 300 230 0 0 {name=l136 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 400 200 0 0 {name=Cwxn model=cparasitic C=8f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 400 200 0 0 {name=Cwxn model=cparasitic C=186f spiceprefix=X}
 C {devices/lab_pin.sym} 400 170 0 0 {name=l137 lab=xn}
 C {devices/lab_pin.sym} 400 230 0 0 {name=l138 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 500 200 0 0 {name=Cw12n model=cparasitic C=15f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 500 200 0 0 {name=Cw12n model=cparasitic C=195f spiceprefix=X}
 C {devices/lab_pin.sym} 500 170 0 0 {name=l139 lab=c12ln}
 C {devices/lab_pin.sym} 500 230 0 0 {name=l140 lab=vss}
+T {estimated wire loads of the shared nets, scaled from the drawn INT1's extraction: outputs 469 fF, INT1's outputs 31 fF, vcm 200 fF, vsum 41 fF, phase lines 70 % of INT1's (fewer switches, a shorter row), early phases as INT1's} -800 400 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} -800 500 0 0 {name=Cwop model=cparasitic C=469f spiceprefix=X}
+C {devices/lab_pin.sym} -800 470 0 0 {name=lwCwop lab=o2p}
+C {devices/lab_pin.sym} -800 530 0 0 {name=lvCwop lab=vss}
+C {sg13g2_pr/cap_cpara.sym} -700 500 0 0 {name=Cwon model=cparasitic C=469f spiceprefix=X}
+C {devices/lab_pin.sym} -700 470 0 0 {name=lwCwon lab=o2n}
+C {devices/lab_pin.sym} -700 530 0 0 {name=lvCwon lab=vss}
+C {sg13g2_pr/cap_cpara.sym} -600 500 0 0 {name=Cwo1p model=cparasitic C=31f spiceprefix=X}
+C {devices/lab_pin.sym} -600 470 0 0 {name=lwCwo1p lab=o1p}
+C {devices/lab_pin.sym} -600 530 0 0 {name=lvCwo1p lab=vss}
+C {sg13g2_pr/cap_cpara.sym} -500 500 0 0 {name=Cwo1n model=cparasitic C=31f spiceprefix=X}
+C {devices/lab_pin.sym} -500 470 0 0 {name=lwCwo1n lab=o1n}
+C {devices/lab_pin.sym} -500 530 0 0 {name=lvCwo1n lab=vss}
+C {sg13g2_pr/cap_cpara.sym} -400 500 0 0 {name=Cwcm model=cparasitic C=200f spiceprefix=X}
+C {devices/lab_pin.sym} -400 470 0 0 {name=lwCwcm lab=vcm}
+C {devices/lab_pin.sym} -400 530 0 0 {name=lvCwcm lab=vss}
+C {sg13g2_pr/cap_cpara.sym} -300 500 0 0 {name=Cwsum model=cparasitic C=41f spiceprefix=X}
+C {devices/lab_pin.sym} -300 470 0 0 {name=lwCwsum lab=vsum}
+C {devices/lab_pin.sym} -300 530 0 0 {name=lvCwsum lab=vss}
+C {sg13g2_pr/cap_cpara.sym} -200 500 0 0 {name=Cwp1 model=cparasitic C=105f spiceprefix=X}
+C {devices/lab_pin.sym} -200 470 0 0 {name=lwCwp1 lab=p1}
+C {devices/lab_pin.sym} -200 530 0 0 {name=lvCwp1 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} -100 500 0 0 {name=Cwp1b model=cparasitic C=140f spiceprefix=X}
+C {devices/lab_pin.sym} -100 470 0 0 {name=lwCwp1b lab=p1b}
+C {devices/lab_pin.sym} -100 530 0 0 {name=lvCwp1b lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 0 500 0 0 {name=Cwp2 model=cparasitic C=120f spiceprefix=X}
+C {devices/lab_pin.sym} 0 470 0 0 {name=lwCwp2 lab=p2}
+C {devices/lab_pin.sym} 0 530 0 0 {name=lvCwp2 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 100 500 0 0 {name=Cwp2b model=cparasitic C=145f spiceprefix=X}
+C {devices/lab_pin.sym} 100 470 0 0 {name=lwCwp2b lab=p2b}
+C {devices/lab_pin.sym} 100 530 0 0 {name=lvCwp2b lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 200 500 0 0 {name=Cwp1e model=cparasitic C=32f spiceprefix=X}
+C {devices/lab_pin.sym} 200 470 0 0 {name=lwCwp1e lab=p1e}
+C {devices/lab_pin.sym} 200 530 0 0 {name=lvCwp1e lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 300 500 0 0 {name=Cwp2e model=cparasitic C=51f spiceprefix=X}
+C {devices/lab_pin.sym} 300 470 0 0 {name=lwCwp2e lab=p2e}
+C {devices/lab_pin.sym} 300 530 0 0 {name=lvCwp2e lab=vss}
