@@ -22,9 +22,9 @@ Xwop voutp vss cparasitic C=40f
 Xwon voutn vss cparasitic C=40f
 Xw2p o2p vss cparasitic C=30f
 Xw2n o2n vss cparasitic C=30f
-* the bias line vbn: INT2's own (its OTA's bottom sources and its CMFB, 241 fF in the drawn INT1's
-* extraction) and the run from the bias
-Xwvbn vbn vss cparasitic C=280f
+* the bias line vbn from the bias to both integrators (the bias cell carries the 241 fF of an
+* integrator's own vbn wiring, as INT1's extraction has it)
+Xwvbn vbn vss cparasitic C=40f
 * the phase nets between the phase generator and the integrators (as in tb_phasegen); each array
 * carries its own share
 Xwp1 p1 vss cparasitic C=40f

@@ -130,14 +130,14 @@ C {devices/lab_pin.sym} -60 30 0 0 {name=l57 lab=p2}
 C {devices/lab_pin.sym} -60 -30 0 0 {name=l58 lab=p2b}
 C {devices/lab_pin.sym} -40 -30 0 0 {name=l59 lab=vdd}
 C {devices/lab_pin.sym} -40 30 0 0 {name=l60 lab=vss}
-T {estimated wire loads, from the drawn INT1's extraction (p/n mean): b1 370 fF, l1 217 fF, x 186 fF, bottom plates of Cin, Cd, C21 210, 212, 194 fF} -800 100 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} -800 200 0 0 {name=Cwbp model=cparasitic C=370f spiceprefix=X}
+T {estimated wire loads, from the drawn INT1's extraction (p/n mean): b1 229 fF, l1 73 fF, x 131 fF to ground, b1-l1 114 fF, x-l1 30 fF, x-b1 25 fF (their shared column routing), bottom plates of Cin, Cd, C21 210, 212, 194 fF} -800 100 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} -800 200 0 0 {name=Cwbp model=cparasitic C=229f spiceprefix=X}
 C {devices/lab_pin.sym} -800 170 0 0 {name=l61 lab=b1p}
 C {devices/lab_pin.sym} -800 230 0 0 {name=l62 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} -700 200 0 0 {name=Cwlp model=cparasitic C=217f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} -700 200 0 0 {name=Cwlp model=cparasitic C=73f spiceprefix=X}
 C {devices/lab_pin.sym} -700 170 0 0 {name=l63 lab=l1p}
 C {devices/lab_pin.sym} -700 230 0 0 {name=l64 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} -600 200 0 0 {name=Cwxp model=cparasitic C=186f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} -600 200 0 0 {name=Cwxp model=cparasitic C=131f spiceprefix=X}
 C {devices/lab_pin.sym} -600 170 0 0 {name=l65 lab=xp}
 C {devices/lab_pin.sym} -600 230 0 0 {name=l66 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} -500 200 0 0 {name=Cwinp model=cparasitic C=210f spiceprefix=X}
@@ -227,14 +227,14 @@ C {devices/lab_pin.sym} 940 30 0 0 {name=l157 lab=p2}
 C {devices/lab_pin.sym} 940 -30 0 0 {name=l158 lab=p2b}
 C {devices/lab_pin.sym} 960 -30 0 0 {name=l159 lab=vdd}
 C {devices/lab_pin.sym} 960 30 0 0 {name=l160 lab=vss}
-T {estimated wire loads, from the drawn INT1's extraction (p/n mean): b1 370 fF, l1 217 fF, x 186 fF, bottom plates of Cin, Cd, C21 210, 212, 194 fF} 200 100 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 200 200 0 0 {name=Cwbn model=cparasitic C=370f spiceprefix=X}
+T {estimated wire loads, from the drawn INT1's extraction (p/n mean): b1 229 fF, l1 73 fF, x 131 fF to ground, b1-l1 114 fF, x-l1 30 fF, x-b1 25 fF (their shared column routing), bottom plates of Cin, Cd, C21 210, 212, 194 fF} 200 100 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 200 200 0 0 {name=Cwbn model=cparasitic C=229f spiceprefix=X}
 C {devices/lab_pin.sym} 200 170 0 0 {name=l161 lab=b1n}
 C {devices/lab_pin.sym} 200 230 0 0 {name=l162 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 300 200 0 0 {name=Cwln model=cparasitic C=217f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 300 200 0 0 {name=Cwln model=cparasitic C=73f spiceprefix=X}
 C {devices/lab_pin.sym} 300 170 0 0 {name=l163 lab=l1n}
 C {devices/lab_pin.sym} 300 230 0 0 {name=l164 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 400 200 0 0 {name=Cwxn model=cparasitic C=186f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 400 200 0 0 {name=Cwxn model=cparasitic C=131f spiceprefix=X}
 C {devices/lab_pin.sym} 400 170 0 0 {name=l165 lab=xn}
 C {devices/lab_pin.sym} 400 230 0 0 {name=l166 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 500 200 0 0 {name=Cwinn model=cparasitic C=210f spiceprefix=X}
@@ -289,3 +289,21 @@ C {devices/lab_pin.sym} 400 530 0 0 {name=lvCwp1e lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 500 500 0 0 {name=Cwp2e model=cparasitic C=51f spiceprefix=X}
 C {devices/lab_pin.sym} 500 470 0 0 {name=lwCwp2e lab=p2e}
 C {devices/lab_pin.sym} 500 530 0 0 {name=lvCwp2e lab=vss}
+C {sg13g2_pr/cap_cpara.sym} -800 700 0 0 {name=Cwblp model=cparasitic C=114f spiceprefix=X}
+C {devices/lab_pin.sym} -800 670 0 0 {name=lwCwblp lab=b1p}
+C {devices/lab_pin.sym} -800 730 0 0 {name=lvCwblp lab=l1p}
+C {sg13g2_pr/cap_cpara.sym} -700 700 0 0 {name=Cwxlp model=cparasitic C=30f spiceprefix=X}
+C {devices/lab_pin.sym} -700 670 0 0 {name=lwCwxlp lab=xp}
+C {devices/lab_pin.sym} -700 730 0 0 {name=lvCwxlp lab=l1p}
+C {sg13g2_pr/cap_cpara.sym} -600 700 0 0 {name=Cwxbp model=cparasitic C=25f spiceprefix=X}
+C {devices/lab_pin.sym} -600 670 0 0 {name=lwCwxbp lab=xp}
+C {devices/lab_pin.sym} -600 730 0 0 {name=lvCwxbp lab=b1p}
+C {sg13g2_pr/cap_cpara.sym} -500 700 0 0 {name=Cwbln model=cparasitic C=114f spiceprefix=X}
+C {devices/lab_pin.sym} -500 670 0 0 {name=lwCwbln lab=b1n}
+C {devices/lab_pin.sym} -500 730 0 0 {name=lvCwbln lab=l1n}
+C {sg13g2_pr/cap_cpara.sym} -400 700 0 0 {name=Cwxln model=cparasitic C=30f spiceprefix=X}
+C {devices/lab_pin.sym} -400 670 0 0 {name=lwCwxln lab=xn}
+C {devices/lab_pin.sym} -400 730 0 0 {name=lvCwxln lab=l1n}
+C {sg13g2_pr/cap_cpara.sym} -300 700 0 0 {name=Cwxbn model=cparasitic C=25f spiceprefix=X}
+C {devices/lab_pin.sym} -300 670 0 0 {name=lwCwxbn lab=xn}
+C {devices/lab_pin.sym} -300 730 0 0 {name=lvCwxbn lab=b1n}

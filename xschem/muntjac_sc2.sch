@@ -79,14 +79,14 @@ C {devices/lab_pin.sym} -620 30 0 0 {name=l29 lab=p1}
 C {devices/lab_pin.sym} -620 -30 0 0 {name=l30 lab=p1b}
 C {devices/lab_pin.sym} -600 -30 0 0 {name=l31 lab=vdd}
 C {devices/lab_pin.sym} -600 30 0 0 {name=l32 lab=vss}
-T {estimated wire loads, scaled from the drawn INT1's extraction: b2 230 fF (20 plates against b1's 32), l2 217 fF, x 186 fF, C12's bottom plate 195 fF (as C21's)} -800 100 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} -800 200 0 0 {name=Cwbp model=cparasitic C=230f spiceprefix=X}
+T {estimated wire loads, scaled from the drawn INT1's extraction: b2 143 fF to ground (20 plates against b1's 32), l2 73 fF, x 131 fF, b2-l2 114 fF, x-l2 30 fF, x-b2 25 fF (shared column routing), C12's bottom plate 195 fF (as C21's)} -800 100 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} -800 200 0 0 {name=Cwbp model=cparasitic C=143f spiceprefix=X}
 C {devices/lab_pin.sym} -800 170 0 0 {name=l33 lab=b2p}
 C {devices/lab_pin.sym} -800 230 0 0 {name=l34 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} -700 200 0 0 {name=Cwlp model=cparasitic C=217f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} -700 200 0 0 {name=Cwlp model=cparasitic C=73f spiceprefix=X}
 C {devices/lab_pin.sym} -700 170 0 0 {name=l35 lab=l2p}
 C {devices/lab_pin.sym} -700 230 0 0 {name=l36 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} -600 200 0 0 {name=Cwxp model=cparasitic C=186f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} -600 200 0 0 {name=Cwxp model=cparasitic C=131f spiceprefix=X}
 C {devices/lab_pin.sym} -600 170 0 0 {name=l37 lab=xp}
 C {devices/lab_pin.sym} -600 230 0 0 {name=l38 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} -500 200 0 0 {name=Cw12p model=cparasitic C=195f spiceprefix=X}
@@ -136,14 +136,14 @@ C {devices/lab_pin.sym} 380 30 0 0 {name=l129 lab=p1}
 C {devices/lab_pin.sym} 380 -30 0 0 {name=l130 lab=p1b}
 C {devices/lab_pin.sym} 400 -30 0 0 {name=l131 lab=vdd}
 C {devices/lab_pin.sym} 400 30 0 0 {name=l132 lab=vss}
-T {estimated wire loads, scaled from the drawn INT1's extraction: b2 230 fF (20 plates against b1's 32), l2 217 fF, x 186 fF, C12's bottom plate 195 fF (as C21's)} 200 100 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 200 200 0 0 {name=Cwbn model=cparasitic C=230f spiceprefix=X}
+T {estimated wire loads, scaled from the drawn INT1's extraction: b2 143 fF to ground (20 plates against b1's 32), l2 73 fF, x 131 fF, b2-l2 114 fF, x-l2 30 fF, x-b2 25 fF (shared column routing), C12's bottom plate 195 fF (as C21's)} 200 100 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 200 200 0 0 {name=Cwbn model=cparasitic C=143f spiceprefix=X}
 C {devices/lab_pin.sym} 200 170 0 0 {name=l133 lab=b2n}
 C {devices/lab_pin.sym} 200 230 0 0 {name=l134 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 300 200 0 0 {name=Cwln model=cparasitic C=217f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 300 200 0 0 {name=Cwln model=cparasitic C=73f spiceprefix=X}
 C {devices/lab_pin.sym} 300 170 0 0 {name=l135 lab=l2n}
 C {devices/lab_pin.sym} 300 230 0 0 {name=l136 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 400 200 0 0 {name=Cwxn model=cparasitic C=186f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 400 200 0 0 {name=Cwxn model=cparasitic C=131f spiceprefix=X}
 C {devices/lab_pin.sym} 400 170 0 0 {name=l137 lab=xn}
 C {devices/lab_pin.sym} 400 230 0 0 {name=l138 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 500 200 0 0 {name=Cw12n model=cparasitic C=195f spiceprefix=X}
@@ -186,3 +186,21 @@ C {devices/lab_pin.sym} 200 530 0 0 {name=lvCwp1e lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 300 500 0 0 {name=Cwp2e model=cparasitic C=51f spiceprefix=X}
 C {devices/lab_pin.sym} 300 470 0 0 {name=lwCwp2e lab=p2e}
 C {devices/lab_pin.sym} 300 530 0 0 {name=lvCwp2e lab=vss}
+C {sg13g2_pr/cap_cpara.sym} -800 700 0 0 {name=Cwblp model=cparasitic C=114f spiceprefix=X}
+C {devices/lab_pin.sym} -800 670 0 0 {name=lwCwblp lab=b2p}
+C {devices/lab_pin.sym} -800 730 0 0 {name=lvCwblp lab=l2p}
+C {sg13g2_pr/cap_cpara.sym} -700 700 0 0 {name=Cwxlp model=cparasitic C=30f spiceprefix=X}
+C {devices/lab_pin.sym} -700 670 0 0 {name=lwCwxlp lab=xp}
+C {devices/lab_pin.sym} -700 730 0 0 {name=lvCwxlp lab=l2p}
+C {sg13g2_pr/cap_cpara.sym} -600 700 0 0 {name=Cwxbp model=cparasitic C=25f spiceprefix=X}
+C {devices/lab_pin.sym} -600 670 0 0 {name=lwCwxbp lab=xp}
+C {devices/lab_pin.sym} -600 730 0 0 {name=lvCwxbp lab=b2p}
+C {sg13g2_pr/cap_cpara.sym} -500 700 0 0 {name=Cwbln model=cparasitic C=114f spiceprefix=X}
+C {devices/lab_pin.sym} -500 670 0 0 {name=lwCwbln lab=b2n}
+C {devices/lab_pin.sym} -500 730 0 0 {name=lvCwbln lab=l2n}
+C {sg13g2_pr/cap_cpara.sym} -400 700 0 0 {name=Cwxln model=cparasitic C=30f spiceprefix=X}
+C {devices/lab_pin.sym} -400 670 0 0 {name=lwCwxln lab=xn}
+C {devices/lab_pin.sym} -400 730 0 0 {name=lvCwxln lab=l2n}
+C {sg13g2_pr/cap_cpara.sym} -300 700 0 0 {name=Cwxbn model=cparasitic C=25f spiceprefix=X}
+C {devices/lab_pin.sym} -300 670 0 0 {name=lwCwxbn lab=xn}
+C {devices/lab_pin.sym} -300 730 0 0 {name=lvCwxbn lab=b2n}

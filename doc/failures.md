@@ -43,6 +43,16 @@ simulations unless marked otherwise; the bench and corner that showed each are n
   (a tail of 45 units with 25 bottom units would leave 1.5 units unbalanced, about +9 mV of output
   common mode): INT2 21.2 ns at slow_cold and 19.5 ns at slow_hot, INT1 18.6 and 17.4 ns
   (signoff sim, INT1 extracted).
+- **INT2 not settled with honest wire loads** (design-review D5; `signoff sim signoff/muntjac.toml
+  tb_int_settle` on fd7a1f0, INT1 extracted, INT2 schematic): the schematic wire loads had been
+  10 to 60 times below INT1's extraction. With INT2's array, the arrays' shared nets, the phase
+  lines and vbn set from that extraction (summing nodes 186 fF, outputs 469 fF, b2 230 fF,
+  C12's plate 195 fF), INT2's transfer ends 0.27 % from its settled value at slow_cold (band
+  0.2 %; 21.24 ns before) and takes 21.9 ns at slow_hot (19.5 before). INT1 moves from 18.6 to
+  18.9 ns at slow_cold. Cause: the extra capacitance on INT2's summing nodes lowers its feedback
+  factor, and on its outputs adds to the load of the coupled phase. Fix: the margin is taken
+  back from the drawn wiring (smaller summing nodes and outputs in the redrawn INT1 and the
+  drawn INT2), not from power or noise.
 - **tb_ota_loop's operating point by transient fallback** (CI run of c5b6b76, slow_cold, the first
   phase-2 case): gmin and source stepping failed and ngspice found the point by its transient
   fallback (signoff noted that a node might float). Cause: only the bias and the local references
