@@ -220,11 +220,13 @@ narrow so that its leak stays under 20 nA.} -560 -90 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1600 0 0 0 {name=CW1 model=cparasitic C=5f spiceprefix=X}
 C {devices/lab_pin.sym} 1600 -30 0 0 {name=l43 lab=vbp}
 C {devices/lab_pin.sym} 1600 30 0 0 {name=l44 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1720 0 0 0 {name=CW2 model=cparasitic C=5f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1720 0 0 0 {name=CW2 model=cparasitic C=241f spiceprefix=X}
 C {devices/lab_pin.sym} 1720 -30 0 0 {name=l45 lab=vbn}
 C {devices/lab_pin.sym} 1720 30 0 0 {name=l46 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1840 0 0 0 {name=CW3 model=cparasitic C=5f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1840 0 0 0 {name=CW3 model=cparasitic C=41f spiceprefix=X}
 C {devices/lab_pin.sym} 1840 -30 0 0 {name=l47 lab=vsum}
 C {devices/lab_pin.sym} 1840 30 0 0 {name=l48 lab=vss}
-T {Wire loads: 5 fF on each net
-that leaves the cell (estimate).} 1600 60 0 0 0.2 0.2 {}
+T {Wire loads on the nets that leave the cell: vbn 241 fF and
+vsum 41 fF, their routes inside the drawn INT1 (Magic's
+extraction, main at 4cb35b5), which stand for the other
+integrator's; vbp 5 fF (estimate; 4.7 fF in INT1).} 1600 60 0 0 0.2 0.2 {}

@@ -231,32 +231,34 @@ C {devices/lab_pin.sym} 800 1370 0 0 {name=l106 lab=p1b}
 C {devices/lab_pin.sym} 820 1370 0 0 {name=l107 lab=vdd}
 C {devices/lab_pin.sym} 820 1430 0 0 {name=l108 lab=vss}
 T {X4bn: phase 1, gbn to vcmfb.} 860 1330 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1300 0 0 0 {name=CW1 model=cparasitic C=5f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1300 0 0 0 {name=CW1 model=cparasitic C=291f spiceprefix=X}
 C {devices/lab_pin.sym} 1300 -30 0 0 {name=l109 lab=vcmfb}
 C {devices/lab_pin.sym} 1300 30 0 0 {name=l110 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1400 0 0 0 {name=CW2 model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1400 0 0 0 {name=CW2 model=cparasitic C=92f spiceprefix=X}
 C {devices/lab_pin.sym} 1400 -30 0 0 {name=l111 lab=gap}
 C {devices/lab_pin.sym} 1400 30 0 0 {name=l112 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1500 0 0 0 {name=CW3 model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1500 0 0 0 {name=CW3 model=cparasitic C=91f spiceprefix=X}
 C {devices/lab_pin.sym} 1500 -30 0 0 {name=l113 lab=gan}
 C {devices/lab_pin.sym} 1500 30 0 0 {name=l114 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1600 0 0 0 {name=CW4 model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1600 0 0 0 {name=CW4 model=cparasitic C=90f spiceprefix=X}
 C {devices/lab_pin.sym} 1600 -30 0 0 {name=l115 lab=oap}
 C {devices/lab_pin.sym} 1600 30 0 0 {name=l116 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1700 0 0 0 {name=CW5 model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1700 0 0 0 {name=CW5 model=cparasitic C=95f spiceprefix=X}
 C {devices/lab_pin.sym} 1700 -30 0 0 {name=l117 lab=oan}
 C {devices/lab_pin.sym} 1700 30 0 0 {name=l118 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1800 0 0 0 {name=CW6 model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1800 0 0 0 {name=CW6 model=cparasitic C=92f spiceprefix=X}
 C {devices/lab_pin.sym} 1800 -30 0 0 {name=l119 lab=gbp}
 C {devices/lab_pin.sym} 1800 30 0 0 {name=l120 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1900 0 0 0 {name=CW7 model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1900 0 0 0 {name=CW7 model=cparasitic C=101f spiceprefix=X}
 C {devices/lab_pin.sym} 1900 -30 0 0 {name=l121 lab=gbn}
 C {devices/lab_pin.sym} 1900 30 0 0 {name=l122 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2000 0 0 0 {name=CW8 model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 2000 0 0 0 {name=CW8 model=cparasitic C=92f spiceprefix=X}
 C {devices/lab_pin.sym} 2000 -30 0 0 {name=l123 lab=obp}
 C {devices/lab_pin.sym} 2000 30 0 0 {name=l124 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2100 0 0 0 {name=CW9 model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 2100 0 0 0 {name=CW9 model=cparasitic C=96f spiceprefix=X}
 C {devices/lab_pin.sym} 2100 -30 0 0 {name=l125 lab=obn}
 C {devices/lab_pin.sym} 2100 30 0 0 {name=l126 lab=vss}
-T {Wire loads (estimates): 5 fF on vcmfb (to both
-OTA gate rows), 2 fF on each switched plate.} 1300 60 0 0 0.2 0.2 {}
+T {Wire loads from the drawn INT1 (Magic's extraction, capacitance
+only, main at 4cb35b5, each net summed to every other net):
+vcmfb 291 fF, most of it the capacitors' routing; 90 to 101 fF
+on each switched plate.} 1300 60 0 0 0.2 0.2 {}

@@ -400,26 +400,26 @@ C {sg13g2_pr/cap_cpara.sym} 2800 -850 0 0 {name=CWon model=cparasitic C=5f spice
 C {devices/lab_pin.sym} 2800 -880 0 0 {name=l91 lab=outn}
 C {devices/lab_pin.sym} 2800 -820 0 0 {name=l92 lab=vss}
 T {wire load, output n (estimate)} 2860 -890 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2800 -700 0 0 {name=CWdp model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 2800 -700 0 0 {name=CWdp model=cparasitic C=242f spiceprefix=X}
 C {devices/lab_pin.sym} 2800 -730 0 0 {name=l93 lab=dp}
 C {devices/lab_pin.sym} 2800 -670 0 0 {name=l94 lab=vss}
-T {wire load, input drain p (estimate)} 2860 -740 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2800 -550 0 0 {name=CWdn model=cparasitic C=2f spiceprefix=X}
+T {wire load, input drain p (INT1 extracted)} 2860 -740 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2800 -550 0 0 {name=CWdn model=cparasitic C=245f spiceprefix=X}
 C {devices/lab_pin.sym} 2800 -580 0 0 {name=l95 lab=dn}
 C {devices/lab_pin.sym} 2800 -520 0 0 {name=l96 lab=vss}
-T {wire load, input drain n (estimate)} 2860 -590 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2800 -400 0 0 {name=CWfp model=cparasitic C=3f spiceprefix=X}
+T {wire load, input drain n (INT1 extracted)} 2860 -590 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2800 -400 0 0 {name=CWfp model=cparasitic C=178f spiceprefix=X}
 C {devices/lab_pin.sym} 2800 -430 0 0 {name=l97 lab=fp}
 C {devices/lab_pin.sym} 2800 -370 0 0 {name=l98 lab=vss}
-T {wire load, folding node p (estimate)} 2860 -440 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2800 -250 0 0 {name=CWfn model=cparasitic C=3f spiceprefix=X}
+T {wire load, folding node p (INT1 extracted)} 2860 -440 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2800 -250 0 0 {name=CWfn model=cparasitic C=169f spiceprefix=X}
 C {devices/lab_pin.sym} 2800 -280 0 0 {name=l99 lab=fn}
 C {devices/lab_pin.sym} 2800 -220 0 0 {name=l100 lab=vss}
-T {wire load, folding node n (estimate)} 2860 -290 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2800 -100 0 0 {name=CWt model=cparasitic C=3f spiceprefix=X}
+T {wire load, folding node n (INT1 extracted)} 2860 -290 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2800 -100 0 0 {name=CWt model=cparasitic C=621f spiceprefix=X}
 C {devices/lab_pin.sym} 2800 -130 0 0 {name=l101 lab=tail}
 C {devices/lab_pin.sym} 2800 -70 0 0 {name=l102 lab=vss}
-T {wire load, tail (estimate)} 2860 -140 0 0 0.2 0.2 {}
+T {wire load, tail (INT1 extracted)} 2860 -140 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 2800 50 0 0 {name=CWip model=cparasitic C=2f spiceprefix=X}
 C {devices/lab_pin.sym} 2800 20 0 0 {name=l103 lab=inp}
 C {devices/lab_pin.sym} 2800 80 0 0 {name=l104 lab=vss}
@@ -487,10 +487,10 @@ would be negative (typical, slow corners) vgc rests near vss (0 to 0.035 V,
 as the first cut's gates did); at ff, 1.08 V, 85 C it rises to 0.066 V.
 A vbn-unit sink here would stop at its own ~0.25 V Vdsat and lift vgc at
 every corner (0.13 V at typical: the pair then loses its Vsd).} 60 1660 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2800 350 0 0 {name=CWgc model=cparasitic C=3f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 2800 350 0 0 {name=CWgc model=cparasitic C=104f spiceprefix=X}
 C {devices/lab_pin.sym} 2800 320 0 0 {name=l119 lab=vgc}
 C {devices/lab_pin.sym} 2800 380 0 0 {name=l120 lab=vss}
-T {wire load, cascode gates (estimate)} 2860 310 0 0 0.2 0.2 {}
+T {wire load, cascode gates (INT1 extracted)} 2860 310 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3600 -1200 0 0 {name=MBLC
 l=0.5u
 w=30u
@@ -533,3 +533,36 @@ each (the pair's finger and current density: 2 fingers at Iu against
 cancels in their sum and only the common mode moves tl; 1/40 of the
 pair's gate capacitance on each summing node.} 3660 -840 0 0 0.2 0.2 {}
 T {MBLC: cascode of MBL, gate vcn: MBL's Vds at the folding node's level.} 3660 -1240 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2800 600 0 0 {name=CWbpl model=cparasitic C=316f spiceprefix=X}
+C {devices/lab_pin.sym} 2800 570 0 0 {name=l400 lab=vbpl}
+C {devices/lab_pin.sym} 2800 630 0 0 {name=l401 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2950 600 0 0 {name=CWcn model=cparasitic C=130f spiceprefix=X}
+C {devices/lab_pin.sym} 2950 570 0 0 {name=l402 lab=vcn}
+C {devices/lab_pin.sym} 2950 630 0 0 {name=l403 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 3100 600 0 0 {name=CWcp model=cparasitic C=112f spiceprefix=X}
+C {devices/lab_pin.sym} 3100 570 0 0 {name=l404 lab=vcp}
+C {devices/lab_pin.sym} 3100 630 0 0 {name=l405 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 3250 600 0 0 {name=CWtn model=cparasitic C=76f spiceprefix=X}
+C {devices/lab_pin.sym} 3250 570 0 0 {name=l406 lab=tn}
+C {devices/lab_pin.sym} 3250 630 0 0 {name=l407 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 3400 600 0 0 {name=CWtp model=cparasitic C=75f spiceprefix=X}
+C {devices/lab_pin.sym} 3400 570 0 0 {name=l408 lab=tp}
+C {devices/lab_pin.sym} 3400 630 0 0 {name=l409 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 3550 600 0 0 {name=CWtl model=cparasitic C=58f spiceprefix=X}
+C {devices/lab_pin.sym} 3550 570 0 0 {name=l410 lab=tl}
+C {devices/lab_pin.sym} 3550 630 0 0 {name=l411 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 3700 600 0 0 {name=CWra model=cparasitic C=53f spiceprefix=X}
+C {devices/lab_pin.sym} 3700 570 0 0 {name=l412 lab=ra}
+C {devices/lab_pin.sym} 3700 630 0 0 {name=l413 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 3850 600 0 0 {name=CWrp model=cparasitic C=33f spiceprefix=X}
+C {devices/lab_pin.sym} 3850 570 0 0 {name=l414 lab=rp}
+C {devices/lab_pin.sym} 3850 630 0 0 {name=l415 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2800 800 0 0 {name=CWrn model=cparasitic C=26f spiceprefix=X}
+C {devices/lab_pin.sym} 2800 770 0 0 {name=l416 lab=rn}
+C {devices/lab_pin.sym} 2800 830 0 0 {name=l417 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2950 800 0 0 {name=CWnbl model=cparasitic C=25f spiceprefix=X}
+C {devices/lab_pin.sym} 2950 770 0 0 {name=l418 lab=nbl}
+C {devices/lab_pin.sym} 2950 830 0 0 {name=l419 lab=vss}
+T {Wire loads of the inner nets, from the drawn INT1: Magic's extraction (capacitance only) of main at 4cb35b5,
+each net's capacitance to every other net summed and put to vss. The inputs and outputs keep small
+estimates: the arrays' schematics carry those nets' wiring.} 2800 860 0 0 0.2 0.2 {}
