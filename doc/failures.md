@@ -53,6 +53,19 @@ simulations unless marked otherwise; the bench and corner that showed each are n
   factor, and on its outputs adds to the load of the coupled phase. Fix: the margin is taken
   back from the drawn wiring (smaller summing nodes and outputs in the redrawn INT1 and the
   drawn INT2), not from power or noise.
+- **INT2's slow tail from the drawn INT1's asymmetry** (`signoff sim signoff/muntjac.toml
+  tb_int_settle --corner slow_cold` on trial copies of 497d185, INT2 schematic with its summing
+  nodes at 80 fF and its outputs at 250 fF, the redrawn INT1's aims): with the drawn INT1
+  extracted, INT2's coupled transfer still ended 0.25 % from its settled value, decaying with a
+  time constant of about 4.5 ns where INT1's read phase had 2.9 ns. A larger OTA2 (tail 52 and 58
+  units) moved it only to 0.23 and 0.21 %. A 20 pF capacitor on vsum took it to 0.12 % (21.8 ns),
+  and the schematic INT1 with the same wire loads, symmetric, to 0.10 % (21.0 ns) without that
+  capacitor. Cause: INT1's b1 nodes dump their common-mode charge onto vsum in phase 2, vsum
+  recovers through the bias's diode over several nanoseconds, and the drawn INT1's unequal p and
+  n halves (summing nodes 179 against 193 fF) turn that common-mode tail into a differential one,
+  which INT2 integrates through C12. Fix: the p and n halves of the redrawn integrators equal
+  within 2 % (design-review D2); no vsum capacitor, which slowed INT1's read phase with the
+  schematic INT1 (19.8 against 18.6 ns).
 - **tb_ota_loop's operating point by transient fallback** (CI run of c5b6b76, slow_cold, the first
   phase-2 case): gmin and source stepping failed and ngspice found the point by its transient
   fallback (signoff noted that a node might float). Cause: only the bias and the local references
