@@ -43,6 +43,29 @@ simulations unless marked otherwise; the bench and corner that showed each are n
   (a tail of 45 units with 25 bottom units would leave 1.5 units unbalanced, about +9 mV of output
   common mode): INT2 21.2 ns at slow_cold and 19.5 ns at slow_hot, INT1 18.6 and 17.4 ns
   (signoff sim, INT1 extracted).
+- **INT2 not settled with honest wire loads** (design-review D5; `signoff sim signoff/muntjac.toml
+  tb_int_settle` on fd7a1f0, INT1 extracted, INT2 schematic): the schematic wire loads had been
+  10 to 60 times below INT1's extraction. With INT2's array, the arrays' shared nets, the phase
+  lines and vbn set from that extraction (summing nodes 186 fF, outputs 469 fF, b2 230 fF,
+  C12's plate 195 fF), INT2's transfer ends 0.27 % from its settled value at slow_cold (band
+  0.2 %; 21.24 ns before) and takes 21.9 ns at slow_hot (19.5 before). INT1 moves from 18.6 to
+  18.9 ns at slow_cold. Cause: the extra capacitance on INT2's summing nodes lowers its feedback
+  factor, and on its outputs adds to the load of the coupled phase. Fix: the margin is taken
+  back from the drawn wiring (smaller summing nodes and outputs in the redrawn INT1 and the
+  drawn INT2), not from power or noise.
+- **INT2's slow tail from the drawn INT1's asymmetry** (`signoff sim signoff/muntjac.toml
+  tb_int_settle --corner slow_cold` on trial copies of 497d185, INT2 schematic with its summing
+  nodes at 80 fF and its outputs at 250 fF, the redrawn INT1's aims): with the drawn INT1
+  extracted, INT2's coupled transfer still ended 0.25 % from its settled value, decaying with a
+  time constant of about 4.5 ns where INT1's read phase had 2.9 ns. A larger OTA2 (tail 52 and 58
+  units) moved it only to 0.23 and 0.21 %. A 20 pF capacitor on vsum took it to 0.12 % (21.8 ns),
+  and the schematic INT1 with the same wire loads, symmetric, to 0.10 % (21.0 ns) without that
+  capacitor. Cause: INT1's b1 nodes dump their common-mode charge onto vsum in phase 2, vsum
+  recovers through the bias's diode over several nanoseconds, and the drawn INT1's unequal p and
+  n halves (summing nodes 179 against 193 fF) turn that common-mode tail into a differential one,
+  which INT2 integrates through C12. Fix: the p and n halves of the redrawn integrators equal
+  within 2 % (design-review D2); no vsum capacitor, which slowed INT1's read phase with the
+  schematic INT1 (19.8 against 18.6 ns).
 - **tb_ota_loop's operating point by transient fallback** (CI run of c5b6b76, slow_cold, the first
   phase-2 case): gmin and source stepping failed and ngspice found the point by its transient
   fallback (signoff noted that a node might float). Cause: only the bias and the local references
