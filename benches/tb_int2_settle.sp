@@ -15,7 +15,9 @@ muntjac tb_int2_settle: the drawn INT2 alone settles within its phases, loaded b
 * integrators together, where INT1 drives C12 in the coupled phase).
 * Next stage: INT1's C21 branch (7 units of 150.5 fF a side, its two switches as in muntjac_sc1:
 * to INT2's output in phase 1, to vcm in phase 2) into INT1's summing side, which OTA1 holds at its
-* level: here vsum; the estimated wire from INT2's output to INT1 (30 fF, as in muntjac_biquad).
+* level: here vsum; its bottom plate's wiring, 126 fF as the drawn INT1's extraction gives c21lp
+* and c21ln (make pex on 1bdb92a); the estimated wire from INT2's output to INT1 (30 fF, as in
+* muntjac_biquad).
 * The phase lines carry the biquad's estimated wire loads (40 fF).
 
 * frame: the supply ramps up from 0 in 200 ns and every node starts at 0 V (a power-up: the
@@ -49,13 +51,15 @@ Cwp2e p2e 0 40f
 Xdut vdd 0 vcm vsum vbp vbn o1p o1n voutp voutn p2 p2b p1 p1b p2e p1e muntjac_int2
 
 * load: INT1's C21 branch on each side (to INT2's output in the generator's phase 1, the net p2
-* here) and the wire to INT1
+* here) with its bottom plate's wiring, and the wire to INT1
 Xs21op voutp c21lp p2 p2b vdd 0 muntjac_sw
 Xs21cp vcm c21lp p1 p1b vdd 0 muntjac_sw
 XC21p vsum c21lp cap_cmim w=9.963e-6 l=9.963e-6 m=7
 Xs21on voutn c21ln p2 p2b vdd 0 muntjac_sw
 Xs21cn vcm c21ln p1 p1b vdd 0 muntjac_sw
 XC21n vsum c21ln cap_cmim w=9.963e-6 l=9.963e-6 m=7
+Cw21lp c21lp 0 126f
+Cw21ln c21ln 0 126f
 Cw2p voutp 0 30f
 Cw2n voutn 0 30f
 
