@@ -3,6 +3,10 @@ muntjac tb_ota_swing: muntjac_ota's differential gain against its output swing (
 * +/-120 mV per side, +/-240 mV differential, the lower of the two signs), drop_p_pct and drop_n_pct
 * (the drop at each sign, in percent of the gain at 0 V; negative where the gain rises) and
 * gain_change_pct (the larger of their magnitudes): the OTA's share of the THD budget.
+* Also vmargin_DEVICE_p120_mv and vmargin_DEVICE_n120_mv: |Vds| - Vdsat (the kit model's vdss) of
+* each output-stack device at vod = +240 mV and -240 mV, so that a drop names the stack it comes
+* from. At +240 mV outp is the high side (its PMOS stack MTp, MCPp squeezed) and outn the low side
+* (its NMOS stack MCNn, MB1n, MB2n squeezed); at -240 mV the other way round.
 * Method: a DC sweep of the differential input around the input common mode; the gain is
 * d(vout)/d(vin) of the differential output, read where the output crosses 0 and +/-240 mV.
 * Frame: the supply of the corner; the bias block makes vbp, vbn and vsum; the input common mode
@@ -59,5 +63,40 @@ if abs(drop_n_pct) > gain_change_pct
   let gain_change_pct = abs(drop_n_pct)
 end
 print a_db_0 a_db_120 drop_p_pct drop_n_pct gain_change_pct
+
+* output-stack margins: the operating point at each end of the swing
+meas dc vid_p120 find v(vid) when vod=0.24
+meas dc vid_n120 find v(vid) when vod=-0.24
+* keep both levels as variables: the first op makes its own plot current
+set vid_p120 = $&vid_p120
+set vid_n120 = $&vid_n120
+alter vid dc = $vid_p120
+op
+let vmargin_mtp_p120_mv = (abs(@n.xdut.xmtp.nsg13_lv_pmos[vds]) - abs(@n.xdut.xmtp.nsg13_lv_pmos[vdss])) * 1000
+let vmargin_mcpp_p120_mv = (abs(@n.xdut.xmcpp.nsg13_lv_pmos[vds]) - abs(@n.xdut.xmcpp.nsg13_lv_pmos[vdss])) * 1000
+let vmargin_mcnp_p120_mv = (abs(@n.xdut.xmcnp.nsg13_lv_nmos[vds]) - abs(@n.xdut.xmcnp.nsg13_lv_nmos[vdss])) * 1000
+let vmargin_mb1p_p120_mv = (abs(@n.xdut.xmb1p.nsg13_lv_nmos[vds]) - abs(@n.xdut.xmb1p.nsg13_lv_nmos[vdss])) * 1000
+let vmargin_mb2p_p120_mv = (abs(@n.xdut.xmb2p.nsg13_lv_nmos[vds]) - abs(@n.xdut.xmb2p.nsg13_lv_nmos[vdss])) * 1000
+let vmargin_mtn_p120_mv = (abs(@n.xdut.xmtn.nsg13_lv_pmos[vds]) - abs(@n.xdut.xmtn.nsg13_lv_pmos[vdss])) * 1000
+let vmargin_mcpn_p120_mv = (abs(@n.xdut.xmcpn.nsg13_lv_pmos[vds]) - abs(@n.xdut.xmcpn.nsg13_lv_pmos[vdss])) * 1000
+let vmargin_mcnn_p120_mv = (abs(@n.xdut.xmcnn.nsg13_lv_nmos[vds]) - abs(@n.xdut.xmcnn.nsg13_lv_nmos[vdss])) * 1000
+let vmargin_mb1n_p120_mv = (abs(@n.xdut.xmb1n.nsg13_lv_nmos[vds]) - abs(@n.xdut.xmb1n.nsg13_lv_nmos[vdss])) * 1000
+let vmargin_mb2n_p120_mv = (abs(@n.xdut.xmb2n.nsg13_lv_nmos[vds]) - abs(@n.xdut.xmb2n.nsg13_lv_nmos[vdss])) * 1000
+print vmargin_mtp_p120_mv vmargin_mcpp_p120_mv vmargin_mcnp_p120_mv vmargin_mb1p_p120_mv vmargin_mb2p_p120_mv
+print vmargin_mtn_p120_mv vmargin_mcpn_p120_mv vmargin_mcnn_p120_mv vmargin_mb1n_p120_mv vmargin_mb2n_p120_mv
+alter vid dc = $vid_n120
+op
+let vmargin_mtp_n120_mv = (abs(@n.xdut.xmtp.nsg13_lv_pmos[vds]) - abs(@n.xdut.xmtp.nsg13_lv_pmos[vdss])) * 1000
+let vmargin_mcpp_n120_mv = (abs(@n.xdut.xmcpp.nsg13_lv_pmos[vds]) - abs(@n.xdut.xmcpp.nsg13_lv_pmos[vdss])) * 1000
+let vmargin_mcnp_n120_mv = (abs(@n.xdut.xmcnp.nsg13_lv_nmos[vds]) - abs(@n.xdut.xmcnp.nsg13_lv_nmos[vdss])) * 1000
+let vmargin_mb1p_n120_mv = (abs(@n.xdut.xmb1p.nsg13_lv_nmos[vds]) - abs(@n.xdut.xmb1p.nsg13_lv_nmos[vdss])) * 1000
+let vmargin_mb2p_n120_mv = (abs(@n.xdut.xmb2p.nsg13_lv_nmos[vds]) - abs(@n.xdut.xmb2p.nsg13_lv_nmos[vdss])) * 1000
+let vmargin_mtn_n120_mv = (abs(@n.xdut.xmtn.nsg13_lv_pmos[vds]) - abs(@n.xdut.xmtn.nsg13_lv_pmos[vdss])) * 1000
+let vmargin_mcpn_n120_mv = (abs(@n.xdut.xmcpn.nsg13_lv_pmos[vds]) - abs(@n.xdut.xmcpn.nsg13_lv_pmos[vdss])) * 1000
+let vmargin_mcnn_n120_mv = (abs(@n.xdut.xmcnn.nsg13_lv_nmos[vds]) - abs(@n.xdut.xmcnn.nsg13_lv_nmos[vdss])) * 1000
+let vmargin_mb1n_n120_mv = (abs(@n.xdut.xmb1n.nsg13_lv_nmos[vds]) - abs(@n.xdut.xmb1n.nsg13_lv_nmos[vdss])) * 1000
+let vmargin_mb2n_n120_mv = (abs(@n.xdut.xmb2n.nsg13_lv_nmos[vds]) - abs(@n.xdut.xmb2n.nsg13_lv_nmos[vdss])) * 1000
+print vmargin_mtp_n120_mv vmargin_mcpp_n120_mv vmargin_mcnp_n120_mv vmargin_mb1p_n120_mv vmargin_mb2p_n120_mv
+print vmargin_mtn_n120_mv vmargin_mcpn_n120_mv vmargin_mcnn_n120_mv vmargin_mb1n_n120_mv vmargin_mb2n_n120_mv
 .endc
 .end

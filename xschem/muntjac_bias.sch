@@ -97,8 +97,8 @@ T {MP1: the vbp diode, half a PMOS unit
 (W 2 L 1 um, as the OTA mirrors it) at Iu/2:
 Vsg 0.74 V typical, 0.84 V at ss 1.08 V 85 C bcs.} 1260 -420 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MN2
-l=1u
-w=2u
+l=1.2u
+w=3u
 ng=1
 m=2
 model=sg13_lv_nmos
@@ -113,8 +113,8 @@ source on R1: the density of K = 4 units at Iu.
 Vds 0.38 V at ss 1.08 V 85 C bcs (saturated),
 0.59 V typical.} 60 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=MN1
-l=1u
-w=2u
+l=1.2u
+w=3u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -163,7 +163,7 @@ MN3's 8 um finger (typical). At MN3's low density it
 stays in saturation at vbp = 0.24 V (ss 1.08 V 85 C bcs).} 1260 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 200 0 0 {name=R1a
 w=1e-6
-l=21.5e-6
+l=19.8e-6
 model=rppd
 body=vss
 spiceprefix=X
@@ -174,7 +174,7 @@ C {devices/lab_pin.sym} 0 170 0 0 {name=l33 lab=ns}
 C {devices/lab_pin.sym} 0 230 0 0 {name=l34 lab=nr}
 C {sg13g2_pr/rppd.sym} 0 320 0 0 {name=R1b
 w=1e-6
-l=21.5e-6
+l=19.8e-6
 model=rppd
 body=vss
 spiceprefix=X

@@ -9,28 +9,30 @@ Ports: vdd vss supply and bulks; inp inn inputs, common mode at vsum (0.30 to 0.
 outp outn outputs, common mode 0.6 V, +/-150 mV per side; outp - outn = +A (inp - inn);
 vcmfb: gate of the CMFB-controlled part of the bottom sources, 26 of the 27 units a side (vbn has
 the other 1), so vcmfb = vbn gives balanced currents; vbp vbn: the bias block's unit gates
-(PMOS W 4 L 1 um, NMOS W 2 L 1 um at Iu, 25 uA at typical).
+(PMOS W 4 L 1 um, NMOS W 3 L 1.2 um at Iu, 25 uA at typical).
 Currents at Iu = 25 uA: tail 46 local units (~1.17 mA), each cascode branch 4 units (0.1 mA),
 local reference Iu, two cascode-gate branches Iu/2, the input-cascode replica Iu: ~1.47 mA from vdd.
 The switched-capacitor CMFB turns vcmfb - vbn one to one into an output common-mode error, so the
-currents are balanced at vcmfb = vbn: bottom sources in the vbn unit's 2 um fingers, as many units
-as half the tail plus a cascode branch (MB2's note).
+currents are balanced at vcmfb = vbn: bottom sources in the vbn unit's size, as many units as half
+the tail plus a cascode branch (MB2's note).
 The vbp unit (W 4 L 1 um) has ~0.33 V of Vdsat, too much under a 1.08 V supply, so the tail and
 top sources mirror a local PMOS reference unit (MPL, W 24 L 0.5 um, Vdsat ~0.15 V) that an NMOS
 unit on vbn feeds with Iu.
-Cascode gates: a diode-connected replica of each cascode, at its current density, on a kit rppd
-resistor: the folding node sits at Iu/2 RCN ~0.3 V and the top sources at Iu/2 RCP ~0.25 V below
-vdd, voltages that follow the bias current (and so the bottom sources' Vdsat), not the thresholds.
+Output stacks: at 1.08 V with the output 120 mV off 0.6 V each stack has 0.36 V (PMOS) or 0.48 V
+(NMOS) to share. The NMOS unit is W 3 L 1.2 um (W/L 2.5; the first one was W 2 L 1 um), so the
+bottom sources need ~0.30 V of Vdsat at ff, 1.08 V, 85 C, not 0.33 V, and the NMOS cascode is
+twice as wide (240/0.5 um). A lower-overdrive unit frees more but its gm adds noise: at W/L 4
+(W 6 L 1.5 um) the noise estimate read 202.8 uVrms, at W/L 3 201.9 (noise command, typical,
+schematic), over its 200.
+Cascode gates: a diode-connected replica of each cascode, at its current density, standing on a
+small device in triode whose gate is the replica's own (MRN on MRB, MRP under MRT). The triode
+device's drop is a fixed share of the replica's overdrive, so the folding node and the top
+sources' drains sit a share of Vdsat above their sources, following the current density over the
+corners; an I x R drop had risen with the hot, low-R current and left the cascodes in triode.
 The input pair is cascoded by PMOS devices (MC1, MC2) whose gates (vgc) come from a replica of the
 folding node (MSA, RA, MRC, RG): they sit near vss where the cascode's Vsg exceeds the folding
-node's level plus a margin, and rise where the folding node climbs against it (ff, 1.08 V, 85 C).
-There (tb_ota_swing, schematic) the gain at 0 V rises from 50.9 to 51.5 dB, but the drop at
-+/-120 mV stays ~29 %: the output stack, not the input cascode, runs out of headroom there (the
-bottom sources at vbn's unit density need ~0.32 V, the NMOS cascode ~0.14 V, the PMOS cascode
-keeps 0.085 V at +120 mV). A wider NMOS cascode (240/0.5 um), RCP 28 um and RCN 41 um gave 9.7 %
-there but left INT2's coupled transfer 0.23 % short at slow_hot (tb_int_settle), so they are not
-taken.
-Gain ~56 dB at typical; the folding node's resistance (bottom sources' ro) against the NMOS cascode.} -40 -1400 0 0 0.3 0.3 {}
+node's level plus a margin, and rise a little at ff, 1.08 V, 85 C.
+Gain ~56 dB at typical: the folding node's resistance (bottom sources' ro) against the NMOS cascode.} -40 -1400 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -400 -1200 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} -400 -1140 0 0 {name=p2 lab=vss}
 C {devices/ipin.sym} -400 -1080 0 0 {name=p3 lab=inp}
@@ -41,8 +43,8 @@ C {devices/ipin.sym} -400 -840 0 0 {name=p7 lab=vcmfb}
 C {devices/ipin.sym} -400 -780 0 0 {name=p8 lab=vbp}
 C {devices/ipin.sym} -400 -720 0 0 {name=p9 lab=vbn}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -1000 0 0 {name=MBL
-l=1u
-w=2u
+l=1.2u
+w=3u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -52,10 +54,10 @@ C {devices/lab_pin.sym} 20 -1030 0 0 {name=l1 lab=nbl}
 C {devices/lab_pin.sym} -20 -1000 0 0 {name=l2 lab=vbn}
 C {devices/lab_pin.sym} 20 -970 0 0 {name=l3 lab=vss}
 C {devices/lab_pin.sym} 20 -1000 0 0 {name=l4 lab=vss}
-T {MBL: NMOS unit on vbn, W 2 L 1 um: sinks Iu from the local
-reference MPL, through the cascode MBLC (gate vcn, the NMOS
-cascodes' gate, 30/0.5 um = their density at Iu), so that its Vds is
-the folding node's, as the bottom sources' is.} 60 -1040 0 0 0.2 0.2 {}
+T {MBL: NMOS unit on vbn, W 3 L 1.2 um (one finger): sinks Iu
+from the local reference MPL, through the cascode MBLC (gate vcn,
+the NMOS cascodes' gate, 60/0.5 um = their density at Iu), so that
+its Vds is the folding node's, as the bottom sources' is.} 60 -1040 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 -1000 0 0 {name=MPL
 l=0.5u
 w=24u
@@ -96,20 +98,22 @@ with INT1 drawn, INT2's coupled transfer took over 23 ns there
 with 42 units, 21.4 ns with 45, 21.2 ns with 46 (signoff sim,
 INT1 extracted); Vsd ~0.19 V at slow_cold.
 An even count: half of it sets the bottom sources' count (MB2).} 1860 -1040 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 -700 0 0 {name=RCP
-w=0.5u
-l=38.6u
-model=rppd
-body=vss
-spiceprefix=X
-b=0
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -700 0 0 {name=MRT
+l=0.3u
+w=2.75u
+ng=1
 m=1
+model=sg13_lv_pmos
+spiceprefix=X
 }
-C {devices/lab_pin.sym} 0 -730 0 0 {name=l13 lab=vdd}
-C {devices/lab_pin.sym} 0 -670 0 0 {name=l14 lab=rp}
-T {RCP: rppd 0.5 x 38.6 um, ~20 kOhm:
-Iu/2 RCP ~0.25 V is the Vsd of the top sources
-(>= 0.17 V at slow_cold, where Iu is ~18 uA).} 60 -740 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 20 -730 0 0 {name=l13 lab=vdd}
+C {devices/lab_pin.sym} 20 -670 0 0 {name=l14 lab=rp}
+C {devices/lab_pin.sym} -20 -700 0 0 {name=l450 lab=vcp}
+C {devices/lab_pin.sym} 20 -700 0 0 {name=l451 lab=vdd}
+T {MRT: PMOS W 2.75 L 0.3 um in triode, gate on vcp (the replica's
+own gate): its drop vdd - rp is the top sources' Vsd, a fixed share
+of MRP's overdrive, so it follows their Vdsat over the corners.
+Narrower: more Vsd for the top sources, less for the cascodes.} 60 -740 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 -700 0 0 {name=MRP
 l=0.3u
 w=30u
@@ -124,10 +128,10 @@ C {devices/lab_pin.sym} 920 -670 0 0 {name=l17 lab=vcp}
 C {devices/lab_pin.sym} 920 -700 0 0 {name=l18 lab=vdd}
 T {MRP: replica of the PMOS cascode at its current
 density (30/0.3 um at Iu/2 = 240/0.3 um at 4 Iu),
-diode: makes vcp.} 960 -740 0 0 0.2 0.2 {}
+diode under MRT: makes vcp.} 960 -740 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 -700 0 0 {name=MBP
-l=1u
-w=1u
+l=1.2u
+w=1.5u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -137,9 +141,9 @@ C {devices/lab_pin.sym} 1820 -730 0 0 {name=l19 lab=vcp}
 C {devices/lab_pin.sym} 1780 -700 0 0 {name=l20 lab=vbn}
 C {devices/lab_pin.sym} 1820 -670 0 0 {name=l21 lab=vss}
 C {devices/lab_pin.sym} 1820 -700 0 0 {name=l22 lab=vss}
-T {MBP: half an NMOS unit on vbn, W 1 L 1 um:
-Iu/2 through RCP and MRP (a bias branch;
-its error only scales the 0.2 V).} 1860 -740 0 0 0.2 0.2 {}
+T {MBP: half an NMOS unit on vbn, W 1.5 L 1.2 um:
+Iu/2 through MRT and MRP (a bias branch; its
+error only scales the top sources' Vsd).} 1860 -740 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -400 0 0 {name=MPN
 l=1u
 w=2u
@@ -153,11 +157,10 @@ C {devices/lab_pin.sym} -20 -400 0 0 {name=l24 lab=vbp}
 C {devices/lab_pin.sym} 20 -370 0 0 {name=l25 lab=vcn}
 C {devices/lab_pin.sym} 20 -400 0 0 {name=l26 lab=vdd}
 T {MPN: half a PMOS unit on vbp, W 2 L 1 um:
-Iu/2 into MRN and RCN (Vsd >= 0.4 V at
-slow_cold, above its ~0.31 V Vdsat).} 60 -440 0 0 0.2 0.2 {}
+Iu/2 into MRN and MRB.} 60 -440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 -400 0 0 {name=MRN
 l=0.5u
-w=15u
+w=30u
 ng=2
 m=1
 model=sg13_lv_nmos
@@ -168,22 +171,24 @@ C {devices/lab_pin.sym} 880 -400 0 0 {name=l28 lab=vcn}
 C {devices/lab_pin.sym} 920 -370 0 0 {name=l29 lab=rn}
 C {devices/lab_pin.sym} 920 -400 0 0 {name=l30 lab=vss}
 T {MRN: replica of the NMOS cascode at its current
-density (15/0.5 um at Iu/2 = 120/0.5 um at 4 Iu),
-diode: makes vcn.} 960 -440 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1800 -400 0 0 {name=RCN
-w=0.5u
-l=45u
-model=rppd
-body=vss
-spiceprefix=X
-b=0
+density (30/0.5 um at Iu/2 = 240/0.5 um at 4 Iu),
+diode on MRB: makes vcn.} 960 -440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 -400 0 0 {name=MRB
+l=1u
+w=1.1u
+ng=1
 m=1
+model=sg13_lv_nmos
+spiceprefix=X
 }
-C {devices/lab_pin.sym} 1800 -430 0 0 {name=l31 lab=rn}
-C {devices/lab_pin.sym} 1800 -370 0 0 {name=l32 lab=vss}
-T {RCN: rppd 0.5 x 45 um, ~23 kOhm:
-Iu/2 RCN ~0.3 V is the folding-node voltage; it
-follows Iu as the bottom sources' Vdsat does.} 1860 -440 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1820 -430 0 0 {name=l31 lab=rn}
+C {devices/lab_pin.sym} 1820 -370 0 0 {name=l32 lab=vss}
+C {devices/lab_pin.sym} 1780 -400 0 0 {name=l452 lab=vcn}
+C {devices/lab_pin.sym} 1820 -400 0 0 {name=l453 lab=vss}
+T {MRB: NMOS W 1.1 L 1 um in triode, gate on vcn (the replica's own
+gate): its drop rn is the folding node's level, a fixed share of MRN's
+overdrive, which follows the bottom sources' Vdsat over the corners.
+Wider: less Vds for the bottom sources, more for the cascodes.} 1860 -440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -100 0 0 {name=M1
 l=0.15u
 w=400u
@@ -276,8 +281,8 @@ Vdsat ~0.11 V, so the output reaches 0.75 V at
 1.08 V; bulk at vdd, as its replica MRP.} 1860 160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 500 0 0 {name=MCNp
 l=0.5u
-w=120u
-ng=12
+w=240u
+ng=24
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -286,8 +291,8 @@ C {devices/lab_pin.sym} 20 470 0 0 {name=l57 lab=outp}
 C {devices/lab_pin.sym} -20 500 0 0 {name=l58 lab=vcn}
 C {devices/lab_pin.sym} 20 530 0 0 {name=l59 lab=fp}
 C {devices/lab_pin.sym} 20 500 0 0 {name=l60 lab=vss}
-T {MCNp/MCNn: NMOS cascode, W 120 L 0.5 um at 4 Iu:
-Vdsat ~0.1 V (output down to 0.45 V), and a gm
+T {MCNp/MCNn: NMOS cascode, W 240 L 0.5 um at 4 Iu:
+wide for a low Vdsat (the low side's stack) and a gm
 well above the folding node's conductance (Gm).} 60 460 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 500 0 0 {name=MTn
 l=0.5u
@@ -317,8 +322,8 @@ C {devices/lab_pin.sym} 1820 500 0 0 {name=l68 lab=vdd}
 T {MCPn: = MCPp.} 1860 460 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 800 0 0 {name=MCNn
 l=0.5u
-w=120u
-ng=12
+w=240u
+ng=24
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -329,8 +334,8 @@ C {devices/lab_pin.sym} 20 830 0 0 {name=l71 lab=fn}
 C {devices/lab_pin.sym} 20 800 0 0 {name=l72 lab=vss}
 T {MCNn: = MCNp.} 60 760 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 800 0 0 {name=MB1p
-l=1u
-w=52u
+l=1.2u
+w=78u
 ng=26
 m=1
 model=sg13_lv_nmos
@@ -340,15 +345,15 @@ C {devices/lab_pin.sym} 920 770 0 0 {name=l73 lab=fp}
 C {devices/lab_pin.sym} 880 800 0 0 {name=l74 lab=vcmfb}
 C {devices/lab_pin.sym} 920 830 0 0 {name=l75 lab=vss}
 C {devices/lab_pin.sym} 920 800 0 0 {name=l76 lab=vss}
-T {MB1p/MB1n: bottom source on vcmfb, 26 units (52/1 um in
-2 um fingers: the vbn unit's width, so no narrow-width error).
+T {MB1p/MB1n: bottom source on vcmfb, 26 units (78/1.2 um in
+3 um fingers: the vbn unit's finger, so no narrow-width error).
 The CMFB drives all but 1 of the 27 bottom units, so its range covers
 every state a power-up can leave: with the input pair starved (input
 common mode high at 1.08 V) and vcmfb at 0 V, the top sources (4 units)
 outrun the fixed part (1 unit) and lift the output common mode again.} 960 760 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 800 0 0 {name=MB2p
-l=1u
-w=2u
+l=1.2u
+w=3u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -358,17 +363,15 @@ C {devices/lab_pin.sym} 1820 770 0 0 {name=l77 lab=fp}
 C {devices/lab_pin.sym} 1780 800 0 0 {name=l78 lab=vbn}
 C {devices/lab_pin.sym} 1820 830 0 0 {name=l79 lab=vss}
 C {devices/lab_pin.sym} 1820 800 0 0 {name=l80 lab=vss}
-T {MB2p/MB2n: bottom source on vbn, 1 unit (2/1 um):
+T {MB2p/MB2n: bottom source on vbn, 1 unit (3/1.2 um):
 fewer than the top sources' 4 units, never more (the power-up lock: see MB1).
 27 units = half the tail (23) + a cascode branch (4): the count that puts
 vcmfb on vbn, and so the output common mode on vcm, with MBL's Vds and
-the tail's Vsd tracked (MBLC, MRIp/MRIn): -4.6 to +2.3 mV over the corners
-(tb_biquad_powerup, INT1 extracted, CI run of c5b6b76). Each unit more or
-less moves it by about 6 mV: with the tail at 42 units, 25 here read
--1.9 to +4.8 mV and 27 read -16 to -9 mV (schematic).} 1860 760 0 0 0.2 0.2 {}
+the tail's Vsd tracked (MBLC, MRIp/MRIn). Each unit more or less moves
+it by about 6 mV.} 1860 760 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1100 0 0 {name=MB1n
-l=1u
-w=52u
+l=1.2u
+w=78u
 ng=26
 m=1
 model=sg13_lv_nmos
@@ -380,8 +383,8 @@ C {devices/lab_pin.sym} 20 1130 0 0 {name=l83 lab=vss}
 C {devices/lab_pin.sym} 20 1100 0 0 {name=l84 lab=vss}
 T {MB1n: = MB1p.} 60 1060 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 1100 0 0 {name=MB2n
-l=1u
-w=2u
+l=1.2u
+w=3u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -452,9 +455,9 @@ m=1
 }
 C {devices/lab_pin.sym} 900 1370 0 0 {name=l111 lab=ra}
 C {devices/lab_pin.sym} 900 1430 0 0 {name=l112 lab=vss}
-T {RA: rppd 0.5 x 50 um, ~26 kOhm, the same kit resistor as RCN:
-ra = (Iu - I(MRC)) RA, ~0.46 V at typical: the folding node's
-replica (Iu/2 RCN) plus ~0.17 V, both following Iu R.} 960 1360 0 0 0.2 0.2 {}
+T {RA: rppd 0.5 x 50 um, ~26 kOhm:
+ra = (Iu - I(MRC)) RA, ~0.5 V at typical, following Iu R:
+it lifts vgc only where Iu R is highest (ff, 1.08 V, 85 C).} 960 1360 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 1400 0 0 {name=MRC
 l=0.15u
 w=5u
@@ -493,8 +496,8 @@ C {devices/lab_pin.sym} 2800 380 0 0 {name=l120 lab=vss}
 T {wire load, cascode gates (INT1 extracted)} 2860 310 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3600 -1200 0 0 {name=MBLC
 l=0.5u
-w=30u
-ng=3
+w=60u
+ng=6
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
