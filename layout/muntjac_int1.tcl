@@ -60,21 +60,21 @@ set SIZE(MCP)  {10 0.3 24}   ;# PMOS cascodes MCPp, MCPn
 set SIZE(MTO)  {12 0.5 8}    ;# output-branch top sources MTp, MTn
 set SIZE(MT)   {12 0.5 46}   ;# tail (w=1104u ng=92) as 2 units of 46 fingers
 set SIZE(DUMP) {10 0.15 2}   ;# the pair's dummies
-set SIZE(MCN)  {10 0.5 12}   ;# NMOS cascodes MCNp, MCNn
-set SIZE(MB1)  {2 1 13}      ;# bottom sources on vcmfb (w=52u ng=26) as 2 units of 13 fingers
-set SIZE(MB2)  {2 1 1}       ;# bottom sources on vbn
-set SIZE(DUMN) {2 1 1}       ;# the bottom sources' dummies
+set SIZE(MCN)  {10 0.5 24}   ;# NMOS cascodes MCNp, MCNn
+set SIZE(MB1)  {3 1.2 13}    ;# bottom sources on vcmfb (w=78u ng=26) as 2 units of 13 fingers
+set SIZE(MB2)  {3 1.2 1}     ;# bottom sources on vbn
+set SIZE(DUMN) {3 1.2 1}     ;# the bottom sources' dummies
 set SIZE(MPL)  {12 0.5 2}    ;# the top sources' reference
 set SIZE(MSA)  {12 0.5 2}    ;# input-cascode replica's source
 set SIZE(MRC)  {5 0.15 1}    ;# input-cascode replica diode
 set SIZE(MPN)  {2 1 1}
 set SIZE(MRP)  {10 0.3 3}    ;# PMOS cascode-bias replica
-set SIZE(MBL)  {2 1 1}
-set SIZE(MBLC) {10 0.5 3}
-set SIZE(MBP)  {1 1 1}
-set SIZE(MRN)  {7.5 0.5 2}   ;# NMOS cascode-bias replica
-set SIZE(RCP)  {0.5 38.6}
-set SIZE(RCN)  {0.5 45}
+set SIZE(MRT)  {2.75 0.3 1}  ;# its source device (in place of a resistor)
+set SIZE(MBL)  {3 1.2 1}
+set SIZE(MBLC) {10 0.5 6}
+set SIZE(MBP)  {1.5 1.2 1}
+set SIZE(MRN)  {15 0.5 2}    ;# NMOS cascode-bias replica
+set SIZE(MRB)  {1.1 1 1}     ;# its source device (in place of a resistor)
 set SIZE(RA)   {0.5 50}
 set SIZE(RG)   {0.5 10}
 
@@ -109,9 +109,9 @@ set OTA_NROW {
 # bias devices, drawn once: outward from the paired rows' left and right ends; r is an rppd
 # {R1 R2 body}, hung below the NMOS row
 set OTA_PLEFT  { {p MPL {tl vbpl vdd vdd}} {p MSA {ra vbpl vdd vdd}} {p MRC {vgc vgc ra tail}} }
-set OTA_PRIGHT { {p MRP {vcp vcp rp vdd}} {p MPN {vcn vbp vdd vdd}} }
+set OTA_PRIGHT { {p MRP {vcp vcp rp vdd}} {p MRT {rp vcp vdd vdd}} {p MPN {vcn vbp vdd vdd}} }
 set OTA_NLEFT  { {n MBL {nbl vbn vss vss}} {n MBLC {vbpl vcn nbl vss}} {r RA {ra vss vss}} {r RG {vgc vss vss}} }
-set OTA_NRIGHT { {n MBP {vcp vbn vss vss}} {n MRN {vcn vcn rn vss}} {r RCP {vdd rp vss}} {r RCN {rn vss vss}} }
+set OTA_NRIGHT { {n MBP {vcp vbn vss vss}} {n MRN {vcn vcn rn vss}} {n MRB {rn vcn vss vss}} }
 
 # ---------------------------------------------------------------- pitches and widths (um)
 set TSPACE 0.4     ;# Metal3 track spacing in a channel
