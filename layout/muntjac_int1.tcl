@@ -38,6 +38,12 @@
 # The thirteen units of C2 share these paths, so the resistance in series with C2 as a whole is
 # lower; device buses and the kit's cells are left out.
 
+# Checked on 956ff03 (extracted, bias and phase generator from their schematics):
+# `signoff run signoff/muntjac_int1.toml --only drc,lvs,pex`: DRC zero, LVS matched, area 1.069e5
+# um2. `make pex`, wiring capacitance to every other net: xp 74.1 and xn 74.6 fF, o1p 230.0 and o1n
+# 230.1 fF, b1 180.0 fF, l1 122.3 fF, every p/n pair within 0.97 %. `signoff sim
+# signoff/muntjac_int1.toml tb_int1_settle`: 16.16 ns at slow_cold, 15.01 ns at slow_hot.
+
 # ---------------------------------------------------------------- sizes
 # Each MOS is {w l nf}: w one finger's width (schematic w / ng), l the length, nf the fingers of
 # one drawn unit, and a fourth word top where the gates are contacted at the top only; each rppd

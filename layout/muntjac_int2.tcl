@@ -4,6 +4,11 @@
 # from the project's root; writes build/gds/muntjac_int2.gds and prints its route table. INT2
 # (spice/muntjac_int2.spice: muntjac_sc2, the OTA, the CMFB on swapped phases) is drawn by INT1's
 # procedures and floorplan (layout/muntjac_int1.tcl); this file gives its description.
+# Checked on 956ff03 (extracted, bias and phase generator from their schematics):
+# `signoff run signoff/muntjac_int2.toml --only drc,lvs,pex`: DRC zero, LVS matched, area 7.72e4
+# um2. `make pex`, wiring capacitance: xp 72.7 and xn 73.2 fF, o2p 175.5 and o2n 175.4 fF, b2 119.6
+# fF, l2 104.2 fF, every p/n pair within 0.97 %. Route resistance as INT1's table computes it:
+# o2 38.1, x 18.9, l2 42.1, b2 43.3, c12l 39.5 Ohm.
 set NO_MAIN 1
 source [file join [file dirname [info script]] muntjac_int1.tcl]
 
