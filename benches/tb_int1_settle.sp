@@ -42,16 +42,16 @@ Cwp2e p2e 0 40f
 
 Xdut vdd 0 vcm vsum vbp vbn vinp vinn voutp voutn vcm vcm p1 p1b p2 p2b p1e p2e muntjac_int1
 
-* load: INT2's C12 branch on each side with its bottom plate's wiring (as muntjac_sc2 estimates
-* it), and 2 pF on each output pin
+* load: INT2's C12 branch on each side with its bottom plate's wiring (as the drawn INT2
+* extracts it), and 2 pF on each output pin
 Xs12op voutn c12lp p2 p2b vdd 0 muntjac_sw
 Xs12cp vcm c12lp p1 p1b vdd 0 muntjac_sw
 XC12p vsum c12lp cap_cmim w=9.963e-6 l=9.963e-6 m=7
 Xs12on voutp c12ln p2 p2b vdd 0 muntjac_sw
 Xs12cn vcm c12ln p1 p1b vdd 0 muntjac_sw
 XC12n vsum c12ln cap_cmim w=9.963e-6 l=9.963e-6 m=7
-Cw12lp c12lp 0 195f
-Cw12ln c12ln 0 195f
+Cw12lp c12lp 0 133f
+Cw12ln c12ln 0 133f
 Clp voutp 0 2p
 Cln voutn 0 2p
 

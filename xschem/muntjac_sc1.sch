@@ -130,23 +130,23 @@ C {devices/lab_pin.sym} -60 30 0 0 {name=l57 lab=p2}
 C {devices/lab_pin.sym} -60 -30 0 0 {name=l58 lab=p2b}
 C {devices/lab_pin.sym} -40 -30 0 0 {name=l59 lab=vdd}
 C {devices/lab_pin.sym} -40 30 0 0 {name=l60 lab=vss}
-T {estimated wire loads, from the drawn INT1's extraction (p/n mean): b1 229 fF, l1 73 fF, x 131 fF to ground, b1-l1 114 fF, x-l1 30 fF, x-b1 25 fF (their shared column routing), bottom plates of Cin, Cd, C21 210, 212, 194 fF} -800 100 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} -800 200 0 0 {name=Cwbp model=cparasitic C=229f spiceprefix=X}
+T {estimated wire loads, from the drawn INT1's extraction (layout/muntjac_int1.tcl): to ground b1 72 fF, l1 59 fF, x 54 fF, bottom plates of Cin, Cd, C21 105, 123, 105 fF; b1-l1 21 fF, x-l1 4 fF, x-b1 16 fF, o1-l1 38 fF (beside C2), each bottom plate to b1 21 to 29 fF (beside its capacitor)} -800 100 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} -800 200 0 0 {name=Cwbp model=cparasitic C=72f spiceprefix=X}
 C {devices/lab_pin.sym} -800 170 0 0 {name=l61 lab=b1p}
 C {devices/lab_pin.sym} -800 230 0 0 {name=l62 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} -700 200 0 0 {name=Cwlp model=cparasitic C=73f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} -700 200 0 0 {name=Cwlp model=cparasitic C=59f spiceprefix=X}
 C {devices/lab_pin.sym} -700 170 0 0 {name=l63 lab=l1p}
 C {devices/lab_pin.sym} -700 230 0 0 {name=l64 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} -600 200 0 0 {name=Cwxp model=cparasitic C=131f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} -600 200 0 0 {name=Cwxp model=cparasitic C=54f spiceprefix=X}
 C {devices/lab_pin.sym} -600 170 0 0 {name=l65 lab=xp}
 C {devices/lab_pin.sym} -600 230 0 0 {name=l66 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} -500 200 0 0 {name=Cwinp model=cparasitic C=210f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} -500 200 0 0 {name=Cwinp model=cparasitic C=105f spiceprefix=X}
 C {devices/lab_pin.sym} -500 170 0 0 {name=l67 lab=cinlp}
 C {devices/lab_pin.sym} -500 230 0 0 {name=l68 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} -400 200 0 0 {name=Cwdp model=cparasitic C=212f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} -400 200 0 0 {name=Cwdp model=cparasitic C=123f spiceprefix=X}
 C {devices/lab_pin.sym} -400 170 0 0 {name=l69 lab=cdlp}
 C {devices/lab_pin.sym} -400 230 0 0 {name=l70 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} -300 200 0 0 {name=Cw21p model=cparasitic C=194f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} -300 200 0 0 {name=Cw21p model=cparasitic C=105f spiceprefix=X}
 C {devices/lab_pin.sym} -300 170 0 0 {name=l71 lab=c21lp}
 C {devices/lab_pin.sym} -300 230 0 0 {name=l72 lab=vss}
 T {--- half n ---} 200 -500 0 0 0.4 0.4 {}
@@ -227,83 +227,107 @@ C {devices/lab_pin.sym} 940 30 0 0 {name=l157 lab=p2}
 C {devices/lab_pin.sym} 940 -30 0 0 {name=l158 lab=p2b}
 C {devices/lab_pin.sym} 960 -30 0 0 {name=l159 lab=vdd}
 C {devices/lab_pin.sym} 960 30 0 0 {name=l160 lab=vss}
-T {estimated wire loads, from the drawn INT1's extraction (p/n mean): b1 229 fF, l1 73 fF, x 131 fF to ground, b1-l1 114 fF, x-l1 30 fF, x-b1 25 fF (their shared column routing), bottom plates of Cin, Cd, C21 210, 212, 194 fF} 200 100 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 200 200 0 0 {name=Cwbn model=cparasitic C=229f spiceprefix=X}
+T {estimated wire loads, from the drawn INT1's extraction (layout/muntjac_int1.tcl): to ground b1 72 fF, l1 59 fF, x 54 fF, bottom plates of Cin, Cd, C21 105, 123, 105 fF; b1-l1 21 fF, x-l1 4 fF, x-b1 16 fF, o1-l1 38 fF (beside C2), each bottom plate to b1 21 to 29 fF (beside its capacitor)} 200 100 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 200 200 0 0 {name=Cwbn model=cparasitic C=72f spiceprefix=X}
 C {devices/lab_pin.sym} 200 170 0 0 {name=l161 lab=b1n}
 C {devices/lab_pin.sym} 200 230 0 0 {name=l162 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 300 200 0 0 {name=Cwln model=cparasitic C=73f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 300 200 0 0 {name=Cwln model=cparasitic C=59f spiceprefix=X}
 C {devices/lab_pin.sym} 300 170 0 0 {name=l163 lab=l1n}
 C {devices/lab_pin.sym} 300 230 0 0 {name=l164 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 400 200 0 0 {name=Cwxn model=cparasitic C=131f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 400 200 0 0 {name=Cwxn model=cparasitic C=54f spiceprefix=X}
 C {devices/lab_pin.sym} 400 170 0 0 {name=l165 lab=xn}
 C {devices/lab_pin.sym} 400 230 0 0 {name=l166 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 500 200 0 0 {name=Cwinn model=cparasitic C=210f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 500 200 0 0 {name=Cwinn model=cparasitic C=105f spiceprefix=X}
 C {devices/lab_pin.sym} 500 170 0 0 {name=l167 lab=cinln}
 C {devices/lab_pin.sym} 500 230 0 0 {name=l168 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 600 200 0 0 {name=Cwdn model=cparasitic C=212f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 600 200 0 0 {name=Cwdn model=cparasitic C=123f spiceprefix=X}
 C {devices/lab_pin.sym} 600 170 0 0 {name=l169 lab=cdln}
 C {devices/lab_pin.sym} 600 230 0 0 {name=l170 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 700 200 0 0 {name=Cw21n model=cparasitic C=194f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 700 200 0 0 {name=Cw21n model=cparasitic C=105f spiceprefix=X}
 C {devices/lab_pin.sym} 700 170 0 0 {name=l171 lab=c21ln}
 C {devices/lab_pin.sym} 700 230 0 0 {name=l172 lab=vss}
-T {estimated wire loads of the shared nets, from the drawn INT1's extraction: outputs 469 fF (their columns, Cm, Cd's switches, the CMFB), inputs 30 fF, INT2's outputs 31 fF, vcm 276 fF, vsum 41 fF, phase lines 32 to 209 fF} -800 400 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} -800 500 0 0 {name=Cwop model=cparasitic C=469f spiceprefix=X}
+T {estimated wire loads of the shared nets, from the drawn INT1's extraction: outputs 192 fF to ground, inputs 17 fF, INT2's outputs 18 fF, vcm 189 fF, vsum 14 fF, phase lines 10 to 192 fF} -800 400 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} -800 500 0 0 {name=Cwop model=cparasitic C=192f spiceprefix=X}
 C {devices/lab_pin.sym} -800 470 0 0 {name=lwCwop lab=o1p}
 C {devices/lab_pin.sym} -800 530 0 0 {name=lvCwop lab=vss}
-C {sg13g2_pr/cap_cpara.sym} -700 500 0 0 {name=Cwon model=cparasitic C=469f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} -700 500 0 0 {name=Cwon model=cparasitic C=192f spiceprefix=X}
 C {devices/lab_pin.sym} -700 470 0 0 {name=lwCwon lab=o1n}
 C {devices/lab_pin.sym} -700 530 0 0 {name=lvCwon lab=vss}
-C {sg13g2_pr/cap_cpara.sym} -600 500 0 0 {name=Cwip model=cparasitic C=30f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} -600 500 0 0 {name=Cwip model=cparasitic C=17f spiceprefix=X}
 C {devices/lab_pin.sym} -600 470 0 0 {name=lwCwip lab=vinp}
 C {devices/lab_pin.sym} -600 530 0 0 {name=lvCwip lab=vss}
-C {sg13g2_pr/cap_cpara.sym} -500 500 0 0 {name=Cwin2 model=cparasitic C=30f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} -500 500 0 0 {name=Cwin2 model=cparasitic C=17f spiceprefix=X}
 C {devices/lab_pin.sym} -500 470 0 0 {name=lwCwin2 lab=vinn}
 C {devices/lab_pin.sym} -500 530 0 0 {name=lvCwin2 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} -400 500 0 0 {name=Cwo2p model=cparasitic C=31f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} -400 500 0 0 {name=Cwo2p model=cparasitic C=18f spiceprefix=X}
 C {devices/lab_pin.sym} -400 470 0 0 {name=lwCwo2p lab=o2p}
 C {devices/lab_pin.sym} -400 530 0 0 {name=lvCwo2p lab=vss}
-C {sg13g2_pr/cap_cpara.sym} -300 500 0 0 {name=Cwo2n model=cparasitic C=31f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} -300 500 0 0 {name=Cwo2n model=cparasitic C=18f spiceprefix=X}
 C {devices/lab_pin.sym} -300 470 0 0 {name=lwCwo2n lab=o2n}
 C {devices/lab_pin.sym} -300 530 0 0 {name=lvCwo2n lab=vss}
-C {sg13g2_pr/cap_cpara.sym} -200 500 0 0 {name=Cwcm model=cparasitic C=276f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} -200 500 0 0 {name=Cwcm model=cparasitic C=189f spiceprefix=X}
 C {devices/lab_pin.sym} -200 470 0 0 {name=lwCwcm lab=vcm}
 C {devices/lab_pin.sym} -200 530 0 0 {name=lvCwcm lab=vss}
-C {sg13g2_pr/cap_cpara.sym} -100 500 0 0 {name=Cwsum model=cparasitic C=41f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} -100 500 0 0 {name=Cwsum model=cparasitic C=14f spiceprefix=X}
 C {devices/lab_pin.sym} -100 470 0 0 {name=lwCwsum lab=vsum}
 C {devices/lab_pin.sym} -100 530 0 0 {name=lvCwsum lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 0 500 0 0 {name=Cwp1 model=cparasitic C=149f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 0 500 0 0 {name=Cwp1 model=cparasitic C=141f spiceprefix=X}
 C {devices/lab_pin.sym} 0 470 0 0 {name=lwCwp1 lab=p1}
 C {devices/lab_pin.sym} 0 530 0 0 {name=lvCwp1 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 100 500 0 0 {name=Cwp1b model=cparasitic C=202f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 100 500 0 0 {name=Cwp1b model=cparasitic C=192f spiceprefix=X}
 C {devices/lab_pin.sym} 100 470 0 0 {name=lwCwp1b lab=p1b}
 C {devices/lab_pin.sym} 100 530 0 0 {name=lvCwp1b lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 200 500 0 0 {name=Cwp2 model=cparasitic C=172f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 200 500 0 0 {name=Cwp2 model=cparasitic C=165f spiceprefix=X}
 C {devices/lab_pin.sym} 200 470 0 0 {name=lwCwp2 lab=p2}
 C {devices/lab_pin.sym} 200 530 0 0 {name=lvCwp2 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 300 500 0 0 {name=Cwp2b model=cparasitic C=209f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 300 500 0 0 {name=Cwp2b model=cparasitic C=188f spiceprefix=X}
 C {devices/lab_pin.sym} 300 470 0 0 {name=lwCwp2b lab=p2b}
 C {devices/lab_pin.sym} 300 530 0 0 {name=lvCwp2b lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 400 500 0 0 {name=Cwp1e model=cparasitic C=32f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 400 500 0 0 {name=Cwp1e model=cparasitic C=10f spiceprefix=X}
 C {devices/lab_pin.sym} 400 470 0 0 {name=lwCwp1e lab=p1e}
 C {devices/lab_pin.sym} 400 530 0 0 {name=lvCwp1e lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 500 500 0 0 {name=Cwp2e model=cparasitic C=51f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 500 500 0 0 {name=Cwp2e model=cparasitic C=21f spiceprefix=X}
 C {devices/lab_pin.sym} 500 470 0 0 {name=lwCwp2e lab=p2e}
 C {devices/lab_pin.sym} 500 530 0 0 {name=lvCwp2e lab=vss}
-C {sg13g2_pr/cap_cpara.sym} -800 700 0 0 {name=Cwblp model=cparasitic C=114f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} -800 700 0 0 {name=Cwblp model=cparasitic C=21f spiceprefix=X}
 C {devices/lab_pin.sym} -800 670 0 0 {name=lwCwblp lab=b1p}
 C {devices/lab_pin.sym} -800 730 0 0 {name=lvCwblp lab=l1p}
-C {sg13g2_pr/cap_cpara.sym} -700 700 0 0 {name=Cwxlp model=cparasitic C=30f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} -700 700 0 0 {name=Cwxlp model=cparasitic C=4f spiceprefix=X}
 C {devices/lab_pin.sym} -700 670 0 0 {name=lwCwxlp lab=xp}
 C {devices/lab_pin.sym} -700 730 0 0 {name=lvCwxlp lab=l1p}
-C {sg13g2_pr/cap_cpara.sym} -600 700 0 0 {name=Cwxbp model=cparasitic C=25f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} -600 700 0 0 {name=Cwxbp model=cparasitic C=16f spiceprefix=X}
 C {devices/lab_pin.sym} -600 670 0 0 {name=lwCwxbp lab=xp}
 C {devices/lab_pin.sym} -600 730 0 0 {name=lvCwxbp lab=b1p}
-C {sg13g2_pr/cap_cpara.sym} -500 700 0 0 {name=Cwbln model=cparasitic C=114f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} -500 700 0 0 {name=Cwbln model=cparasitic C=21f spiceprefix=X}
 C {devices/lab_pin.sym} -500 670 0 0 {name=lwCwbln lab=b1n}
 C {devices/lab_pin.sym} -500 730 0 0 {name=lvCwbln lab=l1n}
-C {sg13g2_pr/cap_cpara.sym} -400 700 0 0 {name=Cwxln model=cparasitic C=30f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} -400 700 0 0 {name=Cwxln model=cparasitic C=4f spiceprefix=X}
 C {devices/lab_pin.sym} -400 670 0 0 {name=lwCwxln lab=xn}
 C {devices/lab_pin.sym} -400 730 0 0 {name=lvCwxln lab=l1n}
-C {sg13g2_pr/cap_cpara.sym} -300 700 0 0 {name=Cwxbn model=cparasitic C=25f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} -300 700 0 0 {name=Cwxbn model=cparasitic C=16f spiceprefix=X}
 C {devices/lab_pin.sym} -300 670 0 0 {name=lwCwxbn lab=xn}
 C {devices/lab_pin.sym} -300 730 0 0 {name=lvCwxbn lab=b1n}
+C {sg13g2_pr/cap_cpara.sym} -800 900 0 0 {name=Cwolp model=cparasitic C=38f spiceprefix=X}
+C {devices/lab_pin.sym} -800 870 0 0 {name=lwCwolp lab=o1p}
+C {devices/lab_pin.sym} -800 930 0 0 {name=lvCwolp lab=l1p}
+C {sg13g2_pr/cap_cpara.sym} -700 900 0 0 {name=Cwinbp model=cparasitic C=21f spiceprefix=X}
+C {devices/lab_pin.sym} -700 870 0 0 {name=lwCwinbp lab=cinlp}
+C {devices/lab_pin.sym} -700 930 0 0 {name=lvCwinbp lab=b1p}
+C {sg13g2_pr/cap_cpara.sym} -600 900 0 0 {name=Cwdbp model=cparasitic C=29f spiceprefix=X}
+C {devices/lab_pin.sym} -600 870 0 0 {name=lwCwdbp lab=cdlp}
+C {devices/lab_pin.sym} -600 930 0 0 {name=lvCwdbp lab=b1p}
+C {sg13g2_pr/cap_cpara.sym} -500 900 0 0 {name=Cw21bp model=cparasitic C=21f spiceprefix=X}
+C {devices/lab_pin.sym} -500 870 0 0 {name=lwCw21bp lab=c21lp}
+C {devices/lab_pin.sym} -500 930 0 0 {name=lvCw21bp lab=b1p}
+C {sg13g2_pr/cap_cpara.sym} -400 900 0 0 {name=Cwoln model=cparasitic C=38f spiceprefix=X}
+C {devices/lab_pin.sym} -400 870 0 0 {name=lwCwoln lab=o1n}
+C {devices/lab_pin.sym} -400 930 0 0 {name=lvCwoln lab=l1n}
+C {sg13g2_pr/cap_cpara.sym} -300 900 0 0 {name=Cwinbn model=cparasitic C=21f spiceprefix=X}
+C {devices/lab_pin.sym} -300 870 0 0 {name=lwCwinbn lab=cinln}
+C {devices/lab_pin.sym} -300 930 0 0 {name=lvCwinbn lab=b1n}
+C {sg13g2_pr/cap_cpara.sym} -200 900 0 0 {name=Cwdbn model=cparasitic C=29f spiceprefix=X}
+C {devices/lab_pin.sym} -200 870 0 0 {name=lwCwdbn lab=cdln}
+C {devices/lab_pin.sym} -200 930 0 0 {name=lvCwdbn lab=b1n}
+C {sg13g2_pr/cap_cpara.sym} -100 900 0 0 {name=Cw21bn model=cparasitic C=21f spiceprefix=X}
+C {devices/lab_pin.sym} -100 870 0 0 {name=lwCw21bn lab=c21ln}
+C {devices/lab_pin.sym} -100 930 0 0 {name=lvCw21bn lab=b1n}

@@ -79,17 +79,17 @@ C {devices/lab_pin.sym} -620 30 0 0 {name=l29 lab=p1}
 C {devices/lab_pin.sym} -620 -30 0 0 {name=l30 lab=p1b}
 C {devices/lab_pin.sym} -600 -30 0 0 {name=l31 lab=vdd}
 C {devices/lab_pin.sym} -600 30 0 0 {name=l32 lab=vss}
-T {estimated wire loads, scaled from the drawn INT1's extraction: b2 143 fF to ground (20 plates against b1's 32), l2 73 fF, x 131 fF, b2-l2 114 fF, x-l2 30 fF, x-b2 25 fF (shared column routing), C12's bottom plate 195 fF (as C21's)} -800 100 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} -800 200 0 0 {name=Cwbp model=cparasitic C=143f spiceprefix=X}
+T {estimated wire loads, from the drawn INT2's extraction (layout/muntjac_int2.tcl): to ground b2 49 fF, l2 45 fF, x 54 fF, C12's bottom plate 81 fF; b2-l2 21 fF, x-l2 3 fF, x-b2 16 fF, o2-l2 35 fF (beside C2), C12's bottom plate to b2 34 fF (beside C12) and to o2 18 fF} -800 100 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} -800 200 0 0 {name=Cwbp model=cparasitic C=49f spiceprefix=X}
 C {devices/lab_pin.sym} -800 170 0 0 {name=l33 lab=b2p}
 C {devices/lab_pin.sym} -800 230 0 0 {name=l34 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} -700 200 0 0 {name=Cwlp model=cparasitic C=73f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} -700 200 0 0 {name=Cwlp model=cparasitic C=45f spiceprefix=X}
 C {devices/lab_pin.sym} -700 170 0 0 {name=l35 lab=l2p}
 C {devices/lab_pin.sym} -700 230 0 0 {name=l36 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} -600 200 0 0 {name=Cwxp model=cparasitic C=131f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} -600 200 0 0 {name=Cwxp model=cparasitic C=54f spiceprefix=X}
 C {devices/lab_pin.sym} -600 170 0 0 {name=l37 lab=xp}
 C {devices/lab_pin.sym} -600 230 0 0 {name=l38 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} -500 200 0 0 {name=Cw12p model=cparasitic C=195f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} -500 200 0 0 {name=Cw12p model=cparasitic C=81f spiceprefix=X}
 C {devices/lab_pin.sym} -500 170 0 0 {name=l39 lab=c12lp}
 C {devices/lab_pin.sym} -500 230 0 0 {name=l40 lab=vss}
 T {--- half n ---} 200 -500 0 0 0.4 0.4 {}
@@ -136,71 +136,89 @@ C {devices/lab_pin.sym} 380 30 0 0 {name=l129 lab=p1}
 C {devices/lab_pin.sym} 380 -30 0 0 {name=l130 lab=p1b}
 C {devices/lab_pin.sym} 400 -30 0 0 {name=l131 lab=vdd}
 C {devices/lab_pin.sym} 400 30 0 0 {name=l132 lab=vss}
-T {estimated wire loads, scaled from the drawn INT1's extraction: b2 143 fF to ground (20 plates against b1's 32), l2 73 fF, x 131 fF, b2-l2 114 fF, x-l2 30 fF, x-b2 25 fF (shared column routing), C12's bottom plate 195 fF (as C21's)} 200 100 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 200 200 0 0 {name=Cwbn model=cparasitic C=143f spiceprefix=X}
+T {estimated wire loads, from the drawn INT2's extraction (layout/muntjac_int2.tcl): to ground b2 49 fF, l2 45 fF, x 54 fF, C12's bottom plate 81 fF; b2-l2 21 fF, x-l2 3 fF, x-b2 16 fF, o2-l2 35 fF (beside C2), C12's bottom plate to b2 34 fF (beside C12) and to o2 18 fF} 200 100 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 200 200 0 0 {name=Cwbn model=cparasitic C=49f spiceprefix=X}
 C {devices/lab_pin.sym} 200 170 0 0 {name=l133 lab=b2n}
 C {devices/lab_pin.sym} 200 230 0 0 {name=l134 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 300 200 0 0 {name=Cwln model=cparasitic C=73f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 300 200 0 0 {name=Cwln model=cparasitic C=45f spiceprefix=X}
 C {devices/lab_pin.sym} 300 170 0 0 {name=l135 lab=l2n}
 C {devices/lab_pin.sym} 300 230 0 0 {name=l136 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 400 200 0 0 {name=Cwxn model=cparasitic C=131f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 400 200 0 0 {name=Cwxn model=cparasitic C=54f spiceprefix=X}
 C {devices/lab_pin.sym} 400 170 0 0 {name=l137 lab=xn}
 C {devices/lab_pin.sym} 400 230 0 0 {name=l138 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 500 200 0 0 {name=Cw12n model=cparasitic C=195f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 500 200 0 0 {name=Cw12n model=cparasitic C=81f spiceprefix=X}
 C {devices/lab_pin.sym} 500 170 0 0 {name=l139 lab=c12ln}
 C {devices/lab_pin.sym} 500 230 0 0 {name=l140 lab=vss}
-T {estimated wire loads of the shared nets, scaled from the drawn INT1's extraction: outputs 469 fF, INT1's outputs 31 fF, vcm 200 fF, vsum 41 fF, phase lines 70 % of INT1's (fewer switches, a shorter row), early phases as INT1's} -800 400 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} -800 500 0 0 {name=Cwop model=cparasitic C=469f spiceprefix=X}
+T {estimated wire loads of the shared nets, from the drawn INT2's extraction: outputs 122 fF to ground, INT1's outputs 17 fF, vcm 97 fF, vsum 14 fF, phase lines 12 to 114 fF} -800 400 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} -800 500 0 0 {name=Cwop model=cparasitic C=122f spiceprefix=X}
 C {devices/lab_pin.sym} -800 470 0 0 {name=lwCwop lab=o2p}
 C {devices/lab_pin.sym} -800 530 0 0 {name=lvCwop lab=vss}
-C {sg13g2_pr/cap_cpara.sym} -700 500 0 0 {name=Cwon model=cparasitic C=469f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} -700 500 0 0 {name=Cwon model=cparasitic C=122f spiceprefix=X}
 C {devices/lab_pin.sym} -700 470 0 0 {name=lwCwon lab=o2n}
 C {devices/lab_pin.sym} -700 530 0 0 {name=lvCwon lab=vss}
-C {sg13g2_pr/cap_cpara.sym} -600 500 0 0 {name=Cwo1p model=cparasitic C=31f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} -600 500 0 0 {name=Cwo1p model=cparasitic C=17f spiceprefix=X}
 C {devices/lab_pin.sym} -600 470 0 0 {name=lwCwo1p lab=o1p}
 C {devices/lab_pin.sym} -600 530 0 0 {name=lvCwo1p lab=vss}
-C {sg13g2_pr/cap_cpara.sym} -500 500 0 0 {name=Cwo1n model=cparasitic C=31f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} -500 500 0 0 {name=Cwo1n model=cparasitic C=17f spiceprefix=X}
 C {devices/lab_pin.sym} -500 470 0 0 {name=lwCwo1n lab=o1n}
 C {devices/lab_pin.sym} -500 530 0 0 {name=lvCwo1n lab=vss}
-C {sg13g2_pr/cap_cpara.sym} -400 500 0 0 {name=Cwcm model=cparasitic C=200f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} -400 500 0 0 {name=Cwcm model=cparasitic C=97f spiceprefix=X}
 C {devices/lab_pin.sym} -400 470 0 0 {name=lwCwcm lab=vcm}
 C {devices/lab_pin.sym} -400 530 0 0 {name=lvCwcm lab=vss}
-C {sg13g2_pr/cap_cpara.sym} -300 500 0 0 {name=Cwsum model=cparasitic C=41f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} -300 500 0 0 {name=Cwsum model=cparasitic C=14f spiceprefix=X}
 C {devices/lab_pin.sym} -300 470 0 0 {name=lwCwsum lab=vsum}
 C {devices/lab_pin.sym} -300 530 0 0 {name=lvCwsum lab=vss}
-C {sg13g2_pr/cap_cpara.sym} -200 500 0 0 {name=Cwp1 model=cparasitic C=105f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} -200 500 0 0 {name=Cwp1 model=cparasitic C=74f spiceprefix=X}
 C {devices/lab_pin.sym} -200 470 0 0 {name=lwCwp1 lab=p1}
 C {devices/lab_pin.sym} -200 530 0 0 {name=lvCwp1 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} -100 500 0 0 {name=Cwp1b model=cparasitic C=140f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} -100 500 0 0 {name=Cwp1b model=cparasitic C=101f spiceprefix=X}
 C {devices/lab_pin.sym} -100 470 0 0 {name=lwCwp1b lab=p1b}
 C {devices/lab_pin.sym} -100 530 0 0 {name=lvCwp1b lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 0 500 0 0 {name=Cwp2 model=cparasitic C=120f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 0 500 0 0 {name=Cwp2 model=cparasitic C=100f spiceprefix=X}
 C {devices/lab_pin.sym} 0 470 0 0 {name=lwCwp2 lab=p2}
 C {devices/lab_pin.sym} 0 530 0 0 {name=lvCwp2 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 100 500 0 0 {name=Cwp2b model=cparasitic C=145f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 100 500 0 0 {name=Cwp2b model=cparasitic C=114f spiceprefix=X}
 C {devices/lab_pin.sym} 100 470 0 0 {name=lwCwp2b lab=p2b}
 C {devices/lab_pin.sym} 100 530 0 0 {name=lvCwp2b lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 200 500 0 0 {name=Cwp1e model=cparasitic C=32f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 200 500 0 0 {name=Cwp1e model=cparasitic C=18f spiceprefix=X}
 C {devices/lab_pin.sym} 200 470 0 0 {name=lwCwp1e lab=p1e}
 C {devices/lab_pin.sym} 200 530 0 0 {name=lvCwp1e lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 300 500 0 0 {name=Cwp2e model=cparasitic C=51f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 300 500 0 0 {name=Cwp2e model=cparasitic C=12f spiceprefix=X}
 C {devices/lab_pin.sym} 300 470 0 0 {name=lwCwp2e lab=p2e}
 C {devices/lab_pin.sym} 300 530 0 0 {name=lvCwp2e lab=vss}
-C {sg13g2_pr/cap_cpara.sym} -800 700 0 0 {name=Cwblp model=cparasitic C=114f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} -800 700 0 0 {name=Cwblp model=cparasitic C=21f spiceprefix=X}
 C {devices/lab_pin.sym} -800 670 0 0 {name=lwCwblp lab=b2p}
 C {devices/lab_pin.sym} -800 730 0 0 {name=lvCwblp lab=l2p}
-C {sg13g2_pr/cap_cpara.sym} -700 700 0 0 {name=Cwxlp model=cparasitic C=30f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} -700 700 0 0 {name=Cwxlp model=cparasitic C=3f spiceprefix=X}
 C {devices/lab_pin.sym} -700 670 0 0 {name=lwCwxlp lab=xp}
 C {devices/lab_pin.sym} -700 730 0 0 {name=lvCwxlp lab=l2p}
-C {sg13g2_pr/cap_cpara.sym} -600 700 0 0 {name=Cwxbp model=cparasitic C=25f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} -600 700 0 0 {name=Cwxbp model=cparasitic C=16f spiceprefix=X}
 C {devices/lab_pin.sym} -600 670 0 0 {name=lwCwxbp lab=xp}
 C {devices/lab_pin.sym} -600 730 0 0 {name=lvCwxbp lab=b2p}
-C {sg13g2_pr/cap_cpara.sym} -500 700 0 0 {name=Cwbln model=cparasitic C=114f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} -500 700 0 0 {name=Cwbln model=cparasitic C=21f spiceprefix=X}
 C {devices/lab_pin.sym} -500 670 0 0 {name=lwCwbln lab=b2n}
 C {devices/lab_pin.sym} -500 730 0 0 {name=lvCwbln lab=l2n}
-C {sg13g2_pr/cap_cpara.sym} -400 700 0 0 {name=Cwxln model=cparasitic C=30f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} -400 700 0 0 {name=Cwxln model=cparasitic C=3f spiceprefix=X}
 C {devices/lab_pin.sym} -400 670 0 0 {name=lwCwxln lab=xn}
 C {devices/lab_pin.sym} -400 730 0 0 {name=lvCwxln lab=l2n}
-C {sg13g2_pr/cap_cpara.sym} -300 700 0 0 {name=Cwxbn model=cparasitic C=25f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} -300 700 0 0 {name=Cwxbn model=cparasitic C=16f spiceprefix=X}
 C {devices/lab_pin.sym} -300 670 0 0 {name=lwCwxbn lab=xn}
 C {devices/lab_pin.sym} -300 730 0 0 {name=lvCwxbn lab=b2n}
+C {sg13g2_pr/cap_cpara.sym} -800 900 0 0 {name=Cwolp model=cparasitic C=35f spiceprefix=X}
+C {devices/lab_pin.sym} -800 870 0 0 {name=lwCwolp lab=o2p}
+C {devices/lab_pin.sym} -800 930 0 0 {name=lvCwolp lab=l2p}
+C {sg13g2_pr/cap_cpara.sym} -700 900 0 0 {name=Cw12bp model=cparasitic C=34f spiceprefix=X}
+C {devices/lab_pin.sym} -700 870 0 0 {name=lwCw12bp lab=c12lp}
+C {devices/lab_pin.sym} -700 930 0 0 {name=lvCw12bp lab=b2p}
+C {sg13g2_pr/cap_cpara.sym} -600 900 0 0 {name=Cw12op model=cparasitic C=18f spiceprefix=X}
+C {devices/lab_pin.sym} -600 870 0 0 {name=lwCw12op lab=c12lp}
+C {devices/lab_pin.sym} -600 930 0 0 {name=lvCw12op lab=o2p}
+C {sg13g2_pr/cap_cpara.sym} -500 900 0 0 {name=Cwoln model=cparasitic C=35f spiceprefix=X}
+C {devices/lab_pin.sym} -500 870 0 0 {name=lwCwoln lab=o2n}
+C {devices/lab_pin.sym} -500 930 0 0 {name=lvCwoln lab=l2n}
+C {sg13g2_pr/cap_cpara.sym} -400 900 0 0 {name=Cw12bn model=cparasitic C=34f spiceprefix=X}
+C {devices/lab_pin.sym} -400 870 0 0 {name=lwCw12bn lab=c12ln}
+C {devices/lab_pin.sym} -400 930 0 0 {name=lvCw12bn lab=b2n}
+C {sg13g2_pr/cap_cpara.sym} -300 900 0 0 {name=Cw12on model=cparasitic C=18f spiceprefix=X}
+C {devices/lab_pin.sym} -300 870 0 0 {name=lwCw12on lab=c12ln}
+C {devices/lab_pin.sym} -300 930 0 0 {name=lvCw12on lab=o2n}
