@@ -105,7 +105,8 @@ def instance(line):
 
 def flatten(cells, name, nets, prefix, own=None, found=None):
     """Elements of subcircuit `name` with its ports on `nets`, inner nets as prefix + net:
-    ("cap", a, b, farads, units, unit_area_um2), ("mos", kind, d, g, s), ("ota", inp, inn, outp, outn).
+    ("cap", a, b, farads, units, unit_area_um2), ("mos", kind, d, g, s, bulk, device),
+    ("ota", inp, inn, outp, outn); device is (model, w, l, ng, m) as the instance gives them.
     own: the project's hand-written SPICE levels ({name: (ports, lines)}), for a drawn cell's OTAs."""
     found = [] if found is None else found
     ports, body = cells[name]
@@ -125,7 +126,8 @@ def flatten(cells, name, nets, prefix, own=None, found=None):
             if model == OTA:
                 found.append(("ota", outer[2], outer[3], outer[4], outer[5]))
             elif model in NMOS | PMOS:
-                found.append(("mos", "n" if model in NMOS else "p", outer[0], outer[1], outer[2]))
+                device = (model, params.get("w", ""), params.get("l", ""), params.get("ng", "1"), params.get("m", "1"))
+                found.append(("mos", "n" if model in NMOS else "p", outer[0], outer[1], outer[2], outer[3], device))
             elif model == "cap_cmim":
                 w, l = value(params["w"]) * 1e6, value(params["l"]) * 1e6
                 units = int(value(params.get("m", "1")))
@@ -157,14 +159,47 @@ def elements(netlist_text, own_texts=(), top=TOP):
     return flatten(cells, top, ports, "", own)
 
 
-def netlist_kind(netlist_text):
-    """How a netlist holds the biquad's INT1: 'INT1 extracted, the other blocks schematic' where its
-    muntjac_int1 is flat (a drawn cell's extraction, no muntjac_sc1 inside), else 'schematic'."""
+def extracted_cells(netlist_text):
+    """The project's SPICE levels (muntjac_int1, muntjac_int2, muntjac_biquad) that a netlist holds as
+    a drawn cell's extraction: defined there flat, with no instance of another muntjac_ cell inside."""
     cells = subckts(netlist_text)
-    if "muntjac_int1" not in cells:
-        raise ValueError("the netlist has no muntjac_int1")
-    nested = any(line[0] == "x" and instance(line)[2] == "muntjac_sc1" for line in cells["muntjac_int1"][1])
-    return "schematic" if nested else "INT1 extracted, the other blocks schematic"
+    return [name for name in ("muntjac_int1", "muntjac_int2", "muntjac_biquad") if name in cells
+            and not any(line[0] == "x" and instance(line)[2].startswith("muntjac_") for line in cells[name][1])]
+
+
+def netlist_kind(netlist_text):
+    """What a netlist holds: 'schematic', or the drawn integrators it holds extracted and the rest
+    schematic ('INT1 extracted, the other blocks schematic'). A text with no muntjac_ cell fails."""
+    if not any(name.startswith("muntjac_") for name in subckts(netlist_text)):
+        raise ValueError("the netlist defines no muntjac_ cell")
+    drawn = [name.removeprefix("muntjac_").upper() for name in extracted_cells(netlist_text)]
+    if not drawn:
+        return "schematic"
+    if drawn == ["BIQUAD"]:
+        return "the whole biquad extracted"
+    return f"{' and '.join(drawn)} extracted, the other blocks schematic"
+
+
+def missing_cells(netlist_text, own_texts=(), top=TOP):
+    """The muntjac_ cells that the biquad instantiates and neither the netlist nor the project's own
+    levels define (the OTA is read whole, so it is never missing)."""
+    cells = {}
+    for text in own_texts:
+        cells.update(subckts(text))
+    cells.update(subckts(netlist_text))
+    missing, seen, todo = set(), set(), [top]
+    while todo:
+        name = todo.pop()
+        if name in seen:
+            continue
+        seen.add(name)
+        if name not in cells:
+            missing.add(name)
+            continue
+        for line in cells[name][1]:
+            if line[0] == "x" and (model := instance(line)[2]).startswith("muntjac_") and model != OTA:
+                todo.append(model)
+    return sorted(missing)
 
 
 def own_levels(root="."):
@@ -178,10 +213,11 @@ class Circuit:
     def __init__(self, found):
         self.caps = [e for e in found if e[0] == "cap"]
         self.otas = [e for e in found if e[0] == "ota"]
-        self.switches = []
-        for _, kind, d, g, s in (e for e in found if e[0] == "mos"):
+        self.switches, self.devices = [], []
+        for _, kind, d, g, s, bulk, device in (e for e in found if e[0] == "mos"):
             if g in PHASES and d != s:
                 self.switches.append((d, s, PHASES[g][0 if kind == "n" else 1]))
+                self.devices.append((bulk, device))
         if len(self.otas) != 2:
             raise ValueError(f"the biquad has {len(self.otas)} OTAs, not 2")
         live = {"vinp", "vinn"}
@@ -206,6 +242,29 @@ class Circuit:
         if node in ("o2p", "o2n") or node.startswith("xi2."):
             return 2
         return 0
+
+    def net(self, name, owner):
+        """The one live net of integrator `owner` whose name, without its hierarchy, is `name`
+        (xi1.xsc.cinlp and xi1.xsc_cinlp are both cinlp)."""
+        found = [n for n in self.live if n.split(".")[-1].split("_")[-1] == name and self.owner(n) == owner]
+        if len(found) != 1:
+            raise ValueError(f"{len(found)} nets named {name} in integrator {owner}")
+        return found[0]
+
+    def mim(self, first, second):
+        """The MIM capacitance (F) between two nets, summed over every cap_cmim there: one instance
+        of m = N or N instances of one unit read alike."""
+        pair = {first, second}
+        return sum(c for _, a, b, c, units, _ in self.caps if units and {a, b} == pair)
+
+    def arrays(self):
+        """Half p's array capacitors (F), each the MIM between the nets it joins: c2a, cin, cd, c21,
+        cm1 (INT1), c2b, c12, cm2 (INT2)."""
+        n = self.net
+        return {"c2a": self.mim(n("l1p", 1), n("voutp", 1)), "cin": self.mim(n("b1p", 1), n("cinlp", 1)),
+                "cd": self.mim(n("b1p", 1), n("cdlp", 1)), "c21": self.mim(n("b1p", 1), n("c21lp", 1)),
+                "cm1": self.mim(n("voutp", 1), n("cdlp", 1)), "c2b": self.mim(n("l2p", 2), n("o2p", 2)),
+                "c12": self.mim(n("b2p", 2), n("c12lp", 2)), "cm2": self.mim(n("o2p", 2), n("c12lp", 2))}
 
     def input_plates(self):
         """The nodes that a switch ties to vinp or vinn, and their capacitance (F) to everything."""

@@ -146,21 +146,19 @@ def mismatch(circuit, gain, cp, residuals, sample_delay, input_tau, samples=MC_S
             "gain_3sigma_db": 3 * np.std(20 * np.log10(g))}
 
 
-def sweep(circuit, cp, sc_caps):
+def sweep(circuit, cp):
     """fo (MHz), Q and gain (dB) against the OTA gain (SWEEP_DB): the circuit as drawn, and a
-    conventional LDI biquad (muntjac.ratios.network_conventional) with the ratios of its schematic
-    capacitors (sc_caps: muntjac.noise.capacitors) and the same Cp; each with ideal settling and
-    sampling."""
-    c = {key[1]: v for key, v in sc_caps.items() if key[0] == "muntjac_sc1"}
-    c2 = {key[1]: v for key, v in sc_caps.items() if key[0] == "muntjac_sc2"}
-    C2 = c["c2p"]
-    kin, kd, a12, a21 = c["cinp"] / C2, c["cdp"] / C2, c2["c12p"] / C2, c["c21p"] / C2
+    conventional LDI biquad (muntjac.ratios.network_conventional) with the ratios of its MIM arrays
+    (INT1's C2 for both integrators) and the same Cp; each with ideal settling and sampling."""
+    c = circuit.arrays()
+    C2 = c["c2a"]
+    kin, kd, a12, a21 = c["cin"] / C2, c["cd"] / C2, c["c12"] / C2, c["c21"] / C2
     built, conventional = [], []
     for a_db in SWEEP_DB:
         gain = 10 ** (a_db / 20)
         fo, q, g = Model(circuit, gain, cp).figures()
         built.append((fo / 1e6, q, 20 * math.log10(g)))
-        net = ratios.network_conventional(kin, kd, a12, a21, gain, cp, c2=C2, cm=c["cmp"])
+        net = ratios.network_conventional(kin, kd, a12, a21, gain, cp, c2=C2, cm=c["cm1"])
         fo, q, g = ratios.figures(net)
         conventional.append((fo / 1e6, q, 20 * math.log10(g)))
     pack = lambda rows: {"fo_mhz": [r[0] for r in rows], "q": [r[1] for r in rows], "gain_db": [r[2] for r in rows]}
@@ -305,8 +303,8 @@ def main():
         temp = float(os.environ["SIGNOFF_TEMP"])
         text = Path(netlist).read_text()
         circuit = Circuit(elements(text, own_levels()))
-        sc_caps = noise.capacitors(text)
-        gain, fu, cp_fast, spectrum, cp = noise.ota_figures(folder, header, netlist, vdd, vcm, quasi_static=True)
+        ota = noise.ota_figures(folder, header, netlist, vdd, vcm, quasi_static=True)
+        gain, cp = ota[0], ota[4]
         residuals, t_s = integrator_steps(folder, header, netlist, vdd, vcm)
         ron = switch_ron(folder, header, netlist, vdd, vcm)
         tau = input_lag(circuit, ron)
@@ -316,9 +314,9 @@ def main():
         h_tr = transistor_tones(folder, header, netlist, vdd, vcm)
         agree = agreement(h_model, h_tr)
         spread = mismatch(circuit, gain, cp, residuals, t_s, tau)
-        total, shares, _ = noise.estimate(sc_caps, gain, fu, cp_fast, spectrum, temp)
+        total, shares, _ = noise.corner_estimate(folder, header, netlist, vdd, vcm, temp, circuit, ota)
         offsets = model.offsets()
-        swept = sweep(circuit, cp, sc_caps)
+        swept = sweep(circuit, cp)
         kind = netlist_kind(text)
     except (MeasurementError, KeyError, ValueError, OSError, np.linalg.LinAlgError) as error:
         print(f"Error: error model failed: {error}")

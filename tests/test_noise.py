@@ -1,69 +1,123 @@
-"""The noise estimate's arithmetic, with sources whose answers are known."""
+"""The noise estimate against sources whose answers are known."""
 
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
 
-from muntjac import noise
+from muntjac import noise, ratios
+from muntjac.circuit import Circuit, elements, missing_cells, own_levels
 from muntjac.measure import MeasurementError
 from muntjac.scnet import Network
 
+ROOT = Path(__file__).resolve().parents[1]
+CASE = (ROOT / "tests" / "cases" / "biquad_ideal.spice").read_text()
 KT = noise.K_BOLTZMANN * 300.0
-F = np.linspace(1e6, 3e6, 201)
+F = noise.GRID_BAND
 FLAT = np.ones_like(F)
 
 
-def test_one_branch_gives_its_kt_over_c_in_band():
-    total, shares = noise.band_noise({"c": KT / 1e-12}, {"c": FLAT}, FLAT, F)
-    # two independent halves, one-sided PSD 2 sigma^2 / fs, over 2 MHz of the 10 MHz Nyquist band
-    assert total == pytest.approx(math.sqrt(0.4 * KT / 1e-12), rel=1e-9)
-    doubled, _ = noise.band_noise({"c": KT / 2e-12}, {"c": FLAT}, FLAT, F)
-    assert total / doubled == pytest.approx(math.sqrt(2), rel=1e-9)
+def synthetic_ota(gm=8e-3, a0=500.0, cload=noise.CLOAD, density=9e-18):
+    """An OTA bench record of one pole: A(f) = A0 / (1 + j f / f_p), Gm = A0 2 pi f_p cload; white noise."""
+    f = np.logspace(3, 11, 161)
+    pole = gm / a0 / (2 * math.pi * cload)
+    return noise.Ota(f, a0 / (1 + 1j * f / pole), np.full_like(f, density), cload)
 
 
-def test_input_referral_divides_by_the_signal_gain_and_sources_add_in_power():
-    one, _ = noise.band_noise({"c": KT / 1e-12}, {"c": FLAT}, FLAT, F)
-    half, _ = noise.band_noise({"c": KT / 1e-12}, {"c": FLAT}, 2 * FLAT, F)
-    assert one / half == pytest.approx(2.0, rel=1e-9)
-    both, shares = noise.band_noise({"a": KT / 1e-12, "b": KT / 1e-12}, {"a": FLAT, "b": 3 * FLAT}, FLAT, F)
-    assert both == pytest.approx(math.sqrt(10) * one, rel=1e-9)
-    assert shares["b"] == pytest.approx(3 * shares["a"], rel=1e-9)
-    swapped, shares = noise.band_noise({"a": KT / 1e-12, "b": KT / 1e-12}, {"a": 3 * FLAT, "b": FLAT}, FLAT, F)
-    assert swapped == pytest.approx(both, rel=1e-9) and shares["a"] == pytest.approx(3 * shares["b"], rel=1e-9)
+def case_circuit(scale=1.0):
+    """The case's circuit with the ideal ratios, every capacitor (the biquad level's wire loads too)
+    times scale."""
+    c2 = ratios.C2
+    kin, kd, k = ratios.ideal_coefficients()
+    a = math.sqrt(k)
+    text = CASE.format(c2=c2, c3=c2, cin=kin * c2, cd=kd * c2, c21=a * c2, c12=a * c2, cm=ratios.CM)
+    circuit = Circuit(elements(text, own_levels(ROOT)))
+    circuit.caps = [(kind, a, b, c * scale, units, area) for kind, a, b, c, units, area in circuit.caps]
+    return circuit
+
+
+def test_a_resistor_on_a_capacitor_gives_kt_over_c_whatever_its_value():
+    print("kT/C of one RC node, three resistors and two capacitors")
+    for ohms in (30.0, 1e3, 1e5):
+        net = noise.AcNetwork(["a"], [("a", "0", 1e-12)], [], [("a", "0", ohms, "r")], [])
+        assert net.resistor_noise(KT)["r"][0, 0] == pytest.approx(KT / 1e-12, rel=2e-3)
+    doubled = noise.AcNetwork(["a"], [("a", "0", 2e-12)], [], [("a", "0", 1e3, "r")], [])
+    assert doubled.resistor_noise(KT)["r"][0, 0] == pytest.approx(KT / 2e-12, rel=2e-3)
+
+
+def test_a_node_with_two_capacitors_and_two_switches_gives_kt_c1_plus_c2():
+    # Node b carries C1 to plate a and C2 to plate c; a switch holds b at ground while a and c sit
+    # behind switches of their own. The charge frozen on b when its switch opens, C1 (Vb - Va) +
+    # C2 (Vb - Vc), has variance kT (C1 + C2) from the three switches together.
+    print("kT (C1 + C2) on a node between two capacitors")
+    c1, c2 = 1e-12, 0.5e-12
+    net = noise.AcNetwork(["a", "b", "c"], [("a", "b", c1), ("c", "b", c2), ("a", "0", 1e-15), ("c", "0", 1e-15)], [],
+                          [("b", "0", 100.0, "rb"), ("a", "0", 300.0, "ra"), ("c", "0", 50.0, "rc")], [])
+    sigma = sum(net.resistor_noise(KT).values())
+    charge = np.array([-c1, c1 + c2, -c2])
+    assert charge @ sigma @ charge == pytest.approx(KT * (c1 + c2), rel=3e-3)
+
+
+def lone_integrator(c1, c2, c3, cp, gain=1e6):
+    """INT1's integrator alone: phase 1 integrates (l-b), phase 2 holds C2 across the OTA (l-x) while b
+    is at ground and C1 samples vin."""
+    caps = [("C2", "l", "o", c2), ("C3", "x", "b", c3), ("C1", "cl", "b", c1)]
+    phases = {"1": {"closed": [("l", "b")], "driven": {"cl": {}}},
+              "2": {"closed": [("l", "x")], "driven": {"b": {}, "cl": {"vin": 1}}}}
+    return Network(caps, [("x", "o", gain, cp)], phases, ["vin"])
+
+
+def test_the_integrating_capacitors_switch_freezes_kt_c_series_and_the_integrator_carries_it():
+    # C2's switch to the OTA input opens at the end of phase 2 faster than the OTA can follow: the
+    # output is held, and the switch sees C2 in series with C3 + Cp, so it freezes a charge of
+    # variance kT C2 (C3 + Cp) / (C2 + C3 + Cp) on C2's plate (and its negative on the OTA input).
+    # C3's plate on b, held at ground until the same edge, keeps -C3 V(x). Through the charge
+    # equations each such charge moves the integrator's output by q (C1 / C3 + Cp / (C3 + Cp)) / C2
+    # for good.
+    print("C2's switch: kT C_series, then (C1 / C3 + Cp / (C3 + Cp)) / C2 a cycle into an integrator")
+    c1, c2, c3, cp = 0.9e-12, 2e-12, 2e-12, 0.6e-12
+    series = c2 * (c3 + cp) / (c2 + c3 + cp)
+    ac = noise.AcNetwork(["l", "x", "o"], [("l", "o", c2), ("x", "0", c3 + cp), ("o", "0", 1e-6)], [("o", "0", 1.0)],
+                         [("l", "x", 80.0, "switch")], [])
+    sigma = ac.resistor_noise(KT)["switch"]
+    assert c2 ** 2 * sigma[0, 0] == pytest.approx(KT * series, rel=3e-3)
+    net = lone_integrator(c1, c2, c3, cp)
+    read = np.zeros(len(net.nodes))
+    read[net.index["o"]] = 1.0
+    _, g2, _ = noise.read_transfers(net, read)
+    full = np.zeros((len(net.nodes), len(net.nodes)))
+    order = [net.index[n] for n in ("l", "x", "o")]
+    full[np.ix_(order, order)] = sigma
+    density = noise.output_density(g2, full)
+    step = (c1 / c3 + cp / (c3 + cp)) / c2
+    z = np.exp(2j * np.pi * F / noise.FS)
+    expected = 2 / noise.FS * KT * series * step ** 2 / np.abs(1 - 1 / z) ** 2
+    assert np.allclose(density / expected, 1.0, rtol=0.01)
 
 
 def test_one_differential_source_of_density_s_gives_s_times_its_noise_bandwidth():
-    # An OTA's input noise of density S (differential) through a unit transfer with one pole at
-    # f_cl: its variance is S times the noise bandwidth (pi/2) f_cl, not twice that.
-    f = np.logspace(3, 11, 4001)
-    s, f_cl = 9e-18, 50e6
-    loop = noise.closed_loop(1e6 / (1 + 1j * f / 50.0), 1.0)  # one pole at 50 Hz, A = 1e6: f_cl = 50 MHz
-    variance = noise.loop_variance(f, np.full_like(f, s), loop)
-    assert variance == pytest.approx(s * math.pi / 2 * f_cl, rel=2e-3)
-    # It is one source for both halves (+v/2 and -v/2): through a unit transfer to the differential
-    # output it gives its own variance there; a source of one half of the same variance is counted
-    # in both halves.
-    as_one, _ = noise.band_noise({"ota": variance}, {"ota": FLAT}, FLAT, F, differential={"ota"})
-    assert as_one ** 2 == pytest.approx(2 * variance / noise.FS * 2e6, rel=1e-9)
-    as_halves, _ = noise.band_noise({"ota": variance}, {"ota": FLAT}, FLAT, F)
-    assert as_halves ** 2 == pytest.approx(2 * as_one ** 2, rel=1e-9)
+    # An OTA's input noise of density S (differential) in unity feedback, Gm into cload a side: the
+    # differential output's variance is S times the noise bandwidth (pi/2) Gm / (2 pi cload), not twice.
+    print("the OTA's noise: S times (pi/2) f_cl")
+    ota = synthetic_ota()
+    net = noise.AcNetwork(["op", "on"], [("op", "0", noise.CLOAD), ("on", "0", noise.CLOAD)], [], [],
+                          [("on", "op", "op", "on")], ota)
+    sigma = net.ota_noise(0, weight=False)
+    diff = np.array([1.0, -1.0])
+    f_cl = 8e-3 / (2 * math.pi * noise.CLOAD)
+    assert diff @ sigma @ diff == pytest.approx(9e-18 * math.pi / 2 * f_cl, rel=0.01)
+    weighted = diff @ net.ota_noise(0) @ diff
+    assert weighted == pytest.approx(diff @ sigma @ diff, rel=0.01)  # the weight's mean is 1 far above fs
 
 
-def test_the_loop_variance_follows_the_loop_and_refuses_a_short_or_garbled_spectrum():
-    f = np.logspace(3, 11, 4001)
-    narrow = noise.loop_variance(f, np.full_like(f, 1e-17), noise.closed_loop(1e6 / (1 + 1j * f / 25.0), 1.0))
-    wide = noise.loop_variance(f, np.full_like(f, 1e-17), noise.closed_loop(1e6 / (1 + 1j * f / 50.0), 1.0))
-    assert wide / narrow == pytest.approx(2.0, rel=2e-3)
-    short = np.logspace(3, 8, 501)
-    with pytest.raises(MeasurementError):  # ends inside the loop's bandwidth
-        noise.loop_variance(short, np.full_like(short, 1e-17), noise.closed_loop(1e6 / (1 + 1j * short / 50.0), 1.0))
-    bad = np.full_like(f, 1e-17)
-    bad[10] = np.nan
+def test_the_ota_noise_refuses_a_spectrum_that_ends_inside_the_loop():
+    f = np.logspace(3, 7, 81)
+    ota = noise.Ota(f, 500 / (1 + 1j * f / 1e4), np.full_like(f, 1e-17))
+    net = noise.AcNetwork(["op", "on"], [("op", "0", noise.CLOAD), ("on", "0", noise.CLOAD)], [], [],
+                          [("on", "op", "op", "on")], ota)
     with pytest.raises(MeasurementError):
-        noise.loop_variance(f, bad, noise.closed_loop(1e6 / (1 + 1j * f / 50.0), 1.0))
-    with pytest.raises(MeasurementError):
-        noise.loop_variance(f[::-1], np.full_like(f, 1e-17), noise.closed_loop(1e6 / (1 + 1j * f / 50.0), 1.0))
+        net.ota_noise(0)
 
 
 def test_the_offset_cancellation_takes_out_slow_noise_and_keeps_the_mean():
@@ -72,49 +126,74 @@ def test_the_offset_cancellation_takes_out_slow_noise_and_keeps_the_mean():
     assert np.trapezoid(w, f) / f[-1] == pytest.approx(1.0, rel=1e-6)
     assert noise.cancellation_weight(10e3) == pytest.approx(2 * (math.pi * 10e3 / (2 * noise.FS)) ** 2, rel=1e-6)
     assert noise.cancellation_weight(noise.FS) == pytest.approx(2.0, rel=1e-9)
-    assert noise.cancellation_weight(1e3) < 1e-7
 
 
-def test_a_node_with_two_capacitors_and_two_switches_gives_kt_c1_plus_c2():
-    # Node b carries C1 (to plate a) and C2 (to plate c). Phase s: b is switched to ground (its
-    # early switch, with the frozen node's noise n_b), a and c are driven; phase t: b is switched
-    # onto an integrating capacitor CF around a high-gain OTA, a and c are driven back. The charge
-    # moved onto CF is kT (C1 + C2) in variance: the node's own source, and no source per branch.
-    c1, c2, cf = 1e-12, 0.5e-12, 2e-12
-    var = noise.frozen_node_variance(KT, [c1, c2])
-    assert var * (c1 + c2) ** 2 == pytest.approx(KT * (c1 + c2), rel=1e-12)
-    net = Network([("C1", "a", "b", c1), ("C2", "c", "b", c2), ("CF", "x", "o", cf)],
-                  [("x", "o", 1e7, 0.0)],
-                  {"s": {"closed": [("b", "g")], "driven": {"g": {"n_b": 1}, "a": {}, "c": {}}},
-                   "t": {"closed": [("b", "x")], "driven": {"g": {}, "a": {}, "c": {}}}},
-                  inputs=["n_b"])
-    # one cycle from rest: a unit n_b in phase s, then phase t moves the output by the charge over CF
-    m_s, b_s = net.phase_map("s")
-    m_t, b_t = net.phase_map("t")
-    v = m_t @ (b_s[:, 0])  # start from zero, a unit n_b in phase s, then phase t
-    step = v[net.index["o"]]
-    charge_variance = var * (step * cf) ** 2
-    assert charge_variance == pytest.approx(KT * (c1 + c2), rel=1e-5)
+def test_one_branch_gives_its_kt_over_c_in_band():
+    # A white sequence of variance kT/C read straight out: one-sided density 2 sigma^2 / fs, over
+    # 2 MHz of the 10 MHz Nyquist band; doubling C lowers it by sqrt(2).
+    one = noise.output_density(FLAT[:, None], np.array([[KT / 1e-12]]))
+    total, _ = noise.band_noise({"c": one}, FLAT)
+    assert total == pytest.approx(math.sqrt(0.2 * KT / 1e-12), rel=1e-9)
+    doubled, _ = noise.band_noise({"c": noise.output_density(FLAT[:, None], np.array([[KT / 2e-12]]))}, FLAT)
+    assert total / doubled == pytest.approx(math.sqrt(2), rel=1e-9)
+
+
+def test_input_referral_divides_by_the_signal_gain_and_sources_add_in_power():
+    one = noise.output_density(FLAT[:, None], np.array([[1e-9]]))
+    single, _ = noise.band_noise({"a": one}, FLAT)
+    half, _ = noise.band_noise({"a": one}, 2 * FLAT)
+    assert single / half == pytest.approx(2.0, rel=1e-9)
+    for first, second in ((1, 3), (3, 1)):
+        both, shares = noise.band_noise({"a": first ** 2 * one, "b": second ** 2 * one}, FLAT)
+        assert both == pytest.approx(math.sqrt(10) * single, rel=1e-9)
+        assert shares["a"] / shares["b"] == pytest.approx(first / second, rel=1e-9)
     with pytest.raises(MeasurementError):
-        noise.frozen_node_variance(KT, [])
+        noise.band_noise({"a": one}, 0 * FLAT)
 
 
-def test_capacitors_are_read_from_the_netlist_and_a_missing_array_fails():
-    text = """.subckt muntjac_sc1 a b
-XCinp b1p cinlp cap_cmim w=10e-6 l=10e-6 m=6
-.ends
-.subckt muntjac_sc2 a b
-XC12p b2p c12lp cap_cmim w=10e-6 l=10e-6 m=2
-.ends
-"""
-    caps = noise.capacitors(text)
-    assert caps[("muntjac_sc1", "cinp")] == pytest.approx(6 * 151.6e-15, rel=1e-9)
-    assert caps[("muntjac_sc2", "c12p")] == pytest.approx(2 * 151.6e-15, rel=1e-9)
-    with pytest.raises(MeasurementError):
-        noise.capacitors(text.split(".subckt muntjac_sc2")[0])
+def test_the_read_transfer_carries_the_signal_of_the_analytic_biquad():
+    circuit = case_circuit()
+    net = circuit.network(1e9, 0.0)
+    read = np.zeros(len(net.nodes))
+    read[net.index["voutp"]], read[net.index["voutn"]] = 1.0, -1.0
+    _, _, h = noise.read_transfers(net, read)
+    assert np.allclose(h, ratios.ideal_h(F, *ratios.ideal_coefficients()), rtol=1e-6, atol=1e-9)
 
 
-def test_a_garbled_or_missing_wrdata_file_fails(tmp_path):
+def test_each_switch_is_named_by_its_nets_and_integrator():
+    circuit = case_circuit()
+    names = set(noise.labels(circuit))
+    assert {"int1_l1_x", "int1_b1_l1", "int1_b1_vsum", "int1_cinl_vin", "int1_cinl_vcm", "int1_cdl_vout",
+            "int1_cdl_vcm", "int1_c21l_o2", "int1_c21l_vcm", "int2_c12l_vout", "int2_c12l_vcm", "int2_l2_x",
+            "int2_b2_l2", "int2_b2_vsum"} == names
+
+
+def test_scaling_every_impedance_lowers_the_switches_by_sqrt2_and_keeps_the_otas():
+    # Every capacitor, conductance and the OTAs' Gm doubled: the network's time constants stay, each
+    # switch's frozen charge grows by sqrt(2) against a signal charge grown by 2, and the OTAs' input
+    # noise reaches the same node voltages.
+    print("the whole estimate at one and two times every impedance's admittance")
+    found = []
+    for scale in (1.0, 2.0):
+        circuit = case_circuit(scale)
+        ota = synthetic_ota(gm=8e-3 * scale, cload=noise.CLOAD * scale)
+        resistances = [150.0 / scale] * len(circuit.switches)
+        found.append(noise.estimate(circuit, ota, 0.6e-12 * scale, 0.5e-12 * scale, resistances, 27.0, 1e3 / scale))
+    (one, shares_one), (two, shares_two) = found
+    for name, share in shares_one.items():
+        ratio = math.sqrt(2) if name.startswith(("int", "input")) else 1.0
+        assert share / shares_two[name] == pytest.approx(ratio, rel=0.01), name
+    assert shares_one["int1_l1_x"] > 0 and shares_one["ota1"] > 0 and two < one
+
+
+def test_a_netlist_without_a_cell_the_biquad_holds_is_refused():
+    sc = CASE.format(c2=1e-12, c3=1e-12, cin=1e-12, cd=1e-12, c21=1e-12, c12=1e-12, cm=1e-13)
+    assert "muntjac_cmfb" in missing_cells(sc, own_levels(ROOT))
+    stubs = ".subckt muntjac_cmfb a\n.ends\n.subckt muntjac_bias a\n.ends\n.subckt muntjac_phasegen a\n.ends\n"
+    assert missing_cells(sc + stubs, own_levels(ROOT)) == []
+
+
+def test_a_garbled_or_missing_bench_record_fails(tmp_path):
     good = tmp_path / "good.txt"
     good.write_text(" frequency inoise_spectrum\n 1e3 1e-8\n 1e4 2e-9\n 1e5 1e-9\n")
     assert noise.read_columns(good, 2).shape == (3, 2)
@@ -126,3 +205,10 @@ def test_a_garbled_or_missing_wrdata_file_fails(tmp_path):
         noise.read_columns(garbled, 2)
     with pytest.raises(MeasurementError):
         noise.read_columns(tmp_path / "missing.txt", 2)
+    f = np.logspace(3, 10, 71)
+    with pytest.raises(MeasurementError):  # a gain without a pole inside the grid
+        noise.Ota(f, np.full(f.size, 500.0 + 0j), np.full(f.size, 1e-17))
+    bad = np.full(f.size, 1e-17)
+    bad[5] = np.nan
+    with pytest.raises(MeasurementError):
+        noise.Ota(f, 500 / (1 + 1j * f / 1e6), bad)
