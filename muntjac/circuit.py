@@ -275,9 +275,11 @@ class Circuit:
                 total[plate] += c
         return total
 
-    def network(self, gain, cp, scale=None):
+    def network(self, gain, cp, scale=None, forced=False):
         """A muntjac.scnet Network: OTAs of gain `gain` (V/V) and input capacitance `cp` (F) per input;
-        scale: {index of a capacitor in self.caps: factor} (mismatch)."""
+        scale: {index of a capacitor in self.caps: factor} (mismatch). forced: each OTA's outputs
+        driven instead to +f/2 and -f/2 by an input fK (K its integrator), its inputs left to the
+        charge equations."""
         ground = lambda n: n if n in self.live else "0"
         caps = []
         for i, (_, a, b, c, _, _) in enumerate(self.caps):
@@ -288,11 +290,16 @@ class Circuit:
             caps += [(f"cp{k}p", inp, "0", cp), (f"cp{k}n", inn, "0", cp)]
         caps += [(f"reg_{n}", n, "0", REGULAR) for n in self.live]
         driven = {"vinp": {"vin": 0.5}, "vinn": {"vin": -0.5}}
+        forcing = []
         for (_, inp, inn, outp, outn), u in zip(self.otas, self.offsets):
-            driven[outp] = {inp: gain / 2, inn: -gain / 2, u: gain / 2}
-            driven[outn] = {inp: -gain / 2, inn: gain / 2, u: -gain / 2}
+            if forced:
+                forcing.append(f"f{self.owner(outp)}")
+                driven[outp], driven[outn] = {forcing[-1]: 0.5}, {forcing[-1]: -0.5}
+            else:
+                driven[outp] = {inp: gain / 2, inn: -gain / 2, u: gain / 2}
+                driven[outn] = {inp: -gain / 2, inn: gain / 2, u: -gain / 2}
         phases = {}
         for phase in ("1", "2"):
             closed = [(ground(a), ground(b)) for a, b, p in self.switches if p == phase]
             phases[phase] = {"closed": [pair for pair in closed if pair[0] != pair[1]], "driven": dict(driven)}
-        return Network(caps, [], phases, ["vin"] + self.offsets)
+        return Network(caps, [], phases, ["vin"] + self.offsets + forcing)

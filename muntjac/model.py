@@ -21,16 +21,18 @@ The five effects:
                        quasi-static input capacitance that the end of a phase sees;
   offset               u: each OTA's input offset, carried through both phases: the output per volt
                        of offset at the read edge (end of phase 2) and at the other edge;
-  incomplete settling  each integrator k ends phase p short of its settled change by rho_k,p, the
-                       share that its step left in the integrator step bench at the corner (the
-                       same cycle with the clock four times slower is the settled reference):
-                       V_end = V_settled + rho (V_settled - V_start), on the integrator's nodes
-                       that its OTA or charge sets in that phase (first order);
+  incomplete settling  the integrator step bench at the corner gives each integrator's residual at
+                       the end of its transfer phase and of its read phase after it, as a share of
+                       its transfer step (against the same cycle with the clock four times slower);
+                       the model forces each OTA's output at the end of each phase off its settled
+                       value by phi times the integrator's transfer step of the cycle, every charge
+                       held, V_end = V_settled + phi w Delta, and calibrate() finds the phi with
+                       which the model's own step bench gives the measured residuals;
   capacitor mismatch   each cap_cmim unit of w x l um scaled by 1 + 1 % um / sqrt(w l) N(0, 1) (the
                        kit's MIM matching, capacitors_mod_mismatch.lib of its ngspice models),
                        MC_SAMPLES fixed-seed samples: 3 sigma of fo, Q and the gain;
-  kT/C noise           muntjac.noise's estimate: every switched capacitor's kT/C and the OTAs'
-                       .noise, through the charge equations of the half circuit.
+  kT/C noise           muntjac.noise's estimate: every switch's thermal noise as the capacitors
+                       freeze it and the OTAs' .noise, through the charge equations.
 Printed beside them: fo, Q and the gain against the OTA gain, 30 to 70 dB, for these integrators
 (the circuit as drawn) and for a conventional LDI biquad with the same ratios (design-review F3).
 """
@@ -63,31 +65,52 @@ SWEEP_DB = np.arange(30, 71, 5)
 CHUNK = 512
 
 
+TRANSFER = {1: "1", 2: "2"}     # the phase in which each integrator takes its inputs' charge
+
+
 class Model:
     """The charge model of one circuit at one corner's block parameters."""
 
     def __init__(self, circuit, gain, cp, residuals=None, sample_delay=0.0, input_tau=0.0, scale=None):
-        """residuals: {(integrator, phase): rho}; sample_delay t_s and input_tau in s; scale: mismatch."""
+        """residuals: {(integrator, phase): phi}, the forcing of incomplete settling: at the end of that
+        phase the integrator's differential output sits phi times its transfer step of the cycle off
+        its settled value, every charge held (calibrate() finds the phi that reproduce the step
+        bench's residuals); sample_delay t_s and input_tau in s; scale: mismatch."""
         self.circuit, self.gain, self.cp = circuit, gain, cp
         self.sample_delay, self.input_tau = sample_delay, input_tau
         self.net = circuit.network(gain, cp, scale)
+        n = len(self.net.nodes)
+        self.output = {}
+        for _, _, _, outp, outn in circuit.otas:
+            selector = np.zeros(n)
+            selector[self.net.index[outp]], selector[self.net.index[outn]] = 1.0, -1.0
+            self.output[circuit.owner(outp)] = selector
+        if sorted(self.output) != [1, 2]:
+            raise MeasurementError("the circuit's OTAs are not one in each integrator")
+        forcing = {key: value for key, value in (residuals or {}).items() if value}
+        forced = circuit.network(gain, cp, scale, forced=True) if forcing else None
+        # Each phase's map acts on the node voltages and, as two more states, each integrator's
+        # settled transfer step of the cycle (set in its transfer phase, held through the others).
         self.maps = {}
         for phase in ("1", "2"):
             m, b = self.net.phase_map(phase)
-            rho = np.zeros(len(self.net.nodes))
-            for (k, p), value in (residuals or {}).items():
-                if p != phase:
-                    continue
-                for i, node in enumerate(self.net.nodes):
-                    set_here = np.any(m[i] != 0) or np.any(b[i, 1:] != 0)
-                    if circuit.owner(node) == k and set_here and b[i, 0] == 0:
-                        rho[i] = value
-            m = (1 + rho)[:, None] * m - np.diag(rho)
-            b = (1 + rho)[:, None] * b
-            self.maps[phase] = (m, b)
-        n = len(self.net.nodes)
-        self.read = np.zeros(n)
-        self.read[self.net.index["voutp"]], self.read[self.net.index["voutn"]] = 1.0, -1.0
+            big, bb = np.zeros((n + 2, n + 2)), np.zeros((n + 2, b.shape[1]))
+            big[:n, :n], bb[:n] = m, b
+            for k in (1, 2):
+                if TRANSFER[k] == phase:
+                    big[n + k - 1, :n] = self.output[k] @ (m - np.eye(n))
+                    bb[n + k - 1] = self.output[k] @ b
+                else:
+                    big[n + k - 1, n + k - 1] = 1.0
+            if forced:
+                _, response = forced.phase_map(phase)
+                for k in (1, 2):
+                    phi = forcing.get((k, phase), 0.0)
+                    w = response[:, forced.inputs.index(f"f{k}")]
+                    big[:n] += phi * np.outer(w, big[n + k - 1])
+                    bb[:n] += phi * np.outer(w, bb[n + k - 1])
+            self.maps[phase] = (big, bb)
+        self.read = np.concatenate([self.output[1], [0.0, 0.0]])
 
     def h(self, f):
         """Discrete-time gain from vin (sampled at the end of phase 2) to the output at the end of
@@ -129,17 +152,62 @@ class Model:
         return found
 
 
-def mismatch(circuit, gain, cp, residuals, sample_delay, input_tau, samples=MC_SAMPLES, seed=MC_SEED):
-    """3 sigma of fo (%), Q (%) and the gain (dB) over `samples` fixed-seed draws of the MIM units."""
-    rng = np.random.default_rng(seed)
+def step_residuals(model):
+    """The model's own step bench: a unit input step sampled at the end of phase 2, its cycle run with
+    the model's forcing and without it; {(integrator, phase): (forced - settled) / settled transfer
+    step} of each integrator's output at the end of its transfer phase and of its read phase after
+    it, as muntjac.settle measures them on the transistors."""
+    n = len(model.net.nodes)
+    vin = model.net.inputs.index("vin")
+    settled = Model(model.circuit, model.gain, model.cp)
+    found = {}
+    for which in (model, settled):
+        x, ends = np.zeros(n + 2), []
+        for phase in ("2", "1", "2", "1"):
+            m, b = which.maps[phase]
+            x = m @ x + b[:, vin]
+            ends.append(np.array([which.output[1] @ x[:n], which.output[2] @ x[:n]]))
+        found[which is model] = ends
+    forced, plain = found[True], found[False]
+    step1, step2 = plain[1][0] - plain[0][0], plain[2][1] - plain[1][1]
+    return {(1, "1"): (forced[1][0] - plain[1][0]) / step1, (1, "2"): (forced[2][0] - plain[2][0]) / step1,
+            (2, "2"): (forced[2][1] - plain[2][1]) / step2, (2, "1"): (forced[3][1] - plain[3][1]) / step2}
+
+
+def calibrate(circuit, gain, cp, measured, rounds=3):
+    """The forcing {(integrator, phase): phi} whose step_residuals equal the measured ones (a share of each
+    integrator's transfer step at the end of each phase): Newton's method on the model's own step bench."""
+    keys = [(1, "1"), (1, "2"), (2, "2"), (2, "1")]
+    if sorted(measured) != sorted(keys):
+        raise MeasurementError(f"the step residuals are {sorted(measured)}, not {keys}")
+    target = np.array([measured[k] for k in keys])
+    phi = np.zeros(4)
+    delta = 1e-4
+    for _ in range(rounds):
+        at = lambda v: np.array([step_residuals(Model(circuit, gain, cp, dict(zip(keys, v))))[k] for k in keys])
+        now = at(phi)
+        jacobian = np.column_stack([(at(phi + delta * e) - now) / delta for e in np.eye(4)])
+        phi = phi + np.linalg.solve(jacobian, target - now)
+    return dict(zip(keys, phi.tolist()))
+
+
+def mim_draw(circuit, rng):
+    """One mismatch sample of the MIM capacitors: {index in circuit.caps: factor}. Each unit of w x l um
+    varies by MIM_SIGMA_UM / sqrt(w l) on its own, so an instance of m units (or m instances of one)
+    varies by that over sqrt(m), as the layout's units do."""
     live = set(circuit.live)
     mims = [(i, units, area) for i, (_, a, b, _, units, area) in enumerate(circuit.caps) if units and {a, b} & live]
     if not mims:
         raise MeasurementError("the circuit has no cap_cmim to vary")
+    return {i: 1 + MIM_SIGMA_UM / math.sqrt(area * units) * rng.standard_normal() for i, units, area in mims}
+
+
+def mismatch(circuit, gain, cp, residuals, sample_delay, input_tau, samples=MC_SAMPLES, seed=MC_SEED):
+    """3 sigma of fo (%), Q (%) and the gain (dB) over `samples` fixed-seed draws of the MIM units."""
+    rng = np.random.default_rng(seed)
     rows = []
     for _ in range(samples):
-        scale = {i: 1 + MIM_SIGMA_UM / math.sqrt(area) / math.sqrt(units) * rng.standard_normal()
-                 for i, units, area in mims}
+        scale = mim_draw(circuit, rng)
         rows.append(Model(circuit, gain, cp, residuals, sample_delay, input_tau, scale).figures(GRID_MC))
     fo, q, g = np.array(rows).T
     return {"fo_3sigma_pct": 300 * np.std(fo) / np.mean(fo), "q_3sigma_pct": 300 * np.std(q) / np.mean(q),
@@ -195,6 +263,8 @@ Cln voutn 0 2p
 CLOCK = "pulse(0 {vdd} 0 200p 200p 24.8n 50n)"
 STEP_AT = 1010e-9       # mid phase 1 of cycle 20, as in tb_int_settle
 STEP_V = 0.15           # V per side
+SLOW_FROM = 1000e-9     # the slow reference's clock slows from this rising edge on
+HISTORY = 1e-6          # the step runs' largest difference before it, a share of the step
 
 
 def step_clock(vdd, slow_from=None):
@@ -230,36 +300,51 @@ def run(folder, name, text):
 
 def integrator_steps(folder, header, netlist, vdd, vcm):
     """The integrator step bench: a 150 mV step per side into the biquad, once at fs and once with
-    the clock four times slower from the cycle of the step on (the same history up to it): each
-    integrator's signed residual at the end of its transfer and read phases as a share of its step
-    ({(integrator, phase): rho}), and t_s, the read edge to p2e's fall (s)."""
+    the clock four times slower from the cycle of the step on: (bench_residuals, t_s), t_s the read
+    edge to p2e's fall (s)."""
     source = (f"Vsp sp 0 pwl(0 {vcm} {STEP_AT * 1e9:g}n {vcm} {STEP_AT * 1e9 + 1:g}n {vcm + STEP_V})\n"
               f"Vsn sn 0 pwl(0 {vcm} {STEP_AT * 1e9:g}n {vcm} {STEP_AT * 1e9 + 1:g}n {vcm - STEP_V})")
     wave = "v(clk) v(xdut.p1) v(xdut.p1e) v(xdut.p2) v(xdut.p2e) v(voutp) v(voutn) v(xdut.o2p) v(xdut.o2n)"
     tables = {}
-    # the print step caps ngspice's time step: 0.05 ns at fs, 0.2 ns for the slow reference (as in
-    # tb_int_settle); reltol 1e-4, the band being 0.2 % of a step of about 130 mV
-    for name, clock, stop, step in (("step_fast", step_clock(vdd), 1.13e-6, "0.1n"),
-                                    ("step_slow", step_clock(vdd, 1000e-9), 1.51e-6, "0.2n")):
+    # Run both with the same time-step cap: up to the slowing of the clock the decks are the same,
+    # so ngspice takes the same steps and the two histories agree to the last digit. What is left
+    # of their difference is the settling itself, not the integration error of a microsecond of
+    # switching (reltol 1e-5 moves the residuals by about 0.0003 % of the step, typical).
+    for name, clock, stop in (("step_fast", step_clock(vdd), 1.13e-6), ("step_slow", step_clock(vdd, SLOW_FROM), 1.51e-6)):
         body = FRAME.format(vdd=vdd, vcm=vcm, clock=clock, source=source) + ".options reltol=1e-4\n"
-        control = f"save {wave}\ntran {step} {stop * 1e9:g}n uic\nwrdata {name}.txt {wave}"
+        control = f"save {wave}\ntran 0.1n {stop * 1e9:g}n uic\nwrdata {name}.txt {wave}"
         run(folder, name, deck(f"* muntjac model: integrator steps ({name})", header, netlist, body, control))
         tables[name] = read_table(Path(folder) / f"{name}.txt", ["time"] + wave.split())
-    fast, slow = tables["step_fast"], tables["step_slow"]
-    wf, ws = settle.windows(fast, vdd, STEP_AT), settle.windows(slow, vdd, STEP_AT)
-    residuals = {}
-    for k, p, n, phases, names in ((1, "v(voutp)", "v(voutn)", slice(0, 2), ("1", "2")),
-                                   (2, "v(xdut.o2p)", "v(xdut.o2n)", slice(1, 3), ("2", "1"))):
-        _, (transfer, read), _ = settle.settling(fast, slow, fast[p] - fast[n], slow[p] - slow[n],
-                                                 wf[phases], ws[phases], [0.002])
-        residuals[(k, names[0])], residuals[(k, names[1])] = transfer, read
+    fast = tables["step_fast"]
+    found = bench_residuals(fast, tables["step_slow"], vdd)
     t = fast["time"]
     reads = crossings(t, fast["v(clk)"], vdd / 2, "rise")
     falls = crossings(t, fast["v(xdut.p2e)"], vdd / 2, "fall")
     delays = [falls[falls > r][0] - r for r in reads[(reads > 0.5e-6) & (reads < falls[-1])]]
     if len(delays) < 5 or not 0 < np.median(delays) < 5e-9:
         raise MeasurementError("no p2e fall follows the read edges within 5 ns")
-    return residuals, float(np.median(delays))
+    return found, float(np.median(delays))
+
+
+def bench_residuals(fast, slow, vdd):
+    """({(integrator, phase): residual}, history) of the step bench's two runs: each integrator's
+    differential output in the fast run less the slow run's at the end of its transfer phase and of
+    its read phase after it (EDGE before the early phase falls), over its transfer step in the slow
+    run; history, the two runs' largest difference before the clock slows, over INT1's step. A
+    history above HISTORY (the runs did not share their steps) fails: the residual is not resolved."""
+    wf, ws = settle.windows(fast, vdd, STEP_AT), settle.windows(slow, vdd, STEP_AT)
+    residuals, steps, before = {}, {}, fast["time"] < SLOW_FROM
+    history = 0.0
+    for k, p, n, phases in ((1, "v(voutp)", "v(voutn)", slice(0, 2)), (2, "v(xdut.o2p)", "v(xdut.o2n)", slice(1, 3))):
+        out_fast, out_slow = fast[p] - fast[n], slow[p] - slow[n]
+        _, (transfer, read), steps[k] = settle.settling(fast, slow, out_fast, out_slow, wf[phases], ws[phases], [0.002])
+        residuals[(k, TRANSFER[k])], residuals[(k, "2" if TRANSFER[k] == "1" else "1")] = transfer, read
+        common = out_fast[before] - np.interp(fast["time"][before], slow["time"], out_slow)
+        history = max(history, float(np.max(np.abs(common))) if common.size else math.inf)
+    history /= abs(steps[1])
+    if not history <= HISTORY:
+        raise MeasurementError(f"the step bench's runs differ by {history:.2g} of the step before the clock slows")
+    return residuals, history
 
 
 def switch_ron(folder, header, netlist, vdd, vcm):
@@ -305,15 +390,16 @@ def main():
         circuit = Circuit(elements(text, own_levels()))
         ota = noise.ota_figures(folder, header, netlist, vdd, vcm, quasi_static=True)
         gain, cp = ota[0], ota[4]
-        residuals, t_s = integrator_steps(folder, header, netlist, vdd, vcm)
+        (residuals, history), t_s = integrator_steps(folder, header, netlist, vdd, vcm)
+        forcing = calibrate(circuit, gain, cp, residuals)
         ron = switch_ron(folder, header, netlist, vdd, vcm)
         tau = input_lag(circuit, ron)
-        model = Model(circuit, gain, cp, residuals, t_s, tau)
+        model = Model(circuit, gain, cp, forcing, t_s, tau)
         fo, q, g = model.figures()
         h_model = model.h_pin(TONES)
         h_tr = transistor_tones(folder, header, netlist, vdd, vcm)
         agree = agreement(h_model, h_tr)
-        spread = mismatch(circuit, gain, cp, residuals, t_s, tau)
+        spread = mismatch(circuit, gain, cp, forcing, t_s, tau)
         total, shares, _ = noise.corner_estimate(folder, header, netlist, vdd, vcm, temp, circuit, ota)
         offsets = model.offsets()
         swept = sweep(circuit, cp)
@@ -330,6 +416,8 @@ def main():
         "netlist": kind,
         "params": {"ota_gain_vv": gain, "ota_cin_ff": cp * 1e15, "ron_ohm": ron,
                    "settling_residual": {f"int{k}_{p}": r for (k, p), r in residuals.items()},
+                   "settling_forcing": {f"int{k}_{p}": r for (k, p), r in forcing.items()},
+                   "step_history": history,
                    "sample_delay_ns": t_s * 1e9, "input_rc_ns": tau * 1e9},
         "fo_mhz": fo / 1e6, "q": q, "gain_db": 20 * math.log10(g),
         "curve": {"f_hz": curve_f.tolist(), "mag_db": db(curve).tolist(), "phase_deg": deg(curve).tolist()},
@@ -347,6 +435,9 @@ def main():
     print(f"ota_cin_ff = {cp * 1e15:.6g}")
     for (k, p), r in residuals.items():
         print(f"residual_int{k}_phase{p}_pct = {100 * r:.6g}")
+    for (k, p), r in forcing.items():
+        print(f"forcing_int{k}_phase{p}_pct = {100 * r:.6g}")
+    print(f"step_history_pct = {100 * history:.3g}")
     print(f"sample_delay_ns = {t_s * 1e9:.6g}")
     print(f"input_switch_ron_ohm = {ron:.6g}")
     print(f"input_rc_ns = {tau * 1e9:.6g}")

@@ -274,3 +274,160 @@ def test_the_kind_of_netlist_is_told_from_int1():
     assert netlist_kind(flat) == "INT1 extracted, the other blocks schematic"
     with pytest.raises(ValueError):
         netlist_kind(".subckt other a\n.ends\n")
+
+
+def step_record(slow, tau):
+    """The step bench's record of one run: the clock (0.1 ns + n 50 ns) slows to 200 ns periods from
+    SLOW_FROM in the slow run; phases as the generator makes them (early copies falling 1 ns before
+    their phase); INT1's output steps by 0.1 V from its transfer phase's rise and INT2's by 0.05 V
+    from the next phase 2's, each a single pole of time constant tau."""
+    t = np.linspace(0, 1.6e-6, 320001)
+    period = np.where(slow & (t >= model.SLOW_FROM), 200e-9, 50e-9)
+    start = np.where(slow & (t >= model.SLOW_FROM), model.SLOW_FROM, 0.0)
+    ph = (t - start - 0.1e-9) % period
+    half = period / 2
+    clk = np.where(ph < half, VDD, 0.0)
+    p1 = np.where((ph > 1e-9) & (ph < half - 0.5e-9), VDD, 0.0)
+    p1e = np.where((ph > 1e-9) & (ph < half - 1.5e-9), VDD, 0.0)
+    p2 = np.where((ph > half + 1e-9) & (ph < period - 0.5e-9), VDD, 0.0)
+    p2e = np.where((ph > half + 1e-9) & (ph < period - 1.5e-9), VDD, 0.0)
+    step_period = 200e-9 if slow else 50e-9
+    t1 = model.SLOW_FROM + 0.1e-9 + step_period + 1e-9  # the first phase 1 after the step at 1010 ns
+    t2 = t1 + step_period / 2
+    v1 = 0.1 * (1 - np.exp(-np.clip(t - t1, 0, None) / tau))
+    v2 = 0.05 * (1 - np.exp(-np.clip(t - t2, 0, None) / tau))
+    return {"time": t, "v(clk)": clk, "v(xdut.p1)": p1, "v(xdut.p1e)": p1e, "v(xdut.p2)": p2, "v(xdut.p2e)": p2e,
+            "v(voutp)": 0.6 + v1 / 2, "v(voutn)": 0.6 - v1 / 2, "v(xdut.o2p)": 0.6 + v2 / 2, "v(xdut.o2n)": 0.6 - v2 / 2}
+
+
+VDD = 1.2
+
+
+def test_the_step_residual_of_one_pole_is_its_exponential():
+    """M2: a single pole of known tau: each residual is -exp(-T / tau), T from the transfer phase's rise
+    to EDGE before the early phase of the phase read falls, a share of the transfer step."""
+    tau = 5e-9
+    residuals, history = model.bench_residuals(step_record(False, tau), step_record(True, 1e-12), VDD)
+    transfer = 25e-9 - 1.5e-9 - 1e-9 - 0.2e-9          # p1 rise to EDGE before p1e falls
+    read = 50e-9 - 1.5e-9 - 1e-9 - 0.2e-9              # the same to the end of the phase 2 after it
+    print("residuals of a 5 ns pole:", residuals)
+    assert history == 0.0
+    for k in (1, 2):
+        assert residuals[(k, model.TRANSFER[k])] == pytest.approx(-math.exp(-transfer / tau), rel=0.01)
+        assert residuals[(k, "2" if k == 1 else "1")] == pytest.approx(-math.exp(-read / tau), rel=0.02)
+    doubled, _ = model.bench_residuals(step_record(False, 2 * tau), step_record(True, 1e-12), VDD)
+    assert doubled[(1, "1")] < 5 * residuals[(1, "1")]
+
+
+def test_the_step_bench_fails_where_its_two_runs_part_before_the_clock_slows():
+    slow = step_record(True, 1e-12)
+    slow["v(voutp)"] = slow["v(voutp)"] + np.where(slow["time"] < 0.9e-6, 1e-5, 0.0)
+    with pytest.raises(MeasurementError):
+        model.bench_residuals(step_record(False, 5e-9), slow, VDD)
+
+
+def test_the_forcing_of_int1s_transfer_is_its_residual_and_loses_the_summing_nodes_share():
+    """M2, one integrator exactly: INT1's output forced phi times its step off its settled value at the
+    end of the transfer, charges held, reads phi there; the charge still on the summing node then
+    goes with its reset, so the read phase keeps phi (Cin + Cd + C21) / (C2 + Cin + Cd + C21)."""
+    share = (KIN + KD + A) / (1 + KIN + KD + A)
+    for phi in (0.01, -0.02):
+        found = model.step_residuals(model.Model(case(), 1e9, 0.0, {(1, "1"): phi}))
+        print(f"phi {phi}: {found}")
+        assert found[(1, "1")] == pytest.approx(phi, rel=1e-6)
+        assert found[(1, "2")] == pytest.approx(phi * share, rel=1e-6)
+    doubled = model.step_residuals(model.Model(case(), 1e9, 0.0, {(1, "1"): 0.02}))
+    assert doubled[(1, "1")] == pytest.approx(2 * 0.01, rel=1e-6) and doubled[(1, "2")] != pytest.approx(0.01 * share, rel=0.1)
+
+
+def test_calibration_reproduces_the_measured_residuals_in_either_order():
+    circuit = case()
+    values = [-6e-5, 1e-6, 9e-5, 1.4e-4]
+    for order in (values, values[::-1]):
+        measured = dict(zip([(1, "1"), (1, "2"), (2, "2"), (2, "1")], order))
+        forcing = model.calibrate(circuit, 660.0, 0.6e-12, measured)
+        found = model.step_residuals(model.Model(circuit, 660.0, 0.6e-12, forcing))
+        for key, value in measured.items():
+            assert found[key] == pytest.approx(value, rel=1e-6, abs=1e-12), key
+    with pytest.raises(MeasurementError):
+        model.calibrate(circuit, 660.0, 0.6e-12, {(1, "1"): 1e-4})
+
+
+def side_um(farads):
+    """The side of a square cap_cmim unit of the given capacitance (1.5 fF/um2, 0.08 fF/um of w + l)."""
+    f = farads * 1e15
+    return (-0.16 + math.sqrt(0.16 ** 2 + 6 * f)) / 3
+
+
+def mim_case(units, as_instances, c2_units=13, c2_mim=True):
+    """The ideal case with C12 of both halves as `units` square MIM units (one instance of m = units, or
+    that many instances of one unit) and, with c2_mim, C2 of both integrators as c2_units units of
+    10 x 10 um; the other capacitors plain, so that only those carry mismatch."""
+    c2 = c2_units * (1.5 * 100 + 0.08 * 20) * 1e-15
+    side = side_um(A * c2 / units)
+
+    def mim(text):
+        for name in ("C2", "C12") if c2_mim else ("C12",):
+            for line in [l for l in text.splitlines() if l.startswith((f"{name}p ", f"{name}n "))]:
+                half, nets = line[len(name)], line.split()[1:3]
+                if name == "C2":
+                    new = f"X{name}{half} {nets[0]} {nets[1]} cap_cmim w=10u l=10u m={c2_units}"
+                elif as_instances:
+                    new = "\n".join(f"X{name}{half}_{i} {nets[0]} {nets[1]} cap_cmim w={side:.9f}u l={side:.9f}u"
+                                    for i in range(units))
+                else:
+                    new = f"X{name}{half} {nets[0]} {nets[1]} cap_cmim w={side:.9f}u l={side:.9f}u m={units}"
+                text = text.replace(line, new)
+        return text
+    return case(mim, c2=c2, c3=c2, cin=KIN * c2, cd=KD * c2, c21=A * c2, c12=A * c2), c2
+
+
+def test_an_array_as_n_instances_or_as_one_of_m_n_reads_the_same_capacitance():
+    """M5: the lead's repeated unit instances and the old m = N read alike."""
+    one, c2 = mim_case(4, False)
+    many, _ = mim_case(4, True)
+    assert one.arrays()["c12"] == pytest.approx(A * c2, rel=1e-9)
+    assert many.arrays()["c12"] == pytest.approx(one.arrays()["c12"], rel=1e-12)
+    assert one.arrays()["c2b"] == pytest.approx(c2, rel=1e-9)
+    assert sum(1 for cap in many.caps if cap[4] == 1) == 8 and sum(1 for cap in one.caps if cap[4] == 4) == 2
+
+
+def test_the_per_unit_spread_of_an_n_unit_ratio_has_its_closed_form_sigma():
+    """M5: C12 / C2 with C12 of N units and C2 of M units, each unit drawn on its own with the kit's
+    1 % um / sqrt(w l): sigma = sqrt(s12^2 / N + s2^2 / M), whichever form the netlist gives; one draw
+    an instance (the kit's own law for m = N) would be sqrt(N) times wider on C12."""
+    for as_instances in (False, True):
+        circuit, _ = mim_case(4, as_instances)
+        c12 = circuit.net("c12lp", 2), circuit.net("b2p", 2)
+        c2 = circuit.net("l2p", 2), circuit.net("o2p", 2)
+        rng = np.random.default_rng(7)
+        ratios_drawn = []
+        for _ in range(4000):
+            scale = model.mim_draw(circuit, rng)
+            value = lambda pair: sum(c * scale.get(i, 1.0) for i, (_, a, b, c, units, _) in enumerate(circuit.caps)
+                                     if units and {a, b} == set(pair))
+            ratios_drawn.append(value(c12) / value(c2))
+        area12 = side_um(A * circuit.arrays()["c2b"] / 4) ** 2
+        expected = math.sqrt((model.MIM_SIGMA_UM ** 2 / area12) / 4 + (model.MIM_SIGMA_UM ** 2 / 100) / 13)
+        spread = np.std(ratios_drawn) / np.mean(ratios_drawn)
+        print(f"{'instances' if as_instances else 'm = 4'}: sigma {spread:.3e}, closed form {expected:.3e}")
+        assert spread == pytest.approx(expected, rel=0.05)
+        per_instance = math.sqrt(model.MIM_SIGMA_UM ** 2 / area12 + (model.MIM_SIGMA_UM ** 2 / 100) / 13)
+        assert abs(spread - per_instance) > 0.3 * per_instance
+
+
+def test_the_fo_spread_of_a_case_with_one_mim_array_has_its_closed_form():
+    """M3: only C12 of MIM units (both halves, each 4 units) and the rest exact: fo moves with
+    k = C21 C12 / C2^2 as the analytic H(z) says, so 3 sigma of fo is 3 S sigma(C12) with
+    S = d ln fo / d ln k from the analytic biquad and sigma(C12) per unit over sqrt(4) for each half's
+    array (the halves' mean: over sqrt(2) more)."""
+    circuit, c2 = mim_case(4, True, c2_mim=False)
+    assert sum(1 for cap in circuit.caps if cap[4] and set(cap[1:3]) & set(circuit.live)) == 8
+    eps = 1e-4
+    fo = lambda k: centre_and_q(model.GRID_MC, np.abs(ratios.ideal_h(model.GRID_MC, KIN, KD, k)))[0]
+    sensitivity = (math.log(fo(K * (1 + eps))) - math.log(fo(K * (1 - eps)))) / (2 * eps)
+    unit = model.MIM_SIGMA_UM / side_um(A * c2 / 4)
+    expected = 300 * abs(sensitivity) * unit / math.sqrt(4) / math.sqrt(2)
+    found = model.mismatch(circuit, 1e9, 0.0, None, 0.0, 0.0, samples=200)
+    print(f"fo 3 sigma {found['fo_3sigma_pct']:.4f} %, closed form {expected:.4f} %")
+    assert found["fo_3sigma_pct"] == pytest.approx(expected, rel=0.15)

@@ -216,3 +216,56 @@ def test_tone_fails_on_a_missing_garbled_or_short_record(tmp_path, monkeypatch, 
     (tmp_path / "tone.txt").write_text(names + "\n" + "\n".join(" ".join(f"{v:.9e}" for v in r) for r in rows) + "\n")
     code, printed, lines = run_tone_post(tmp_path, monkeypatch, capsys)
     assert code == 1 and not printed and lines[0].startswith("Error:")
+
+
+def kicked_read_record(t_step, period, tau, kick, tau_kick):
+    """settle_record's phases and steps (a single pole tau from each transfer's rise), and in each
+    integrator's read phase a kick of `kick` V (differential) decaying with tau_kick from the phase's
+    rise: the next stage's charge, as INT1 meets it when it drives C12."""
+    record = settle_record(t_step, period, tau)
+    t = record["time"]
+    k = np.ceil((t_step - 0.1e-9) / period)
+    t2 = 0.1e-9 + k * period + 1e-9 + period / 2      # INT1's read phase (phase 2) rises
+    t3 = t2 + period / 2                              # INT2's read phase (phase 1) rises
+    for start, p, n in ((t2, "v(voutp)", "v(voutn)"), (t3, "v(xdut.o2p)", "v(xdut.o2n)")):
+        bump = np.where(t >= start, kick * np.exp(-np.clip(t - start, 0, None) / tau_kick), 0.0)
+        record[p], record[n] = record[p] + bump / 2, record[n] - bump / 2
+    return record
+
+
+@pytest.mark.parametrize("kick, tau_kick, slower", [(0.01, 3e-9, "read"), (0.001, 1e-9, "transfer")])
+def test_settle_takes_the_worse_of_the_two_phases_in_either_order(kick, tau_kick, slower):
+    """A transfer of one 1.5 ns pole settles to 0.2 % of its 0.1 V step in 1.5 ln(500) ns; a read phase
+    kicked by 10 mV decaying with 3 ns takes 3 ln(10 / 0.2) ns, one kicked by 1 mV with 1 ns takes
+    1 ln(1 / 0.2) ns: settle_ns is the slower of the two either way (INT2 alike, its band 0.1 mV)."""
+    tau = 1.5e-9
+    fast = kicked_read_record(settle.STEP_FAST, 50e-9, tau, kick, tau_kick)
+    slow = kicked_read_record(settle.STEP_SLOW, 200e-9, tau, kick, tau_kick)
+    result = settle.figures(fast, slow, VDD)
+    transfer = tau * math.log(500) * 1e9
+    read = tau_kick * math.log(kick / 2e-4) * 1e9
+    read2 = tau_kick * math.log(kick / 1e-4) * 1e9
+    print(f"{slower} slower: {result}")
+    assert result["settle_transfer_ns"] == pytest.approx(transfer, rel=0.01)
+    assert result["settle_read_ns"] == pytest.approx(read, rel=0.02)
+    assert result["settle_ns"] == pytest.approx(max(transfer, read), rel=0.02)
+    assert result["settle_int2_ns"] == pytest.approx(max(transfer, read2), rel=0.02)
+    assert (result["settle_ns"] == result["settle_read_ns"]) == (slower == "read")
+
+
+@pytest.mark.parametrize("fo", [1.6e6, 2.3e6])
+def test_the_skirt_is_the_worse_side_in_either_order(fo):
+    """A band-pass centred low (1.6 MHz) has its weaker skirt at 1 MHz, one centred high (2.3 MHz) at
+    4 MHz: skirt_db is 20 log10 of the 2 MHz gain over the larger of the other two, either way."""
+    from muntjac.measure import biquad_response
+    w = 2 * math.pi * fo / FS
+    r = 1 - w / 2                                    # poles at r e^(+-jw): Q about 1
+    num, den = np.array([0.0, 1.0, -1.0]), np.array([1.0, -2 * r * math.cos(w), r * r])
+    h = biquad_response(num, den, response.TONES, FS)
+    g = {f: abs(v) for f, v in zip(response.TONES, h)}
+    one, four = 20 * math.log10(g[2e6] / g[1e6]), 20 * math.log10(g[2e6] / g[4e6])
+    result = response.figures(h)
+    print(f"fo {fo / 1e6} MHz: skirts {one:.3f} dB at 1 MHz, {four:.3f} dB at 4 MHz; {result['skirt_db']:.3f}")
+    assert (one < four) == (fo < 2e6)
+    assert result["skirt_db"] == pytest.approx(min(one, four), abs=1e-9)
+    assert result["skirt_1m_db"] == pytest.approx(one, abs=1e-9) and result["skirt_4m_db"] == pytest.approx(four, abs=1e-9)
