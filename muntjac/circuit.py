@@ -160,24 +160,29 @@ def elements(netlist_text, own_texts=(), top=TOP):
 
 
 def extracted_cells(netlist_text):
-    """The project's SPICE levels (muntjac_int1, muntjac_int2, muntjac_biquad) that a netlist holds as
-    a drawn cell's extraction: defined there flat, with no instance of another muntjac_ cell inside."""
+    """The cells that a netlist holds as a drawn cell's extraction: those that signoff's copy marks
+    so ('* CELL, extracted ...'), and the project's SPICE levels (muntjac_int1, muntjac_int2,
+    muntjac_biquad) defined there flat, with no instance of another muntjac_ cell inside."""
+    marked = {m.lower() for m in re.findall(r"(?m)^\*\s*(muntjac_\w+), extracted", netlist_text)}
     cells = subckts(netlist_text)
-    return [name for name in ("muntjac_int1", "muntjac_int2", "muntjac_biquad") if name in cells
-            and not any(line[0] == "x" and instance(line)[2].startswith("muntjac_") for line in cells[name][1])]
+    flat = {name for name in ("muntjac_int1", "muntjac_int2", "muntjac_biquad") if name in cells
+            and not any(line[0] == "x" and instance(line)[2].startswith("muntjac_") for line in cells[name][1])}
+    return sorted(marked | flat)
 
 
-def netlist_kind(netlist_text):
-    """What a netlist holds: 'schematic', or the drawn integrators it holds extracted and the rest
-    schematic ('INT1 extracted, the other blocks schematic'). A text with no muntjac_ cell fails."""
+def netlist_kind(netlist_text, cells=None):
+    """What a netlist holds ('schematic', or its drawn cells extracted and the rest schematic, as in
+    'INT1 extracted, the other blocks schematic'); with cells, only what those cells of it are. A text
+    with no muntjac_ cell fails."""
     if not any(name.startswith("muntjac_") for name in subckts(netlist_text)):
         raise ValueError("the netlist defines no muntjac_ cell")
-    drawn = [name.removeprefix("muntjac_").upper() for name in extracted_cells(netlist_text)]
-    if not drawn:
+    drawn = [name for name in extracted_cells(netlist_text) if cells is None or name in cells]
+    names = [name.removeprefix("muntjac_").upper() for name in drawn]
+    if not names:
         return "schematic"
-    if drawn == ["BIQUAD"]:
+    if names == ["BIQUAD"]:
         return "the whole biquad extracted"
-    return f"{' and '.join(drawn)} extracted, the other blocks schematic"
+    return f"{' and '.join(names)} extracted, the other blocks schematic"
 
 
 def missing_cells(netlist_text, own_texts=(), top=TOP):

@@ -28,7 +28,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import measure, report, response, settle, tone
+from . import measure, provenance, report, response, settle, tone
 from .circuit import netlist_kind
 from .measure import MeasurementError, clocked_samples, read_table
 
@@ -148,6 +148,9 @@ def load_model(path, corner):
                                       for name, value in data["params"]["settling_residual"].items()}
         model["shares_uvrms"] = {name: number(value, f"{path}: noise.shares_uvrms.{name}")
                                  for name, value in data["noise"]["shares_uvrms"].items()}
+        model["source"] = source_of(data["source"], path)
+        model["parameters_from"] = [{key: text(entry[key], f"{path}: parameters_from") for key in ("what", "bench", "netlist")}
+                                    for entry in data["parameters_from"]]
         for group, names in MODEL_ARRAYS.items():
             size = len(data[group][names[0]]) if isinstance(data[group][names[0]], list) else None
             model[group] = {name: numbers(data[group][name], f"{path}: {group}.{name}", size) for name in names}
@@ -164,6 +167,38 @@ def load_model(path, corner):
     if not model["settling_residual"] or not model["shares_uvrms"]:
         raise DatasheetError(f"{path}: no settling residuals or no noise shares")
     return model
+
+
+def text(value, where):
+    if not isinstance(value, str) or not value.strip():
+        raise DatasheetError(f"{where}: {value!r} is not a text")
+    return value
+
+
+def source_of(record, where):
+    """The sources that made a record (muntjac.provenance.record): {commit, changed, digest}; a digest
+    other than that of muntjac/ as it stands means the record is older than the code that would make it."""
+    if not isinstance(record, dict) or not isinstance(record.get("changed"), bool):
+        raise DatasheetError(f"{where}: no record of its sources")
+    found = {"commit": text(record.get("commit"), where), "changed": record["changed"], "digest": text(record.get("digest"), where)}
+    if found["digest"] != provenance.digest():
+        raise DatasheetError(f"{where}: made by the model's sources of commit {found['commit'][:7]}"
+                             f"{' with changes' if found['changed'] else ''}, not by muntjac/ as it stands: run it again")
+    return found
+
+
+def made_from(models, noise_source, words):
+    """The one commit that made the model's and the noise estimate's records, in words; it must be the
+    commit that --run names."""
+    sources = [m["source"] for m in (models or {}).values()] + [noise_source]
+    commits = {(s["commit"], s["changed"]) for s in sources}
+    if len(commits) != 1:
+        raise DatasheetError(f"the model's and the noise estimate's records come from {len(commits)} sources: "
+                             + ", ".join(f"{c[:7]}{' with changes' if changed else ''}" for c, changed in sorted(commits)))
+    commit, changed = commits.pop()
+    if commit == "unknown" or commit[:7] not in words:
+        raise DatasheetError(f"--run names '{words}', but the model and the noise estimate ran from commit {commit[:7]}")
+    return f"{commit[:7]}{' with changes to the model' if changed else ''}"
 
 
 def load_models(folder, corners, no_model):
@@ -207,14 +242,21 @@ def read_command_log(path):
 
 
 def noise_shares(path):
-    """The noise estimate's total and shares (uVrms) from its command.log."""
+    """The noise estimate's total and shares (uVrms) from its command.log, the netlist it names and
+    the record of its sources ('* netlist: ...' and '* source: commit C[ with changes], digest D')."""
     log = read_command_log(path)
     if "noise_uvrms" not in log:
         raise DatasheetError(f"{path}: no noise_uvrms line")
     shares = {m[1]: v for name, v in log.items() if (m := re.fullmatch(r"share_(\w+)_uvrms", name))}
     if not shares:
         raise DatasheetError(f"{path}: no share_*_uvrms lines")
-    return log["noise_uvrms"], shares
+    comments = Path(path).read_text()
+    netlist = re.search(r"(?m)^\* netlist: (.+)$", comments)
+    made = re.search(r"(?m)^\* source: commit (\S+?)( with changes)?, digest (\w+)$", comments)
+    if not netlist or not made:
+        raise DatasheetError(f"{path}: no '* netlist:' or '* source:' line")
+    source = source_of({"commit": made[1], "changed": bool(made[2]), "digest": made[3]}, path)
+    return log["noise_uvrms"], shares, netlist[1].strip(), source
 
 
 def readme_section(path, heading="## Block diagram"):
@@ -334,18 +376,32 @@ def short(cell):
     return cell.removeprefix("muntjac_").upper()
 
 
-def source(bench, drawn, extracted):
-    """What a row's figure is from: the model, the noise estimate, or transistors (schematic, or
-    with the drawn blocks extracted)."""
-    if bench == "model":
-        return "model"
-    if bench == "noise":
-        return NOISE
+def source(bench, drawn, extracted, netlist=None):
+    """What a row's figure is from: the model or the noise estimate (on the netlist their records
+    name), or transistors (schematic, or with the drawn blocks extracted)."""
+    if bench in ("model", "noise"):
+        return ("model" if bench == "model" else NOISE) + (f", on {netlist}" if netlist else "")
     if extracted:
         return "extracted " + ", ".join(map(short, extracted)) + ", rest schematic"
     if drawn:
         return "schematic (" + ", ".join(map(short, drawn)) + " drawn, simulated from its schematic in this run)"
     return "schematic"
+
+
+def asks_for(about):
+    """The netlist a row's words ask for: 'schematic', 'extracted', or None where they name neither or both."""
+    words = about.lower()
+    named = [kind for kind in ("schematic", "extracted") if kind in words]
+    return named[0] if len(named) == 1 else None
+
+
+def contradiction(about, made):
+    """A note where the row's words ask for one netlist and the run used another, else ''."""
+    asked = asks_for(about)
+    used = "extracted" if "extracted" in made.split(",")[0] else "schematic" if made.startswith("schematic") else None
+    if asked and used and asked != used:
+        return f"the row asks for {asked}; this run simulated {made}"
+    return ""
 
 
 def status(run, row):
@@ -363,8 +419,9 @@ def status(run, row):
     return item["status"] + (" (open item)" if item.get("pending") else "")
 
 
-def row_lines(run, models):
-    """The table's lines of one run's rows, and the notes they need."""
+def row_lines(run, models, noise_netlist=None):
+    """The table's lines of one run's rows, and the notes they need. The model's rows name the netlist
+    of its records, the noise row that of the estimate's log, the others that of their run folders."""
     names = [c["name"] for c in run["corners"]]
     lines, notes, benches = [], [], {}
     for row in run["rows"]:
@@ -388,11 +445,24 @@ def row_lines(run, models):
             drawn = run["drawn"].get(bench, [])
             benches[bench] = (drawn, extracted_in_run(run["folder"] / "spec", bench, drawn) if drawn else [])
         drawn, extracted = benches.get(bench, ([], []))
+        netlist = {"model": model_netlist(models), "noise": noise_netlist}.get(bench)
+        made = source(bench, drawn, extracted, netlist)
+        clash = contradiction(row.get("about", ""), netlist if netlist else made)
+        if clash:
+            notes.append(f"{row['name']}: {clash}.")
         s = summarize(row, got, names)
         lines.append(f"{label} {fmt(s['low'])} | {s['typical']} | {fmt(s['high'])} | {fmt(s['worst'])} at {s['worst_corner']} | "
                      f"{stretch} | {'met' if s['met'] else 'missed'} | {status(run, row)} | "
-                     f"{source(bench, drawn, extracted)} |")
+                     f"{made}{' (the row asks for ' + asks_for(row.get('about', '')) + ')' if clash else ''} |")
     return lines, notes, benches
+
+
+def model_netlist(models):
+    """The netlist that the model's records name, one for all corners, or None without a model."""
+    if not models:
+        return None
+    kinds = sorted({m["netlist"] for m in models.values()})
+    return kinds[0] if len(kinds) == 1 else " or ".join(kinds) + " (by corner)"
 
 
 # ---------------------------------------------------------------- measurements for the curves
@@ -598,7 +668,8 @@ def build(runs, models, curves_in, args, doc):
     w("# muntjac-biquad datasheet")
     w("")
     w(f"Generated on {datetime.date.today().isoformat()} by `{command}` (muntjac/datasheet.py; not edited by hand) "
-      f"from the sign-off run: {args.run}.")
+      f"from the sign-off run: {args.run}. The error model's and the noise estimate's records name the sources that "
+      f"made them: commit {curves_in['made_from']}, the same as muntjac/ holds now.")
     w("")
     for run in runs:
         open_rows = [name for name, item in run["items"].items() if item.get("status") not in ("pass", "n/a")]
@@ -666,7 +737,7 @@ def build(runs, models, curves_in, args, doc):
         w("")
         w("| row | what | limit | unit | min | typical | max | worst | stretch | met | signoff | from |")
         w("|---|---|---|---|---|---|---|---|---|---|---|---|")
-        lines, more, benches = row_lines(run, models if run is main else None)
+        lines, more, benches = row_lines(run, models if run is main else None, curves_in["noise"][2])
         out.extend(lines)
         notes += more
         bench_sources.update({b: source(b, d, e) for b, (d, e) in benches.items()})
@@ -693,12 +764,14 @@ def build(runs, models, curves_in, args, doc):
               f"{fmt(o['ota1_read_vv'])}, {fmt(o['ota2_read_vv'])} V/V |")
     w("")
     # 5
-    total, shares = curves_in["noise"]
+    total, shares, noise_netlist, _ = curves_in["noise"]
     w("## 5. Noise")
     w("")
     w("Input-referred noise from 1 to 3 MHz at typical. It is an ESTIMATE from .noise (the OTAs, through each "
-      "phase's closed loop) and kT/C (every switched capacitor, through the charge equations), not a periodic "
-      "noise analysis: ngspice has none, and its devices are silent in transient. Shares add in power.")
+      "phase's network) and kT/C (each switch's thermal noise as the capacitors freeze it, through the charge "
+      "equations), not a periodic noise analysis: ngspice has none, and its devices are silent in transient. "
+      f"The estimate ran on {noise_netlist}. Shares add in power; a share named INTk_A_B is the switches "
+      "between nets A and B of integrator k (both halves), cmfbK those of its common-mode loop.")
     w("")
     model_shares = models["typical"]["shares_uvrms"] if models else None
     w("| source | estimate, noise bench (uVrms) | " + ("error model (uVrms) |" if models else "") )
@@ -802,13 +875,15 @@ def build(runs, models, curves_in, args, doc):
     w("- The kit's MIM capacitor model has no voltage coefficient, so no THD figure here can show that source of "
       "distortion; the THD rows see the transistors and switches only.")
     w("- The noise is an estimate from .noise and kT/C, not a periodic noise analysis (section 5).")
-    w(f"- Extracted: the benches {', '.join(extracted) or 'none'} simulate the drawn INT1 from its extracted "
-      "netlist (capacitance only; each transistor's fingers merged back into one device) with every other block "
-      f"from its schematic. Schematic: {', '.join(schematic) or 'none'} (schematics carry junction areas and "
-      "estimated wire loads).")
+    w(f"- Extracted: the benches {', '.join(extracted) or 'none'} simulate their drawn blocks (the from column names "
+      "them) from extracted netlists (capacitance only; each transistor's fingers merged back into one device) with "
+      f"every other block from its schematic. Schematic: {', '.join(schematic) or 'none'} (schematics carry junction "
+      "areas and estimated wire loads).")
     if models:
-        w(f"- The error model takes its parameters from block benches at each corner ({models['typical']['netlist']}); "
-          "its fo and Q rows are the model's, not a transistor measurement.")
+        w("- The error model's fo and Q rows are the model's, not a transistor measurement. It takes its parameters "
+          "at each corner from these runs (model.json at typical, parameters_from):")
+        for entry in models["typical"]["parameters_from"]:
+            w(f"  - {entry['what']}: {entry['bench']}, {entry['netlist']}.")
     else:
         w("- The error model has not run: fo and Q over the corners, judged on the model, are absent; "
           "tb_biquad_response's fitted fo and Q (points of curve a) are transistor figures, not those rows.")
@@ -826,6 +901,7 @@ def gather(runs, models, args):
     spec = main["folder"] / "spec"
     corners = {c["name"]: c for c in main["corners"]}
     found = {"noise": noise_shares(spec / "noise" / "typical" / "command.log")}
+    found["made_from"] = made_from(models, found["noise"][3], args.run)
     names = {row.get("about", ""): row["name"] for run in runs for row in run["rows"]}
     found["crossings"] = crossings_summary(Path("doc") / "crossings.md", names)
     mismatch = Path("doc") / "mismatch.md"

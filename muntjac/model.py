@@ -47,7 +47,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import noise, ratios, response, settle
+from . import noise, provenance, ratios, response, settle
 from .circuit import Circuit, elements, netlist_kind, own_levels
 from .measure import MeasurementError, centre_and_q, crossings, printed, read_table
 
@@ -404,6 +404,20 @@ def main():
         offsets = model.offsets()
         swept = sweep(circuit, cp)
         kind = netlist_kind(text)
+        whole = sorted(set(re.findall(r"(?m)^\.subckt\s+(muntjac_\w+)", text, re.I)))
+        parameters = [
+            {"what": "the OTA's gain, input capacitance and noise", "bench": "the OTA alone on the bias (noise_ota.sp)",
+             "netlist": netlist_kind(text, ["muntjac_ota", "muntjac_bias"])},
+            {"what": "the integrators' settling residuals and the sampling instant",
+             "bench": "the whole biquad, a step at fs and with the clock four times slower (step_fast.sp, step_slow.sp)",
+             "netlist": netlist_kind(text, whole)},
+            {"what": "the input switch's on-resistance", "bench": "muntjac_sw alone (ron.sp)",
+             "netlist": netlist_kind(text, ["muntjac_sw"])},
+            {"what": "each switch device's on-resistance (noise)", "bench": "each device alone at its level (noise_ron.sp)",
+             "netlist": netlist_kind(text, whole)},
+            {"what": "the agreement rows' transistor figures", "bench": "the whole biquad, three small tones (tones.sp)",
+             "netlist": netlist_kind(text, whole)}]
+        source = provenance.record()
     except (MeasurementError, KeyError, ValueError, OSError, np.linalg.LinAlgError) as error:
         print(f"Error: error model failed: {error}")
         return 1
@@ -414,6 +428,8 @@ def main():
     record = {
         "corner": os.environ.get("SIGNOFF_CORNER", ""),
         "netlist": kind,
+        "source": source,
+        "parameters_from": parameters,
         "params": {"ota_gain_vv": gain, "ota_cin_ff": cp * 1e15, "ron_ohm": ron,
                    "settling_residual": {f"int{k}_{p}": r for (k, p), r in residuals.items()},
                    "settling_forcing": {f"int{k}_{p}": r for (k, p), r in forcing.items()},
@@ -431,6 +447,7 @@ def main():
     }
     (Path(folder) / "model.json").write_text(json.dumps(record, indent=1))
     print("* the error model (charge equations of the circuit as drawn) against its own transistor run")
+    print(f"* netlist: {kind}; sources: commit {source['commit']}{' with changes' if source['changed'] else ''}")
     print(f"ota_gain_db = {20 * math.log10(gain):.6g}")
     print(f"ota_cin_ff = {cp * 1e15:.6g}")
     for (k, p), r in residuals.items():

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import ratios
+from . import provenance, ratios
 from .circuit import GROUND, Circuit, elements, missing_cells, netlist_kind, own_levels
 from .measure import MeasurementError, printed
 
@@ -432,12 +432,14 @@ def main():
         circuit = Circuit(elements(text, own_levels()))
         total, shares, figures = corner_estimate(folder, header, netlist, vdd, vcm, temp, circuit)
         kind = netlist_kind(text)
+        source = provenance.record()
     except (MeasurementError, KeyError, ValueError, OSError, np.linalg.LinAlgError, subprocess.TimeoutExpired) as error:
         print(f"Error: noise estimate failed: {error}")
         return 1
     print("* an estimate from .noise (the OTAs) and kT/C (each switch's thermal noise as its capacitors")
     print("* freeze it), through the charge equations of the circuit as drawn; not a periodic noise analysis")
     print(f"* netlist: {kind}")
+    print(f"* source: commit {source['commit']}{' with changes' if source['changed'] else ''}, digest {source['digest']}")
     for reason in LEFT_OUT:
         print(f"* not counted: {reason}")
     for name, v in figures.items():

@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from muntjac import datasheet, response, settle
+from muntjac import datasheet, provenance, response, settle
 from muntjac.measure import biquad_response
 
 CASES = Path(__file__).parent / "cases"
@@ -91,7 +91,7 @@ figure = "tb_biquad_tone.gain_db"
 min = -0.5
 max = 0.5
 unit = "dB"
-about = "midband gain, with a | in its words"
+about = "midband gain, with a | in its words, schematic"
 
 [[spec]]
 name = "thd"
@@ -261,7 +261,9 @@ def build_case(root, swap=False, model=True, mismatch=True, extracted=True):
         (spec / "tb_biquad_response" / corner / "post.log").write_text("fo_mhz = 1.996\nq = 1.006\n")
         if model:
             (spec / "model" / corner).mkdir(parents=True)
-            shutil.copy(CASES / f"model_{corner}.json", spec / "model" / corner / "model.json")
+            record = json.loads((CASES / f"model_{corner}.json").read_text())
+            record["source"]["digest"] = provenance.digest()
+            (spec / "model" / corner / "model.json").write_text(json.dumps(record))
     write_table(spec / "tb_biquad_tone" / "typical" / "tone.txt", tone_record(1.2))
     for corner in ("slow_hot", "slow_cold"):
         (spec / "tb_int_settle" / corner).mkdir(parents=True)
@@ -270,7 +272,9 @@ def build_case(root, swap=False, model=True, mismatch=True, extracted=True):
     write_table(spec / "tb_int_settle/slow_cold/settle_slow.txt", settle_record(1.08, settle.STEP_SLOW, 200e-9)[0])
     (spec / "noise" / "typical").mkdir(parents=True)
     (spec / "noise" / "typical" / "command.log").write_text(
-        "* an estimate\nshare_ota1_uvrms = 120\nshare_cin_uvrms = 90\nnoise_uvrms = 150\n")
+        "* an estimate\n* netlist: INT1 extracted, the other blocks schematic\n"
+        f"* source: commit abc1234def, digest {provenance.digest()}\n"
+        "share_ota1_uvrms = 120\nshare_cin_uvrms = 90\nnoise_uvrms = 150\n")
     spec1 = root / "run_int1" / "spec"
     (spec1 / "tb_blk_settle" / "slow_cold").mkdir(parents=True)
     (spec1 / "tb_blk_settle" / "slow_cold" / "cells.spice").write_text(header)
@@ -282,7 +286,7 @@ def build_case(root, swap=False, model=True, mismatch=True, extracted=True):
 
 def generate(root, monkeypatch, *flags):
     monkeypatch.chdir(root)
-    return datasheet.main(["run", "run_int1", "--run", "a test run", "--out", "out", *flags])
+    return datasheet.main(["run", "run_int1", "--run", "a test run of abc1234", "--out", "out", *flags])
 
 
 def line_of(text, row):
@@ -297,17 +301,22 @@ def test_writes_the_datasheet_with_min_max_and_worst_in_either_order(tmp_path, m
     worst_gain = "slow_hot" if not swap else "typical"
     # | row | what | limit | unit | min | typical | max | worst | stretch | met | signoff | from |
     assert line_of(text, "gain").endswith(f"| -0.2 | {0.1 if not swap else 0.3} | 0.3 | 0.3 at {worst_gain} |  | met | pass | "
-                                          "extracted BLK, rest schematic |")
+                                          "extracted BLK, rest schematic (the row asks for schematic) |")
+    assert "- gain: the row asks for schematic; this run simulated extracted BLK, rest schematic." in text
     assert "midband gain, with a \\| in its words" in line_of(text, "gain")
     assert "| -60 at slow_cold |" in line_of(text, "thd")
     # the lower limit 0 of ron only marks a broken figure: its worst is its largest
     assert line_of(text, "ron").endswith(f"| 50 | {100 if not swap else 380} | 380 | 380 at {worst_gain} |  | met | pass | schematic |")
-    assert line_of(text, "fo").endswith("| 1.99 | 1.996 | 1.997 | 1.99 at slow_hot |  | met | fail (open item) | model |")
-    assert line_of(text, "noise").endswith("| estimate (.noise and kT/C) |")
+    assert line_of(text, "fo").endswith("| 1.99 | 1.996 | 1.997 | 1.99 at slow_hot |  | met | fail (open item) | "
+                                        "model, on INT1 extracted, the other blocks schematic |")
+    assert line_of(text, "noise").endswith("| estimate (.noise and kT/C), on INT1 extracted, the other blocks schematic |")
+    assert "commit abc1234, the same as muntjac/ holds now" in text
+    assert "  - the integrators' settling residuals and the sampling instant: the whole biquad, a step, INT1 extracted" in text
+    assert "block benches" not in text
     assert "| stretch | met | stretch, met |" in line_of(text, "thd_stretch")
     assert line_of(text, "blk_settling").endswith("| 16 | not set | 18 | 18 at slow_cold |  | met | fail (open item) | "
                                                   "extracted BLK, rest schematic |")
-    assert "a test run" in text.split("## 1.")[0]
+    assert "a test run of abc1234" in text.split("## 1.")[0]
     assert "## not a heading inside the fence" in text and "not in the diagram" not in text
     assert "- hot_low (ff, 1.08 V, 85 C): 1 of 2 rows met; not met: ron (missed on the schematic)." in text
     assert "- cold_high (ss, 1.32 V, 0 C): 1 of 1 rows met." in text
@@ -344,9 +353,22 @@ def test_a_run_simulated_from_schematics_is_labelled_so(tmp_path, monkeypatch):
 
 def test_source_labels():
     assert datasheet.source("model", [], []) == "model"
+    assert datasheet.source("model", [], [], "schematic") == "model, on schematic"
     assert datasheet.source("tb_x", ["muntjac_int1"], ["muntjac_int1"]) == "extracted INT1, rest schematic"
     assert datasheet.source("tb_y", [], []) == "schematic"
-    assert datasheet.source("noise", [], []) == "estimate (.noise and kT/C)"
+    assert datasheet.source("noise", [], [], "INT1 extracted, the other blocks schematic") == \
+        "estimate (.noise and kT/C), on INT1 extracted, the other blocks schematic"
+
+
+@pytest.mark.parametrize("about, made, clash", [
+    ("offset, schematic", "extracted INT1, rest schematic", "the row asks for schematic; this run simulated extracted INT1, rest schematic"),
+    ("settling, extracted integrator", "schematic", "the row asks for extracted; this run simulated schematic"),
+    ("offset, schematic", "schematic (INT1 drawn, simulated from its schematic in this run)", ""),
+    ("gain, extracted integrator", "extracted INT1, rest schematic", ""),
+    ("noise estimate", "INT1 extracted, the other blocks schematic", ""),
+])
+def test_a_row_whose_words_ask_for_another_netlist_than_its_run_is_marked(about, made, clash):
+    assert datasheet.contradiction(about, made) == clash
 
 
 @pytest.mark.parametrize("row, values, worst", [
@@ -432,6 +454,27 @@ def test_a_garbled_model_fails(tmp_path, monkeypatch, capsys, damage):
     err = capsys.readouterr().err
     assert "model.json" in err and err.count("\n") == 1
     assert not (tmp_path / "out").exists()
+
+
+def test_records_of_other_sources_or_another_commit_fail(tmp_path, monkeypatch, capsys):
+    """M4: a model.json made by other model sources than muntjac/ holds (an older model), a noise log
+    without its sources' record, or --run naming another commit than the records: no datasheet."""
+    build_case(tmp_path)
+    path = tmp_path / "run" / "spec" / "model" / "slow_hot" / "model.json"
+    record = json.loads(path.read_text())
+    record["source"]["digest"] = "0" * 64
+    path.write_text(json.dumps(record))
+    assert generate(tmp_path, monkeypatch) == 1
+    assert "run it again" in capsys.readouterr().err
+    build_case(tmp_path / "b")
+    log = tmp_path / "b" / "run" / "spec" / "noise" / "typical" / "command.log"
+    log.write_text("".join(line + "\n" for line in log.read_text().splitlines() if not line.startswith("* source")))
+    assert generate(tmp_path / "b", monkeypatch) == 1
+    build_case(tmp_path / "c")
+    monkeypatch.chdir(tmp_path / "c")
+    assert datasheet.main(["run", "run_int1", "--run", "a test run of 9999999", "--out", "out"]) == 1
+    assert "ran from commit abc1234" in capsys.readouterr().err
+    assert not (tmp_path / "c" / "out").exists()
 
 
 def test_other_missing_or_garbled_inputs_fail(tmp_path, monkeypatch):

@@ -71,6 +71,12 @@ def case(corner, fo, q, gain, tone_db, tone_deg):
         "note": NOTE,
         "corner": corner,
         "netlist": "INT1 extracted, the other blocks schematic",
+        # the tests put the digest of muntjac/ as it stands here, as a run of the model would
+        "source": {"commit": "abc1234def", "changed": False, "digest": "filled in by the tests"},
+        "parameters_from": [
+            {"what": "the OTA's gain, input capacitance and noise", "bench": "the OTA alone on the bias", "netlist": "schematic"},
+            {"what": "the integrators' settling residuals and the sampling instant", "bench": "the whole biquad, a step",
+             "netlist": "INT1 extracted, the other blocks schematic"}],
         "params": {"ota_gain_vv": gain, "ota_cin_ff": 657.4,
                    "settling_residual": {"int1_1": 5e-4, "int1_2": 4e-4, "int2_1": 4e-4, "int2_2": 5e-4},
                    "sample_delay_ns": 0.6, "input_rc_ns": 1.2},
