@@ -18,6 +18,10 @@ import sys
 import tomllib
 from pathlib import Path
 
+from .circuit import Circuit, elements, netlist_kind, own_levels
+
+ROOT = Path(__file__).resolve().parents[1]
+
 BENCH = "tb_biquad_tone"
 FIGURES = ["gain_db", "thd_db", "hd2_db"]
 DECIMALS = {"gain_db": 5, "thd_db": 2, "hd2_db": 2}
@@ -130,6 +134,32 @@ def verdicts(table_md, rows):
     return status
 
 
+def netlist_of(run_dir, root=ROOT):
+    """What a sample's netlist (signoff's cells.spice in its run folder) holds: (its kind, as
+    muntjac.circuit.netlist_kind says it, and the MIM law in words: how many instances and units the
+    integrators' capacitors are drawn as; the kit varies an instance of m units as one unit)."""
+    path = Path(run_dir) / "cells.spice"
+    try:
+        text = path.read_text()
+        circuit = Circuit(elements(text, own_levels(root)))
+        kind = netlist_kind(text)
+    except (OSError, ValueError) as error:
+        raise RecordError(f"{path}: {error}") from None
+    live = set(circuit.live)
+    arrays = [units for _, a, b, _, units, _ in circuit.caps if units and {a, b} & live]
+    if not arrays:
+        raise RecordError(f"{path}: no cap_cmim in the integrators")
+    grouped = [units for units in arrays if units > 1]
+    if grouped:
+        law = (f"{len(arrays)} cap_cmim instances of {sum(arrays)} units, {len(grouped)} of them with m > 1 (up to "
+               f"m = {max(grouped)}): the kit draws each instance once, so those arrays vary as one unit, not as "
+               "their units")
+    else:
+        law = (f"{len(arrays)} cap_cmim instances of one unit each: the kit draws each unit on its own, as the "
+               "layout has them")
+    return kind, law
+
+
 def number(value, digits):
     return "no value" if value is None else f"{value:.{digits}f}"
 
@@ -160,6 +190,7 @@ def record(out, config, samples, run):
     values = per_sample(out / "spec" / "values.csv", rows, samples)
     status = verdicts(out / "spec" / "table.md", rows)
     folders = [out / "spec" / BENCH / f"typical_sample_{n}" for n in range(1, samples + 1)]
+    kind, law = netlist_of(folders[0])
     missing = {n for n in range(1, samples + 1) if any(values[f][n - 1] is None for f in FIGURES)}
     lines = [
         f"# Mismatch: the whole biquad's 2 MHz tone over {samples} mismatch samples",
@@ -168,9 +199,9 @@ def record(out, config, samples, run):
         f"script, not edited by hand. {run}",
         "",
         f"Each sample is one transistor simulation of {BENCH} (400 mVpp differential 2 MHz tone) at",
-        "typical (tt, 1.2 V, 27 C) with the kit's mismatch models: INT1 extracted (capacitance only);",
-        "INT2, the bias and the phase generator from their schematics (signoff labels such a run",
-        "'schematic'). Sample N is drawn with seed N (the seed column is `.option seed` of each run's",
+        f"typical (tt, 1.2 V, 27 C) with the kit's mismatch models, on {kind} (as the first sample's",
+        "cells.spice holds it; signoff labels a run with any schematic block 'schematic'). Its integrators'",
+        f"capacitors are {law}. Sample N is drawn with seed N (the seed column is `.option seed` of each run's",
         f"deck). Configuration: {config}, which is signoff/muntjac.toml and three",
         "sampled rows, outside signoff/ so that CI does not run it. The figures are the rows' per-sample",
         "entries in signoff's spec/values.csv; the verdicts are signoff's own (spec/table.md). hd2_db is",

@@ -1,10 +1,29 @@
 """doc/mismatch.md's record of signoff's mismatch samples, from made-up run folders."""
 
 import math
+from pathlib import Path
 
 import pytest
 
 from muntjac import mismatch
+
+CASE = (Path(__file__).parent / "cases" / "biquad_ideal.spice").read_text()
+
+
+def cells_text(per_unit=True):
+    """A sample's cells.spice: the self-made case's arrays with C2 and C12 as MIM units of 10 x 10 um,
+    per_unit as one instance a unit, else one instance of m units."""
+    unit = 151.6e-15
+    text = CASE.format(c2=13 * unit, c3=13 * unit, cin=6 * unit, cd=6 * unit, c21=7 * unit, c12=7 * unit, cm=2 * unit)
+    for line in [l for l in text.splitlines() if l.startswith(("C2p ", "C2n ", "C12p ", "C12n "))]:
+        name, a, b = line.split()[:3]
+        units = 13 if name.startswith("C2") else 7
+        if per_unit:
+            new = "\n".join(f"X{name}_{i} {a} {b} cap_cmim w=10u l=10u" for i in range(units))
+        else:
+            new = f"X{name} {a} {b} cap_cmim w=10u l=10u m={units}"
+        text = text.replace(line, new)
+    return text
 
 ROWS = {"gain_db": ("mismatch_gain", "gain of each sample"), "thd_db": ("mismatch_thd", "THD of each sample"),
         "hd2_db": ("mismatch_hd2", "HD2 of each sample")}
@@ -17,7 +36,7 @@ def config(tmp_path, figures=("gain_db", "thd_db", "hd2_db")):
     return path
 
 
-def run_folder(tmp_path, values, failed=(), status="met on the schematic"):
+def run_folder(tmp_path, values, failed=(), status="met on the schematic", per_unit=True):
     """A signoff sim folder: values {figure: [v1, v2, v3]} into spec/values.csv (None: no line),
     table.md with a line a row, each sample's run folder with its deck's seed and post.log."""
     out = tmp_path / "out"
@@ -33,6 +52,7 @@ def run_folder(tmp_path, values, failed=(), status="met on the schematic"):
         run = out / "spec" / "tb_biquad_tone" / f"typical_sample_{n}"
         run.mkdir(parents=True)
         (run / "run.sp").write_text(f"* run\n.option seed={n} method=gear\n")
+        (run / "cells.spice").write_text(cells_text(per_unit))
         if n in failed:
             (run / "post.log").write_text("Error: tone measurement failed: 12 clock edges after 2e-06 s, 40 needed\n")
     return out
@@ -97,3 +117,23 @@ def test_missing_outputs_or_rows_fail(tmp_path, capsys):
     (out / "spec" / "values.csv").unlink()
     assert mismatch.main([str(out), str(config(tmp_path)), "3", "Run: a test."]) == 1
     assert capsys.readouterr().err.startswith("Error: mismatch record failed")
+
+
+@pytest.mark.parametrize("per_unit", [True, False])
+def test_the_record_names_its_netlist_and_how_the_kit_draws_its_mim(tmp_path, per_unit):
+    """M5: the record reads the first sample's own netlist: both integrators' C2 (13 units a half) and
+    C12 (7 units a half), 66 units, either as 66 one-unit instances (drawn per unit) or as 6 instances
+    of m = 13 and 7 (each drawn as one)."""
+    out = run_folder(tmp_path, {"gain_db": [0.05, 0.04, 0.06], "thd_db": [-80, -81, -82], "hd2_db": [-70, -71, -90]},
+                     per_unit=per_unit)
+    text = " ".join(mismatch.record(out, config(tmp_path), 3, "Run: a test.").split())
+    print(text[:900])
+    assert "on schematic (as the first sample's cells.spice holds it" in text
+    if per_unit:
+        assert "capacitors are 66 cap_cmim instances of one unit each: the kit draws each unit on its own" in text
+    else:
+        assert ("capacitors are 6 cap_cmim instances of 66 units, 6 of them with m > 1 (up to m = 13): the kit "
+                "draws each instance once") in text
+    (out / "spec" / "tb_biquad_tone" / "typical_sample_1" / "cells.spice").unlink()
+    with pytest.raises(mismatch.RecordError):
+        mismatch.record(out, config(tmp_path), 3, "Run: a test.")

@@ -272,6 +272,10 @@ def test_the_kind_of_netlist_is_told_from_int1():
     assert netlist_kind(hand_written) == "schematic"
     flat = ".subckt muntjac_int1 vdd vss\nX0 a b cap_cmim w=10u l=10u\n.ends\n"
     assert netlist_kind(flat) == "INT1 extracted, the other blocks schematic"
+    marked = "* muntjac_int2, extracted by the project\n.subckt muntjac_int2 a\nX0 a b cap_cmim w=10u l=10u\n.ends\n"
+    assert netlist_kind(flat + marked) == "INT1 and INT2 extracted, the other blocks schematic"
+    assert netlist_kind(flat + marked, ["muntjac_int2"]) == "INT2 extracted, the other blocks schematic"
+    assert netlist_kind(flat + marked, ["muntjac_ota"]) == "schematic"
     with pytest.raises(ValueError):
         netlist_kind(".subckt other a\n.ends\n")
 
