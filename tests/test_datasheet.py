@@ -3,7 +3,6 @@ short records from known signals) and the error model's self-made fixtures (test
 
 import json
 import math
-import shutil
 from pathlib import Path
 
 import numpy as np

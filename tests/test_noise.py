@@ -212,3 +212,17 @@ def test_a_garbled_or_missing_bench_record_fails(tmp_path):
     bad[5] = np.nan
     with pytest.raises(MeasurementError):
         noise.Ota(f, 500 / (1 + 1j * f / 1e6), bad)
+
+
+def test_the_weight_on_a_coarse_grid_is_its_mean_over_each_interval():
+    # A smooth spectrum out to 300 MHz integrated with the cancellation weight on ngspice's 20 points a
+    # decade: the weight's period (2 fs = 40 MHz) is finer than the grid there, so each point takes
+    # the weight's mean over its interval, and the integral matches a fine grid's.
+    print("the cancellation weight on a coarse log grid")
+    spectrum = lambda f: 1.0 / (1 + (f / 300e6) ** 2)
+    coarse = np.logspace(3, 10, 141)
+    fine = np.linspace(0, 1e10, 4_000_001)
+    exact = np.trapezoid(spectrum(fine) * noise.cancellation_weight(fine), fine)
+    assert np.trapezoid(spectrum(coarse) * noise.grid_weight(coarse), coarse) == pytest.approx(exact, rel=0.01)
+    pointwise = np.trapezoid(spectrum(coarse) * noise.cancellation_weight(coarse), coarse)
+    assert abs(pointwise / exact - 1) > 0.05
