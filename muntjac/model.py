@@ -307,9 +307,10 @@ def integrator_steps(folder, header, netlist, vdd, vcm):
     wave = "v(clk) v(xdut.p1) v(xdut.p1e) v(xdut.p2) v(xdut.p2e) v(voutp) v(voutn) v(xdut.o2p) v(xdut.o2n)"
     tables = {}
     # Run both with the same time-step cap: up to the slowing of the clock the decks are the same,
-    # so ngspice takes the same steps and the two histories agree to the last digit. What is left
-    # of their difference is the settling itself, not the integration error of a microsecond of
-    # switching (reltol 1e-5 moves the residuals by about 0.0003 % of the step, typical).
+    # so ngspice takes the same steps and the two histories agree to the last digit.
+    # Their difference still holds more than the settling at the slow corners: the biquad is still
+    # drifting from its power-up after 1 us, and the slow run meets that drift later, so a longer
+    # lead-in or a tighter reltol moves the residuals there by a few hundredths of a per cent.
     for name, clock, stop in (("step_fast", step_clock(vdd), 1.13e-6), ("step_slow", step_clock(vdd, SLOW_FROM), 1.51e-6)):
         body = FRAME.format(vdd=vdd, vcm=vcm, clock=clock, source=source) + ".options reltol=1e-4\n"
         control = f"save {wave}\ntran 0.1n {stop * 1e9:g}n uic\nwrdata {name}.txt {wave}"
