@@ -8,7 +8,7 @@ muntjac tb_int1_settle: the drawn INT1 alone settles within its phases, loaded b
 * is outside 0.2 % (0.1 %) of its step, from the rise of the phase, in the transfer phase and in the
 * read phase, the worse of the two; nothing if it is still outside the band when the early phase
 * opens.
-* Next stage: INT2's C12 branch (7 units of 150.5 fF a side, its two switches as in muntjac_sc2:
+* Next stage: INT2's C12 branch (7 units of 149.0 fF a side, its two switches as in muntjac_sc2:
 * to INT1's opposite output in phase 2, to vcm in phase 1) into INT2's summing node, which OTA2
 * holds at its level: here vsum; the 2 pF pin load; INT2's output, which INT1's C21 samples in
 * phase 1, at rest at vcm. The phase lines carry the biquad's estimated wire loads (40 fF); INT2's
@@ -46,10 +46,10 @@ Xdut vdd 0 vcm vsum vbp vbn vinp vinn voutp voutn vcm vcm p1 p1b p2 p2b p1e p2e 
 * extracts it), and 2 pF on each output pin
 Xs12op voutn c12lp p2 p2b vdd 0 muntjac_sw
 Xs12cp vcm c12lp p1 p1b vdd 0 muntjac_sw
-XC12p vsum c12lp cap_cmim w=9.963e-6 l=9.963e-6 m=7
+XC12p vsum c12lp cap_cmim w=9.915e-6 l=9.915e-6 m=7
 Xs12on voutp c12ln p2 p2b vdd 0 muntjac_sw
 Xs12cn vcm c12ln p1 p1b vdd 0 muntjac_sw
-XC12n vsum c12ln cap_cmim w=9.963e-6 l=9.963e-6 m=7
+XC12n vsum c12ln cap_cmim w=9.915e-6 l=9.915e-6 m=7
 Cw12lp c12lp 0 133f
 Cw12ln c12ln 0 133f
 Clp voutp 0 2p

@@ -5,15 +5,14 @@ muntjac tb_int2_settle: the drawn INT2 alone settles within its phases, loaded b
 * of about 130 mV at its output), then drives its next stage in the phase 1 after. Run twice: at
 * fs = 20 MHz, then with a clock four times slower and the step in the same cycle, whose
 * end-of-phase values are the reference.
-* The phase generator's outputs are wired crosswise to this bench's phase nets: the net p1 here
-* carries the generator's phase 2 and INT2's port p2, since muntjac/settle.py (int1) measures the
-* first phase named p1 after the step as the transfer and the phase named p2 after it as the read
-* phase. It prints settle_ns and settle01_ns: the last time INT2's differential output is outside
-* 0.2 % (0.1 %) of its step, from the rise of the phase, the worse of the two phases; nothing if it
-* is still outside the band when the early phase opens.
+* muntjac/settle.py (int2) prints settle_ns and settle01_ns: the last time INT2's differential
+* output is outside 0.2 % (0.1 %) of its step, from the rise of the phase, in the transfer phase
+* (phase 2) and the read phase after it (phase 1), the worse of the two; nothing if it is still
+* outside the band when the early phase opens. INT2 alone has no DC loop, so the two runs start
+* the step from slightly different levels: each run's step is taken from its own level.
 * Source: the step through 100 Ohm stands in for INT1's output (tb_int_settle runs the two
 * integrators together, where INT1 drives C12 in the coupled phase).
-* Next stage: INT1's C21 branch (7 units of 150.5 fF a side, its two switches as in muntjac_sc1:
+* Next stage: INT1's C21 branch (7 units of 149.0 fF a side, its two switches as in muntjac_sc1:
 * to INT2's output in phase 1, to vcm in phase 2) into INT1's summing side, which OTA1 holds at its
 * level: here vsum; its bottom plate's wiring, 126 fF as the drawn INT1's extraction gives c21lp
 * and c21ln (make pex on 1bdb92a); the estimated wire from INT2's output to INT1 (30 fF, as in
@@ -36,10 +35,9 @@ Vsn sn 0 pwl(0 {vcm} 1010n {vcm} 1011n {vcm-0.12})
 Rsp sp o1p 100
 Rsn sn o1n 100
 
-* the IP's bias and phase generator (its phase 1 on the nets p2 here, its phase 2 on p1), the
-* phase lines' wire loads
+* the IP's bias and phase generator, the phase lines' wire loads
 Xbias vdd 0 vbp vbn vsum muntjac_bias
-Xpg vdd 0 clk p2 p2b p1 p1b p2e p2eb p1e p1eb muntjac_phasegen
+Xpg vdd 0 clk p1 p1b p2 p2b p1e p1eb p2e p2eb muntjac_phasegen
 Cwp1 p1 0 40f
 Cwp1b p1b 0 40f
 Cwp2 p2 0 40f
@@ -47,17 +45,16 @@ Cwp2b p2b 0 40f
 Cwp1e p1e 0 40f
 Cwp2e p2e 0 40f
 
-* INT2's phase ports from the generator's own phases: its p1 port on the net p2 here, and so on
-Xdut vdd 0 vcm vsum vbp vbn o1p o1n voutp voutn p2 p2b p1 p1b p2e p1e muntjac_int2
+Xdut vdd 0 vcm vsum vbp vbn o1p o1n voutp voutn p1 p1b p2 p2b p1e p2e muntjac_int2
 
-* load: INT1's C21 branch on each side (to INT2's output in the generator's phase 1, the net p2
-* here) with its bottom plate's wiring, and the wire to INT1
-Xs21op voutp c21lp p2 p2b vdd 0 muntjac_sw
-Xs21cp vcm c21lp p1 p1b vdd 0 muntjac_sw
-XC21p vsum c21lp cap_cmim w=9.963e-6 l=9.963e-6 m=7
-Xs21on voutn c21ln p2 p2b vdd 0 muntjac_sw
-Xs21cn vcm c21ln p1 p1b vdd 0 muntjac_sw
-XC21n vsum c21ln cap_cmim w=9.963e-6 l=9.963e-6 m=7
+* load: INT1's C21 branch on each side (to INT2's output in phase 1, to vcm in phase 2) with its
+* bottom plate's wiring, and the wire to INT1
+Xs21op voutp c21lp p1 p1b vdd 0 muntjac_sw
+Xs21cp vcm c21lp p2 p2b vdd 0 muntjac_sw
+XC21p vsum c21lp cap_cmim w=9.915e-6 l=9.915e-6 m=7
+Xs21on voutn c21ln p1 p1b vdd 0 muntjac_sw
+Xs21cn vcm c21ln p2 p2b vdd 0 muntjac_sw
+XC21n vsum c21ln cap_cmim w=9.915e-6 l=9.915e-6 m=7
 Cw21lp c21lp 0 126f
 Cw21ln c21ln 0 126f
 Cw2p voutp 0 30f

@@ -1010,7 +1010,7 @@ set INT(nets,M) {OUT@ cdl@}
 set INT(cu,A) 10.0     ;# C2  13 units
 set INT(cu,I) 9.724    ;# Cin  6 units
 set INT(cu,D) 9.967    ;# Cd   6 units
-set INT(cu,K) 9.963    ;# C21  7 units
+set INT(cu,K) 9.915    ;# C21  7 units
 set INT(cu,M) 10.0     ;# Cm   2 units
 set INT(cu,X) 10.0     ;# dummy
 # a column's Metal4 lines, outward from its units: b1 beside the bottom plates of its own

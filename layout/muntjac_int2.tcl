@@ -35,7 +35,7 @@ set INT(nets,A) {l2@ OUT@}
 set INT(nets,K) {b2@ c12l@}
 set INT(nets,M) {OUT@ c12l@}
 set INT(cu,A) 10.0     ;# C2  13 units
-set INT(cu,K) 9.963    ;# C12  7 units
+set INT(cu,K) 9.915    ;# C12  7 units
 set INT(cu,M) 10.0     ;# Cm   2 units
 set INT(cu,X) 10.0     ;# dummy
 set INT(slots) {c12l@ b2@ . l2@ OUT@}

@@ -124,12 +124,47 @@ def alone(record):
 
 def test_settle_measures_int1_alone():
     fast, slow = settle_record(settle.STEP_FAST, 50e-9, 2e-9), settle_record(settle.STEP_SLOW, 200e-9, 2e-9)
-    result = settle.figures(alone(fast), alone(slow), VDD, alone=True)
+    result = settle.figures(alone(fast), alone(slow), VDD, alone="int1")
     assert result["settle_ns"] == pytest.approx(2 * math.log(500), rel=0.01)   # not 2x, not the 1.5 ns one
     assert not any("int2" in name for name in result)
     with pytest.raises(KeyError):        # a record from the biquad read as INT1 alone: names differ
-        settle.figures(fast, slow, VDD, alone=True)
-    assert settle.main(["int2"]) == 1    # an unknown argument fails
+        settle.figures(fast, slow, VDD, alone="int1")
+    assert settle.main(["int3"]) == 1    # an unknown argument fails
+
+
+def int2_alone(record, period, level=0.0):
+    """The record as tb_int2_settle writes it: INT2's phases at the top level and its output as
+    voutp/voutn, stepping in the first phase 2 after the step (INT2 of the whole record a period
+    earlier), moved by `level` volts differential (a start that differs between the two runs)."""
+    t = record["time"]
+    out = {("v(" + k[len("v(xdut."):] if k.startswith("v(xdut.p") else k): v for k, v in record.items()
+           if not k.startswith("v(xdut.o") and k not in ("v(voutp)", "v(voutn)")}
+    for pin, sign in (("p", 1), ("n", -1)):
+        out[f"v(vout{pin})"] = np.interp(t + period, t, record[f"v(xdut.o2{pin})"]) + sign * level / 2
+    return out
+
+
+def test_settle_measures_int2_alone_from_each_runs_own_level():
+    fast, slow = settle_record(settle.STEP_FAST, 50e-9, 2e-9), settle_record(settle.STEP_SLOW, 200e-9, 2e-9)
+    # the fast run starts 0.1 mV (0.2 % of the 50 mV step) away from the slow one
+    result = settle.figures(int2_alone(fast, 50e-9, 1e-4), int2_alone(slow, 200e-9), VDD, alone="int2")
+    assert result["settle_ns"] == pytest.approx(2 * math.log(500), rel=0.01)   # not 2x, not 1 ns
+    assert result["step_mv"] == pytest.approx(50.0, rel=1e-3)
+    assert result["residual_transfer_pct"] < 0.01
+    # read as INT1 alone, its transfer is looked for in phase 1, where INT2 does not move
+    with pytest.raises(MeasurementError):
+        settle.figures(int2_alone(fast, 50e-9), int2_alone(slow, 200e-9), VDD, alone="int1")
+
+
+def test_settle_int2_alone_fails_a_transfer_frozen_short():
+    slow = settle_record(settle.STEP_SLOW, 200e-9, 2e-9)
+    fast = settle_record(settle.STEP_FAST, 50e-9, 2e-9)
+    frozen = dict(fast)
+    frozen["v(xdut.o2p)"] = 0.6 + np.minimum(fast["v(xdut.o2p)"] - 0.6, 0.02)
+    frozen["v(xdut.o2n)"] = 0.6 - np.minimum(fast["v(xdut.o2p)"] - 0.6, 0.02)
+    result = settle.figures(int2_alone(frozen, 50e-9), int2_alone(slow, 200e-9), VDD, alone="int2")
+    assert "settle_ns" not in result and "settle_transfer_ns" not in result
+    assert result["residual_transfer_pct"] == pytest.approx(20.0, rel=1e-2)
 
 
 def kicked(record):

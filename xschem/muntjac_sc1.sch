@@ -32,7 +32,9 @@ phase 2, vcm in phase 1), so it never trades charge with b1 or x and leaves the 
 the gaps between phases it is the only feedback path (o1 - Cm - Cd - b1 - C3 - x) that holds the OTA.
 Capacitors: cap_cmim arrays, sizes from the design ratios (python3 -m muntjac.ratios 600 0.62e-12), predistorted
 for an OTA gain of 600 V/V with 0.62 pF at its input: the effective gain that puts the charge model's fo where the
-transistor biquad's was (tb_biquad_response, typical): C2 = C3 = 13 x 151.6 fF, Cin = 6 x 143.4 fF, Cd = 6 x 150.6 fF, C21 = 7 x 150.5 fF, Cm = 2 x 151.6 fF.
+transistor biquad's was (tb_biquad_response, typical): C2 = C3 = 13 x 151.6 fF, Cin = 6 x 143.4 fF, Cd = 6 x 150.6 fF, C21 = 7 x 149.0 fF, Cm = 2 x 151.6 fF.
+C21 and INT2's C12 use a unit 1 % smaller in area than the ratio design's (9.915 against 9.963 um): the drawn
+integrators' wiring beside C2, C12 and C21 raised the error model's fo to 2.019 MHz at typical.
 Top plate (PLUS) on the summing side, bottom plate on the driven side.} -1200 -1100 0 0 0.25 0.25 {}
 C {devices/iopin.sym} -1100 -400 2 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} -1100 -360 2 0 {name=p2 lab=vss}
@@ -65,7 +67,7 @@ C {devices/lab_pin.sym} -600 -370 0 0 {name=l6 lab=cinlp}
 C {sg13g2_pr/cap_cmim.sym} -500 -400 0 0 {name=Cdp[5:0] model=cap_cmim w=9.967e-6 l=9.967e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} -500 -430 0 0 {name=l7 lab=b1p}
 C {devices/lab_pin.sym} -500 -370 0 0 {name=l8 lab=cdlp}
-C {sg13g2_pr/cap_cmim.sym} -400 -400 0 0 {name=C21p[6:0] model=cap_cmim w=9.963e-6 l=9.963e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -400 -400 0 0 {name=C21p[6:0] model=cap_cmim w=9.915e-6 l=9.915e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} -400 -430 0 0 {name=l9 lab=b1p}
 C {devices/lab_pin.sym} -400 -370 0 0 {name=l10 lab=c21lp}
 C {sg13g2_pr/cap_cmim.sym} -300 -400 0 0 {name=Cmp[1:0] model=cap_cmim w=10.0e-6 l=10.0e-6 m=1 spiceprefix=X}
@@ -162,7 +164,7 @@ C {devices/lab_pin.sym} 400 -370 0 0 {name=l106 lab=cinln}
 C {sg13g2_pr/cap_cmim.sym} 500 -400 0 0 {name=Cdn[5:0] model=cap_cmim w=9.967e-6 l=9.967e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 500 -430 0 0 {name=l107 lab=b1n}
 C {devices/lab_pin.sym} 500 -370 0 0 {name=l108 lab=cdln}
-C {sg13g2_pr/cap_cmim.sym} 600 -400 0 0 {name=C21n[6:0] model=cap_cmim w=9.963e-6 l=9.963e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 600 -400 0 0 {name=C21n[6:0] model=cap_cmim w=9.915e-6 l=9.915e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 600 -430 0 0 {name=l109 lab=b1n}
 C {devices/lab_pin.sym} 600 -370 0 0 {name=l110 lab=c21ln}
 C {sg13g2_pr/cap_cmim.sym} 700 -400 0 0 {name=Cmn[1:0] model=cap_cmim w=10.0e-6 l=10.0e-6 m=1 spiceprefix=X}

@@ -18,7 +18,8 @@ PHASE TABLE (phase 1 = clk high, phase 2 = clk low; e = early phase, opens first
 C12 is a zero-delay branch: it takes INT1's read-phase output and delivers it in the same phase.
 Cm joins the output and C12's bottom plate (driven in both phases), so it leaves the transfer unchanged and holds
 the OTA between phases.
-Capacitors: C2 = C3 = 13 x 151.6 fF, C12 = 7 x 150.5 fF, Cm = 2 x 151.6 fF (muntjac/ratios.py).} -1200 -1000 0 0 0.25 0.25 {}
+Capacitors: C2 = C3 = 13 x 151.6 fF, C12 = 7 x 149.0 fF, Cm = 2 x 151.6 fF (muntjac/ratios.py;
+C12's unit 1 % smaller in area than the design's, as INT1's C21, for the drawn wiring beside the capacitors).} -1200 -1000 0 0 0.25 0.25 {}
 C {devices/iopin.sym} -1100 -400 2 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} -1100 -360 2 0 {name=p2 lab=vss}
 C {devices/ipin.sym} -1100 -320 0 0 {name=p3 lab=vcm}
@@ -42,7 +43,7 @@ C {devices/lab_pin.sym} -800 -370 0 0 {name=l2 lab=o2p}
 C {sg13g2_pr/cap_cmim.sym} -700 -400 0 0 {name=C3p[12:0] model=cap_cmim w=10.0e-6 l=10.0e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} -700 -430 0 0 {name=l3 lab=xp}
 C {devices/lab_pin.sym} -700 -370 0 0 {name=l4 lab=b2p}
-C {sg13g2_pr/cap_cmim.sym} -600 -400 0 0 {name=C12p[6:0] model=cap_cmim w=9.963e-6 l=9.963e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -600 -400 0 0 {name=C12p[6:0] model=cap_cmim w=9.915e-6 l=9.915e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} -600 -430 0 0 {name=l5 lab=b2p}
 C {devices/lab_pin.sym} -600 -370 0 0 {name=l6 lab=c12lp}
 C {sg13g2_pr/cap_cmim.sym} -500 -400 0 0 {name=Cmp[1:0] model=cap_cmim w=10.0e-6 l=10.0e-6 m=1 spiceprefix=X}
@@ -99,7 +100,7 @@ C {devices/lab_pin.sym} 200 -370 0 0 {name=l102 lab=o2n}
 C {sg13g2_pr/cap_cmim.sym} 300 -400 0 0 {name=C3n[12:0] model=cap_cmim w=10.0e-6 l=10.0e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 300 -430 0 0 {name=l103 lab=xn}
 C {devices/lab_pin.sym} 300 -370 0 0 {name=l104 lab=b2n}
-C {sg13g2_pr/cap_cmim.sym} 400 -400 0 0 {name=C12n[6:0] model=cap_cmim w=9.963e-6 l=9.963e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 400 -400 0 0 {name=C12n[6:0] model=cap_cmim w=9.915e-6 l=9.915e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 400 -430 0 0 {name=l105 lab=b2n}
 C {devices/lab_pin.sym} 400 -370 0 0 {name=l106 lab=c12ln}
 C {sg13g2_pr/cap_cmim.sym} 500 -400 0 0 {name=Cmn[1:0] model=cap_cmim w=10.0e-6 l=10.0e-6 m=1 spiceprefix=X}
