@@ -1,13 +1,14 @@
 Design review: every finding, its fix and the test or run that covers it
 =========================================================================
 
-One table for the three reviews of muntjac-biquad: the plan's (R1 to R11), the second review's
-cases (S1, S2) and the review of the first circuit (F1 to F6). Severity: *high*, a figure of the
+One table for the reviews of muntjac-biquad: the plan's (R1 to R11), the second review's cases
+(S1, S2), the review of the first circuit (F1 to F6) and the review of the drawn integrator and
+the error model (D1 to D5, M1 to M5). Severity: *high*, a figure of the
 specification can be missed with every row passing, or the IP can fail in use; *medium*, a
 budget or a margin is wrong; *low*, a bench or document is wrong. "Schematic", "extracted" and
 "model" say what a figure was simulated on; a test named here is a pytest test in ``tests/``, a
-run is a ``signoff`` bench of ``signoff/muntjac.toml`` (or ``signoff/muntjac_int1.toml``) at the
-named corner. Status is as of the sign-off run that the README's results table names; where a run
+run is a ``signoff`` bench of ``signoff/muntjac.toml`` (or of a drawn block's own configuration) at
+the named corner. Status is as of the sign-off run that the README's results table names; where a run
 named here is not part of that run, the line says so.
 
 .. list-table::
@@ -139,9 +140,8 @@ named here is not part of that run, the line says so.
        through each phase's closed loop with the cancellation's weight.
      - ``tests/test_noise.py`` (one differential source of density S through a unit transfer
        gives S times its noise bandwidth; a node with two capacitors and two switches gives
-       kT(C1 + C2)). Row ``noise`` met at typical, 197 uVrms; the aim of 180 uVrms is not
-       reached (README, design notes: an input pair of W 240 um, L 0.13 um gives 185.5; the
-       capacitor scale that would reach 180 costs settling or more than the power budget).
+       kT(C1 + C2)). The 197 uVrms of this fix still left out the integrating capacitors'
+       switches; with them (M1) the row is missed.
    * - F2
      - The input cascodes' gates sat at vss, so their headroom fell where the folding node rose.
      - ff, 1.08 V, 85 C with low R: gain 50.9 dB at 0 V, 28.9 % less at +/-120 mV.
@@ -196,3 +196,103 @@ named here is not part of that run, the line says so.
        doc/failures.md).
      - ``tb_biquad_powerup`` at every corner (project row ``powerup_wake``, within 2 us of the
        ramp's end).
+
+   * - D1
+     - INT2 would miss its settling row once drawn.
+     - slow_cold: INT2 at 21.24 ns with only INT1 drawn, 3.5 % of margin; its own wiring adds 1.2
+       to 2 ns.
+     - high
+     - The margin taken from the wiring (D2, D3, D5), not from power or noise; the OTA's new output
+       stack (D4) kept its gm.
+     - ``tb_int_settle`` with both integrators drawn (``signoff sim`` on 956ff03): INT1 17.48 and
+       16.14 ns, INT2 19.71 and 17.87 ns at slow_cold and slow_hot, within the 20 ns aim;
+       ``tb_int2_settle`` (INT2 alone, ``make int2-alone``) 8.9 and 8.1 ns on f666e3a.
+   * - D2
+     - The INT1 floorplan loaded the summing nodes and broke the halves' symmetry.
+     - xp 179 against xn 193 fF, outputs 477 against 461 fF; HD2 -83 dB extracted.
+     - medium
+     - Halves mirrored about the OTA on the axis, C3 of each half a compact block beside the
+       summing-node spines, outputs rising straight to the array (INT1 and INT2 alike).
+     - ``make pex`` prints every p/n pair's wiring from the extraction and fails over 2 %
+       (``layout/netcaps.py``, ``tests/test_netcaps.py``): worst pair 0.97 %, summing nodes 74.1
+       and 74.6 fF (INT1), 72.7 and 73.2 fF (INT2), outputs 230 and 175 fF. ``tb_biquad_tone`` at
+       typical, both drawn: HD2 -97.3 dB (956ff03). The trial runs of doc/failures.md showed the
+       old asymmetry as INT2's slow tail through vsum.
+   * - D3
+     - The extraction is capacitance only and the outputs' routes added unseen resistance.
+     - 130 to 220 Ohm in series with C2, unequal between the halves.
+     - medium
+     - Short, wide routes; each route's resistance computed by the layout script from its own
+       geometry and printed by ``make layout``; extraction stays capacitance only.
+     - The route tables in the scripts' headers (worst paths: outputs 45.1 Ohm in INT1 and 38.1 Ohm
+       in INT2, summing nodes 19.9 and 18.9 Ohm); ``tests/test_routes.py``; the settling rows on
+       the redrawn integrators (D1).
+   * - D4
+     - Both output stacks ran out of room at the two crossings.
+     - ff and ss, 1.08 V, 85 C, low R: cascodes and bottom sources in triode at +/-120 mV; gain
+       change 35.6 and 11.2 %.
+     - medium
+     - An NMOS unit of W 3 L 1.2 um (lower Vdsat) for vbn, the bottom sources and the CMFB's
+       reference; the NMOS cascodes twice as wide; the cascode gates from replicas standing on
+       triode devices, whose drop follows the replicas' overdrive rather than I x R.
+     - ``tb_ota_swing`` prints Vds - Vdsat of each output-stack device at +/-120 mV;
+       ``make crossings`` (doc/crossings.md): 8.4 and 5.9 %, within the 10 % of
+       ``ota_swing_gain``; the crossings item left signoff/pending.
+   * - D5
+     - The schematic wire loads were 10 to 60 times below INT1's extraction.
+     - Summing nodes 10 fF against 179 to 193; outputs 35 to 45 against 461 to 477.
+     - medium
+     - Every estimate of the blocks still on the schematic set from the extraction (the arrays,
+       their shared nets, the OTA, CMFB and bias nets, the phase lines, vbn), then from the
+       redrawn INT1's and the drawn INT2's.
+     - ``tb_int_settle`` on fd7a1f0 and 497d185 (INT2 no longer settled at slow_cold: 0.27 %
+       left), ``tb_phasegen``, ``tb_ota_loop`` and ``tb_cmfb_loop`` at the four corners on the
+       new estimates (met); doc/failures.md records what moved.
+   * - M1
+     - The noise estimate left out the integrating capacitors' switch noise.
+     - A bound of about 53 uVrms against a margin of 3.3 uVrms.
+     - high
+     - Every switch's thermal noise solved in each phase's network, frozen as the phase ends and
+       carried through the charge equations of the circuit as drawn; the OTAs' noise through the
+       same networks; each share and the margin printed.
+     - ``tests/test_noise.py``: kT/C, kT(C1 + C2), C2's switch against its closed form, and an
+       integrator pair against its exact solution over whole cycles (within 1 %). Row ``noise``
+       **missed**: 245.0 uVrms at typical, both integrators extracted (signoff/pending, with the
+       what-ifs that would reach 200). The summing node's island carries the largest switch share
+       (doc/failures.md).
+   * - M2
+     - Incomplete settling was neither resolved nor tested.
+     - Residuals below what reltol 1e-4 resolves; two normalisations; a direction-only test.
+     - medium
+     - One normalisation (a share of each integrator's transfer step, measured and applied
+       alike); the step bench's two runs share their history to the last digit.
+     - ``tests/test_model.py``: a single pole gives -exp(-T/tau), INT1's forced transfer against
+       its exact form. At typical the residuals move by at most 0.0003 % of the step at reltol
+       1e-5, 20 to 45 times below their size; at slow_cold only 5 to 16 times, because the biquad
+       still drifts from its power-up at 1 us: the finer bench costs 1.5 to 4.5 CPU-minutes a
+       corner more and is not taken (the unresolved part moves fo by at most 0.007 %).
+   * - M3
+     - Three measurement tests could not catch a factor of 2 or a wrong worst.
+     - Mismatch, settling's worse phase, skirts in one order.
+     - low
+     - Closed-form cases in both orders.
+     - ``tests/test_model.py`` (fo spread against its closed form), ``tests/test_posts.py``
+       (settling's worse phase in either order; INT2 alone from each run's own level), the skirt
+       cases in both orders.
+   * - M4
+     - The datasheet named an older run and mislabelled two rows.
+     - The offset row said schematic and extracted; "block benches" for whole-biquad runs.
+     - low
+     - Each row names the netlist of its own run's records and is marked where its words ask for
+       another; the model's parameters listed with the runs they came from; a record older than
+       ``muntjac/`` fails the generator.
+     - ``tests/test_datasheet.py``; doc/datasheet.md regenerated from the CI run that the README
+       names.
+   * - M5
+     - Capacitor mismatch was drawn per unit in the model and per instance in the transistor run.
+     - An m = 13 array varied as one unit: fo 3 sigma 0.154 % against 0.080 %.
+     - medium
+     - The arrays' MIM units as repeated instances (one draw a unit, as drawn); the model reads
+       either form with the same per-unit law.
+     - ``tests/test_model.py`` (N instances and m = N read alike; the closed-form sigma of a
+       ratio); ``tests/test_mismatch.py``; ``make mismatch`` reads the units from its own run.

@@ -66,6 +66,16 @@ simulations unless marked otherwise; the bench and corner that showed each are n
   which INT2 integrates through C12. Fix: the p and n halves of the redrawn integrators equal
   within 2 % (design-review D2); no vsum capacitor, which slowed INT1's read phase with the
   schematic INT1 (19.8 against 18.6 ns).
+- **Noise row missed on the complete estimate** (`noise` command, typical, both integrators
+  extracted, on f666e3a: 245.0 uVrms against 200; design-review M1). Cause: the earlier estimate
+  (196.7 uVrms) gave the integrating capacitors' switches no source and weighted the OTA's noise on
+  an aliased grid. The summing-node switch's noise is frozen on two islands as it opens; the
+  summing node's island floats through the next phase and holds b1 and l1 at -Qx/C3 against all of
+  b1's capacitance, so its charge reaches the output (2 + C1/C3)/C2 times, about 3.5 times an
+  input charge (INT1's Mlx 110 uVrms). A check against an exact solution of an integrator pair
+  over whole cycles agreed within 1 %. Fix: none yet. Estimates on the schematics: C3 doubled
+  232.6, every capacitor 1.2 times with C3 doubled 209.3, every capacitor 1.45 times 201.4; each
+  needs about the same factor of OTA current to hold settling, against the 4 mW power row.
 - **tb_ota_loop's operating point by transient fallback** (CI run of c5b6b76, slow_cold, the first
   phase-2 case): gmin and source stepping failed and ngspice found the point by its transient
   fallback (signoff noted that a node might float). Cause: only the bias and the local references
@@ -194,6 +204,34 @@ simulations unless marked otherwise; the bench and corner that showed each are n
   devices stepped right, a check at the end refuses Metal4 of different nets too close.
 - Via pads of single-finger devices below minimum area (M2.d, M3.d): 0.4 um pads, gate bars at
   least 0.6 um long.
+
+## Redrawn integrators and the switch (layout/muntjac_int1.tcl, muntjac_int2.tcl, muntjac_sw.tcl)
+
+- Full-length source and drain contacts made most of the devices' own wiring capacitance (x to
+  the tail, the outputs to the top sources and folding nodes). Contacts now cover about 1.8 um of
+  each finger, with the vias over 1.4 um.
+- Interdigitated folding devices put fn's track above fp's in channel C2, with longer risers: the
+  pair came out 2.4 % apart. They are mirrored about the axis and share one split track (their
+  mismatch is an OTA offset, which C3 cancels).
+- The input pair's bottom gate contacts cost 8 fF on each summing node. The gates are contacted
+  at the top only (`botc 0`); the guard ring then failed pSD.i at the kit's default distance and
+  stands 0.75 um off.
+- Magic extracts the top plate's edge fringe of every MIM unit (about 1.2 fF a unit): about 16 fF
+  from C3 on each summing node that no drawing removes.
+- Script slips caught before sign-off: riser nets assigned in the wrong order (found by the route
+  table before LVS), Metal4 lines at 0.21 um where M4.e needs 0.24 um, four-cut via pads on
+  narrower tracks that left Metal3 notches, two risers on neighbouring strips of one finger too
+  close, a TopMetal1 pad on a column's last line too close to the next unit (TM1.b).
+- **fo 1 % high with both integrators drawn** (`signoff sim signoff/muntjac.toml model`, typical,
+  on 8f7e176: 2.019 MHz, limit 2.02). Cause: the drawn wiring beside the capacitors adds to the
+  ratios: the output's coupling to l1 (38 fF) sits beside C2, C12's bottom plate's coupling to b2
+  (34 fF) beside C12, and the MIM fringe adds about 3 % to C12 against 1.8 % to C2, so
+  k = C21 C12 / C2^2 rose about 2 %. Fix: C21's and C12's unit 1 % smaller in area (9.915 against
+  9.963 um a side) in the schematics and both layout scripts.
+- **The C12 planted fault stopped moving fo**: with INT2 drawn the benches simulate its
+  extraction, so a slip in the schematic alone no longer reaches the error model. The fault now
+  gives C12 eight units in the schematic and the layout alike (LVS still matches), as a designer
+  who miscounted would.
 
 ## Bias at the crossings
 
