@@ -4,6 +4,7 @@ import math
 from pathlib import Path
 
 import numpy as np
+from scipy.linalg import expm
 import pytest
 
 from muntjac import noise, ratios
@@ -226,3 +227,164 @@ def test_the_weight_on_a_coarse_grid_is_its_mean_over_each_interval():
     assert np.trapezoid(spectrum(coarse) * noise.grid_weight(coarse), coarse) == pytest.approx(exact, rel=0.01)
     pointwise = np.trapezoid(spectrum(coarse) * noise.cancellation_weight(coarse), coarse)
     assert abs(pointwise / exact - 1) > 0.05
+
+
+# A pair of FGI integrators (halves p and n of one OTA) for the exact check below: C2 l-o, C3 x-b,
+# Cin b-c, the other branches as Cother b-ground, the OTA's input and load capacitance.
+PAIR = {"c2": 1.97e-12, "c3": 1.97e-12, "cin": 0.86e-12, "cother": 2.1e-12, "cp": 0.75e-12, "cload": 2e-12,
+        "wiring": 20e-15, "gm": 6.6e-3, "gain": 655.0, "density": 9e-18}
+PAIR_OHMS = {"lx": 75.0, "bv": 75.0, "lb": 75.0, "cin": 300.0, "cinvcm": 300.0}
+
+
+def pair_elements(corner=None):
+    """(nodes, caps, {phase: [(a, b, ohms, name)]}, otas); 'vin' marks the input's switch, and a corner
+    (Hz) adds node u, the OTA's input noise through one pole there."""
+    p = PAIR
+    nodes, caps = [], []
+    switches = {"1": [], "2": []}
+    for h in "pn":
+        nodes += [f"l{h}", f"x{h}", f"b{h}", f"c{h}", f"o{h}"]
+        caps += [(f"l{h}", f"o{h}", p["c2"]), (f"x{h}", f"b{h}", p["c3"]), (f"b{h}", f"c{h}", p["cin"]),
+                 (f"b{h}", "0", p["cother"]), (f"x{h}", "0", p["cp"]), (f"o{h}", "0", p["cload"])]
+        caps += [(f"{n}{h}", "0", p["wiring"]) for n in "lbc"]
+        switches["2"] += [(f"l{h}", f"x{h}", PAIR_OHMS["lx"], "lx"), (f"b{h}", "0", PAIR_OHMS["bv"], "bv"),
+                          (f"c{h}", "vin", PAIR_OHMS["cin"], "cin")]
+        switches["1"] += [(f"l{h}", f"b{h}", PAIR_OHMS["lb"], "lb"), (f"c{h}", "0", PAIR_OHMS["cinvcm"], "cinvcm")]
+    return nodes + (["u"] if corner else []), caps, switches, [("xn", "xp", "op", "on")]
+
+
+def exact_share(name, corner=None):
+    """Input-referred rms (1 to 3 MHz) of one source of the pair, from the exact covariance of its
+    node voltages over a whole cycle (each phase T/2 with its switches as resistors and the OTA as Gm):
+    V[n+1] = Phi V[n] + w[n], read y = V(op) - V(on) at the end of phase 2, the input held through phase 2."""
+    nodes, caps, switches, otas = pair_elements(corner)
+    n, at, p = len(nodes), {v: i for i, v in enumerate(nodes)}, PAIR
+    c = np.zeros((n, n))
+    for a, b, farads in caps:
+        noise.AcNetwork._stamp(c, at.get(a), at.get(b), farads)
+    if corner:
+        c[at["u"], at["u"]] = 1e-12
+
+    def phase(which):
+        g, drive, columns = np.zeros((n, n)), np.zeros(n), []
+        for a, b, ohms, source in switches[which]:
+            if b == "vin":
+                g[at[a], at[a]] += 1 / ohms
+                drive[at[a]] += (0.5 if a.endswith("p") else -0.5) / ohms
+                b = "0"
+            else:
+                noise.AcNetwork._stamp(g, at[a], at.get(b), 1 / ohms)
+            if source == name:
+                column = np.zeros(n)
+                column[at[a]] = 1
+                if b != "0":
+                    column[at[b]] = -1
+                columns.append(column * math.sqrt(4 * KT / ohms))
+        for inp, inn, outp, outn in otas:
+            for out, sign in ((outp, 1), (outn, -1)):
+                g[at[out], at[inp]] -= sign * p["gm"] / 2
+                g[at[out], at[inn]] += sign * p["gm"] / 2
+                g[at[out], at[out]] += p["gm"] / p["gain"]
+                if corner:
+                    g[at[out], at["u"]] -= sign * p["gm"] / 2
+            g[np.ix_([at[outp], at[outn]], [at[outp], at[outn]])] += p["gm"] / 2
+            column = np.zeros(n)
+            if name == "ota" and corner:
+                g[at["u"], at["u"]] += 2 * math.pi * corner * 1e-12
+                column[at["u"]] = 2 * math.pi * corner * 1e-12 * math.sqrt(p["density"])
+            elif name == "ota":
+                column[at[outp]], column[at[outn]] = p["gm"] / 2 * math.sqrt(p["density"]), -p["gm"] / 2 * math.sqrt(p["density"])
+            columns.append(column)
+        # Integrate the white sources (two-sided intensity half the one-sided density) by doubling a
+        # short Van Loan step: a single step of T/2 overflows on the picosecond switch nodes.
+        a = -np.linalg.solve(c, g)
+        q = sum(np.outer(np.linalg.solve(c, k), np.linalg.solve(c, k)) / 2 for k in columns)
+        steps = 24
+        block = np.zeros((2 * n, 2 * n))
+        block[:n, :n], block[:n, n:], block[n:, n:] = -a, q, a.T
+        e = expm(block * 0.5 / noise.FS / 2 ** steps)
+        phi = e[n:, n:].T
+        w = phi @ e[:n, n:]
+        for _ in range(steps):
+            w, phi = w + phi @ w @ phi.T, phi @ phi
+        held = np.zeros((n + 1, n + 1))
+        held[:n, :n], held[:n, n] = a, np.linalg.solve(c, drive)
+        return phi, w, expm(held * 0.5 / noise.FS)[:n, n]
+
+    (phi1, w1, _), (phi2, w2, gamma) = phase("1"), phase("2")
+    cycle, w = phi2 @ phi1, phi2 @ w1 @ phi2.T + w2
+    read = np.zeros(n)
+    read[at["op"]], read[at["on"]] = 1.0, -1.0
+    z = np.exp(2j * np.pi * F / noise.FS)
+    h = np.array([np.linalg.solve((np.eye(n) - cycle / k).T, read) for k in z])
+    density = 2 / noise.FS * np.einsum("fi,ij,fj->f", h.conj(), w, h).real
+    return math.sqrt(np.trapezoid(density / np.abs(h @ gamma) ** 2, F))
+
+
+def estimated_share(name, corner=None):
+    """The same source's share through the estimate's own steps (phase networks, charge equations)."""
+    nodes, caps, switches, otas = pair_elements()
+    p = PAIR
+    f = np.logspace(3, 11, 161)
+    spectrum = p["density"] / (1 + (f / corner) ** 2) if corner else np.full_like(f, p["density"])
+    pole = p["gm"] / p["gain"] / (2 * math.pi * p["cload"])
+    ota = noise.Ota(f, p["gain"] / (1 + 1j * f / pole), spectrum, p["cload"])
+    # Drive the input's switches with +vin/2 and -vin/2 by giving each half its own input node.
+    driven = {"vinp": {"vin": 0.5}, "vinn": {"vin": -0.5}, "op": {"xn": p["gain"] / 2, "xp": -p["gain"] / 2},
+              "on": {"xn": -p["gain"] / 2, "xp": p["gain"] / 2}}
+    phases = {k: {"closed": [(a, b + a[-1] if b == "vin" else b) for a, b, _, _ in v], "driven": dict(driven)}
+              for k, v in switches.items()}
+    net = Network([(f"c{i}", a, b, farads) for i, (a, b, farads) in enumerate(caps)], [], phases, ["vin"])
+    read = np.zeros(len(net.nodes))
+    read[net.index["op"]], read[net.index["on"]] = 1.0, -1.0
+    g1, g2, signal = noise.read_transfers(net, read)
+    order = [net.index[v] for v in nodes]
+    density = 0
+    for which, g in (("1", g1), ("2", g2)):
+        resistors = [(a, "0" if b == "vin" else b, ohms, source) for a, b, ohms, source in switches[which]]
+        network = noise.AcNetwork(nodes, caps, [], resistors, otas, ota)
+        sigma = network.ota_noise(0) if name == "ota" else network.resistor_noise(KT).get(name, np.zeros((len(nodes),) * 2))
+        full = np.zeros((len(net.nodes),) * 2)
+        full[np.ix_(order, order)] = sigma
+        density = density + noise.output_density(g, full)
+    return math.sqrt(np.trapezoid(density / np.abs(signal) ** 2, F))
+
+
+@pytest.mark.parametrize("name", ["lx", "bv", "lb", "cin"])
+def test_each_switch_matches_the_exact_cyclostationary_noise_of_a_pair_of_integrators(name):
+    # The estimate freezes each phase's stationary covariance at its end and carries it through the
+    # charge equations; the exact covariance, through both phases' real durations, must give the same.
+    print(f"switch {name}: the estimate against the exact covariance over a cycle")
+    exact, estimated = exact_share(name), estimated_share(name)
+    print(f"  exact {exact * 1e6:.2f} uVrms, estimate {estimated * 1e6:.2f} uVrms")
+    assert estimated == pytest.approx(exact, rel=0.01)
+
+
+def test_c2s_switch_moves_the_output_by_its_charge_times_c1_over_c3_not_as_an_input_charge():
+    # Mlx freezes q of variance kT C2 (C3 + Cp) / (C2 + C3 + Cp) (the output held); -q stays on x,
+    # which floats through phase 1 and holds b at q / C3 against all of b's capacitance C1, so the
+    # output moves by q (C1 / C3 + Cp / (C3 + Cp)) / C2, 1.8 times an input charge's q / C2 here.
+    # Referred to Cin's charge, a white sequence over 2 of the 10 MHz: sqrt(0.2 * 2 kT Cs) step / Cin.
+    print("C2's switch against its closed form with the output held")
+    p = PAIR
+    c1 = p["cin"] + p["cother"] + 2 * p["wiring"]
+    series = p["c2"] * (p["c3"] + p["cp"]) / (p["c2"] + p["c3"] + p["cp"])
+    step = c1 / p["c3"] + p["cp"] / (p["c3"] + p["cp"])
+    closed = math.sqrt(0.2 * 2 * KT * series) * step / p["cin"]
+    exact = exact_share("lx")
+    print(f"  closed form {closed * 1e6:.1f} uVrms (as an input charge {closed / step * 1e6:.1f}), exact {exact * 1e6:.1f}")
+    assert exact == pytest.approx(closed, rel=0.05)
+
+
+@pytest.mark.parametrize("corner", [
+    None,
+    pytest.param(1e6, marks=pytest.mark.xfail(strict=True, reason=(
+        "the cancellation weight 2 sin^2(pi f / 2 fs) takes out more of the OTA's slow noise than the "
+        "circuit does: 5.9 against 10.2 uVrms for a 1 MHz corner; the design's OTA shares lie between "
+        "the weighted and the unweighted estimate"))),
+])
+def test_the_otas_noise_matches_the_exact_cyclostationary_noise(corner):
+    print(f"OTA input noise, corner {corner}: the estimate against the exact covariance over a cycle")
+    exact, estimated = exact_share("ota", corner), estimated_share("ota", corner)
+    print(f"  exact {exact * 1e6:.2f} uVrms, estimate {estimated * 1e6:.2f} uVrms")
+    assert estimated == pytest.approx(exact, rel=0.01)
