@@ -39,10 +39,10 @@ Va2 a2s 0 {hp == 2 ? vdd : 0}
 Ra2 a2s a2 100
 Va2b a2bs 0 {hp == 2 ? 0 : vdd}
 Ra2b a2bs a2b 100
-* starting levels of each OTA's local reference and cascode-gate replicas (without them the
+* starting levels of each OTA's local reference and NMOS cascode-gate replica (without them the
 * operating point at slow_cold failed, and with the triode replicas at typical too), about their
-* values at every corner
-.nodeset v(xota1.vbpl)={vdd-0.5} v(xota1.tl)=0.88 v(xota1.vcn)=0.53 v(xota1.rn)=0.27 v(xota1.vcp)={vdd-0.57} v(xota1.rp)={vdd-0.15} v(xota2.vbpl)={vdd-0.5} v(xota2.tl)=0.88 v(xota2.vcn)=0.53 v(xota2.rn)=0.27 v(xota2.vcp)={vdd-0.57} v(xota2.rp)={vdd-0.15} v(xa.vbpl)={vdd-0.5} v(xa.tl)=0.88 v(xa.vcn)=0.53 v(xa.rn)=0.27 v(xa.vcp)={vdd-0.57} v(xa.rp)={vdd-0.15} v(xg.vbpl)={vdd-0.5} v(xg.tl)=0.88 v(xg.vcn)=0.53 v(xg.rn)=0.27 v(xg.vcp)={vdd-0.57} v(xg.rp)={vdd-0.15} v(xc.vbpl)={vdd-0.5} v(xc.tl)=0.88 v(xc.vcn)=0.53 v(xc.rn)=0.27 v(xc.vcp)={vdd-0.57} v(xc.rp)={vdd-0.15}
+* values at every corner; a start for vcp and rp as well made fast_cold's fail
+.nodeset v(xota1.vbpl)={vdd-0.5} v(xota1.tl)=0.88 v(xota1.vcn)=0.53 v(xota1.rn)=0.27 v(xota2.vbpl)={vdd-0.5} v(xota2.tl)=0.88 v(xota2.vcn)=0.53 v(xota2.rn)=0.27 v(xa.vbpl)={vdd-0.5} v(xa.tl)=0.88 v(xa.vcn)=0.53 v(xa.rn)=0.27 v(xg.vbpl)={vdd-0.5} v(xg.tl)=0.88 v(xg.vcn)=0.53 v(xg.rn)=0.27 v(xc.vbpl)={vdd-0.5} v(xc.tl)=0.88 v(xc.vcn)=0.53 v(xc.rn)=0.27
 .nodeset v(vbn)=0.5 v(vbp)=0.5 v(vsum)=0.36 v(cmfb_a)=0.53 v(oa_p)=0.6 v(oa_n)=0.6 v(cmfb_c)=0.53 v(oc_p)=0.6 v(oc_n)=0.6
 * and of the loop's outputs, CMFB gates and summing nodes (without them a phase-2 case at slow_cold
 * reached its operating point only by ngspice's transient fallback, with the OTA's tail at 46 units)
