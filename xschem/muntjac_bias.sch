@@ -6,31 +6,35 @@ S {}
 E {}
 T {muntjac_bias: constant-gm bias (beta multiplier, kit rppd resistor) with start-up leg, the PMOS
 unit gate vbp and the summing-node reference vsum.
-Ports: vdd vss supply; vbn gate of the diode-connected NMOS unit (W 2 um, L 1 um) carrying Iu;
+Ports: vdd vss supply; vbn gate of the diode-connected NMOS unit (W 3 um, L 1.2 um) carrying Iu;
 vbp gate of a diode-connected half PMOS unit (W 2 um, L 1 um) carrying Iu/2, so a W 2 L 1 PMOS on
 vbp carries Iu/2 and a W 4 L 1 one about Iu; vsum the integrators' summing-node reference (about
 0.35 V, decoupled here by 4.5 pF of MIM; it draws no DC current from outside and only absorbs
-switch charge). Users mirror the units at L 1 um.
+switch charge). Users mirror the NMOS unit at L 1.2 um and the PMOS one at L 1 um.
 Core: MN1 (unit, diode, vbn) under MPB, and MN2 (2 units, source on R1 = R1a + R1b) under the diode
 MPA at half the current: MN2 runs at the density of K = 4 units at Iu on R1/2, so the law is that
-of K = 4, gm1 R = 2(1 - 1/sqrt(K)) = 1 in square law with R = R1/2 (simulated: 0.911 against the
-bench's reference rppd W 1 L 19.5 um, at 25.0 uA). The core PMOS (MPA, MPB, MPS) has 1/8 of the
-PMOS unit's density, so MN2's drain sits 0.38 V over its source at ss, 1.08 V, 85 C with bcs
-resistors. When the core's diode was the W 4 L 1 PMOS unit itself (Vsg 0.83 V there), MN2 had
+of K = 4, gm1 R = 2(1 - 1/sqrt(K)) = 1 in square law with R = R1/2 (0.911 against the bench's
+reference rppd W 1 L 17.6 um at typical). The NMOS unit has W/L 2.5, so the OTAs' bottom
+sources, which copy it, need less Vdsat at 1.08 V than the first unit's W 2 L 1 um allowed.
+The core PMOS (MPA, MPB, MPS) has 1/8 of the PMOS unit's density, so MN2's drain sits 0.40 V
+over its source at ss, 1.08 V, 85 C with bcs resistors. When the core's diode was the W 4 L 1 PMOS unit itself (Vsg 0.83 V there), MN2 had
 0.12 V, sat in triode and held Iu 32 % under the law. The PMOS unit gate vbp is made apart: MP1
 (half unit, diode) fed with Iu/2 by MN4, a copy of the vsum diode MN3 at its low density, which
 stays in saturation down to vbp = 0.24 V (that corner), where a copy of the vbn unit would not.
 Branches: MPA Iu/2, MPB Iu, MPS Iu, MP1 Iu/2: the cell draws 3 Iu.
-Supply current (tb_bias_startup, schematic) against the law's 3 Iu: 75.1 uA typical (law 75.0; 90 uW
-at 1.2 V), 74.6 slow_hot (86.3), 52.6 slow_cold (57.2), 85.8 fast_cold (76.5); at the crossings
-107.1 ff 1.08 V 85 C (117.7), 60.4 ss 1.32 V 0 C (57.2), 100.4 ss 1.08 V 85 C bcs (125.5, -20 %),
-64.7 ff 1.32 V 0 C wcs (53.9, +20 %): MN2's Vds and the inversion level move the constant gm R.
-MP1's current over Iu/2: 0.92 (ss 1.08 V 0 C) to 1.13 (ff 1.32 V 0 C wcs), 1.02 typical.
+Supply current (tb_bias_startup, schematic, signoff sim on b134518 and make crossings on 1b69ecf)
+against the law's 3 Iu: 75.1 uA typical (law 74.4; 90 uW at 1.2 V), 74.9 slow_hot (85.7), 52.8
+slow_cold (56.8), 85.4 fast_cold (75.6); at the crossings 106.8 ff 1.08 V 85 C (116.1), 60.4 ss
+1.32 V 0 C (56.8), 100.3 ss 1.08 V 85 C bcs (123.2, -19 %), 64.9 ff 1.32 V 0 C wcs (53.7, +21 %):
+MN2's Vds and the inversion level move the constant gm R.
+MP1's current over Iu/2 (ngspice operating point, schematic): 0.91 (ss 1.08 V 0 C) to 1.13 (ff
+1.32 V 0 C wcs), 1.02 typical.
 Start-up: MS, a small NMOS diode from vbp to vbn. At zero current vbp sits near vdd and vbn near
 vss, so MS conducts and pulls vbn up until the loop takes over (MN4 then carries MP1's current).
-Once running, vbp - vbn is -0.39 to +0.20 V over the corners and crossings, below MS's threshold
-with body effect: 14 nA at ff, 1.32 V, 0 C with wcs resistors (0.07 % of Iu), nothing measurable
-at typical.} -900 -1150 0 0 0.25 0.25 {}
+Once running, vbp - vbn is -0.34 to +0.23 V over the corners and crossings (ngspice operating
+point, schematic), below MS's threshold with body effect: 51 nA at ff, 1.32 V, 0 C with wcs
+resistors (0.24 % of Iu; the lower vbn of the W/L 2.5 unit raised it from 14 nA), 3 nA at
+fast_cold, nothing measurable at typical.} -900 -1150 0 0 0.25 0.25 {}
 T {--- pins ---} -900 -300 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -850 -200 2 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} -850 -160 2 0 {name=p2 lab=vss}
@@ -108,10 +112,10 @@ C {devices/lab_pin.sym} 20 -30 0 0 {name=l17 lab=vbc}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l18 lab=vbn}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l19 lab=ns}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l20 lab=vss}
-T {MN2: 2 NMOS units (W 2 L 1 um, m 2) at Iu/2,
+T {MN2: 2 NMOS units (W 3 L 1.2 um, m 2) at Iu/2,
 source on R1: the density of K = 4 units at Iu.
-Vds 0.38 V at ss 1.08 V 85 C bcs (saturated),
-0.59 V typical.} 60 40 0 0 0.2 0.2 {}
+Vds 0.40 V at ss 1.08 V 85 C bcs (saturated),
+0.60 V typical.} 60 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=MN1
 l=1.2u
 w=3u
@@ -124,9 +128,9 @@ C {devices/lab_pin.sym} 420 -30 0 0 {name=l21 lab=vbn}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l22 lab=vbn}
 C {devices/lab_pin.sym} 420 30 0 0 {name=l23 lab=vss}
 C {devices/lab_pin.sym} 420 0 0 0 {name=l24 lab=vss}
-T {MN1: the vbn unit, diode, W 2 um L 1 um:
+T {MN1: the vbn unit, diode, W 3 um L 1.2 um:
 the size every NMOS source mirrors.
-Vgs 0.53 V at 25 uA typical.} 460 40 0 0 0.2 0.2 {}
+Vgs 0.48 V at 25 uA typical.} 460 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=MN3
 l=1u
 w=8u
@@ -183,10 +187,9 @@ m=1
 }
 C {devices/lab_pin.sym} 0 290 0 0 {name=l35 lab=nr}
 C {devices/lab_pin.sym} 0 350 0 0 {name=l36 lab=vss}
-T {R1a, R1b: R1, two rppd W 1 um L 21.5 um in series
-(2 x 5.6 kOhm typical, 260 Ohm/sq + heads): sets
-Iu = 25.0 uA at typical with MN2 at Iu/2 (MN2's
-higher Vds raised the constant: 2 x 19.5 um gave 27.8). W 1 um,
+T {R1a, R1b: R1, two rppd W 1 um L 19.8 um in series
+(2 x 5.2 kOhm typical, 260 Ohm/sq + heads): sets
+Iu = 25.0 uA at typical with MN2 at Iu/2. W 1 um,
 not minimum: width error under 1 %. Body at vss.} 40 220 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 800 250 0 0 {name=C1
 model=cap_cmim

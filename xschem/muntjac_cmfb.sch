@@ -6,7 +6,7 @@ S {}
 E {}
 T {muntjac_cmfb: switched-capacitor common-mode feedback of the fully differential OTA muntjac_ota.
 Ports: vdd vss supply and bulks; outp outn the OTA's outputs; vcmfb the OTA's CMFB gate (its NMOS bottom
-sources, L 1 um at the vbn unit's density, so vcmfb = vbn is the nominal point); vcm the output
+sources, L 1.2 um at the vbn unit's density, so vcmfb = vbn is the nominal point); vcm the output
 common-mode reference (0.6 V); vbn the bias block's NMOS unit gate; p1 p1b p2 p2b the phases (b = inverse).
 Form: Cc from each output to vcmfb, permanent (the continuous-time CM sense), and two pairs of Cs that
 take turns: pair a is refreshed to vcm - vbn in phase 1 and put across Cc in phase 2, pair b the other
@@ -19,8 +19,9 @@ common mode by q/(2 Cc) each phase: 4 to 14 mV peak to peak over the corners; wi
 0.6 to 3.2 mV.
 Sizes: Cc = Cs = one 10 x 10 um MIM unit (0.15 pF), the arrays' unit. Load on each OTA output: Cc + Cs =
 0.3 pF in both phases. A charge error on Cc shrinks by Cc/(Cc + Cs) = 1/2 each half cycle: 100 mV falls
-within 5 mV in 3 to 5 cycles. Common-mode loop (muntjac_ota, 4 pF per output, schematic): crossover
-20 to 31 MHz and phase margin 88 to 90 deg at the four corners (benches/tb_cmfb_loop.sp).
+within 5 mV in 3 to 5 cycles. Common-mode loop (muntjac_ota, 4 pF per output, schematic, signoff sim
+tb_cmfb_loop on b134518): crossover 23.0 to 29.3 MHz and phase margin 84.6 to 88.2 deg at the four
+corners.
 Switches: one muntjac_tg unit each (3 kOhm worst, with 0.15 pF: 0.45 ns, settled many times over in a
 half cycle). Top plate (PLUS) on the vcmfb / vbn side, so the bottom plate's parasitic loads the driven
 output and vcm nodes, not the CMFB gate.} -700 -1000 0 0 0.25 0.25 {}
