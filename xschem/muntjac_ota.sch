@@ -36,7 +36,7 @@ Gain ~56 dB at typical: the folding node's resistance (bottom sources' ro) again
 Figures (signoff sim, schematic, on b134518; crossings by make crossings on 1b69ecf): a_db 56.3 dB
 typical, 54.0 slow_hot, 57.4 slow_cold, 57.2 fast_cold, 52.2 to 58.0 at the crossings; gm_ms 8.15
 typical, 7.34 slow_hot, 6.80 slow_cold; the gain at +/-120 mV per side within 8.4 % (ff, 1.08 V,
-85 C, bcs) of the gain at 0 V; OTA power 1.587 mW typical (tb_ota_loop, tb_ota_swing). -40 -1400 0 0 0.3 0.3 {}
+85 C, bcs) of the gain at 0 V; OTA power 1.587 mW typical (tb_ota_loop, tb_ota_swing).} -40 -1400 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -400 -1200 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} -400 -1140 0 0 {name=p2 lab=vss}
 C {devices/ipin.sym} -400 -1080 0 0 {name=p3 lab=inp}
