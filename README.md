@@ -9,15 +9,15 @@ integrator): each stores its OTA's error voltage on a capacitor C3 in one phase 
 the next. What that buys here: Q (the integrators' phase error falls as 1/A^2), the midband gain
 and the OTA's offset. What it does not buy: fo, which still moves by about 5/A as built (the
 magnitude error does not cancel), and which the ratios' predistortion for the OTA's typical gain
-and the OTA's 52.6 to 57.4 dB over the corners (tb_ota_swing, schematic) hold instead (design notes below). The switches are
+and the OTA's 54 to 57 dB over the corners hold instead (design notes below). The switches are
 complementary transmission gates, with bottom-plate (early-phase) switches at the summing nodes,
-and anti-slew capacitors hold the OTAs between phases. INT1, the band-pass integrator with its
-OTA, CMFB and switch and capacitor array, is drawn (Magic Tcl), and the whole biquad's gain,
-settling and THD are judged with its extracted netlist in place; the rest is schematic. A Python
-error model reads the circuit from the same netlists, takes the OTA's gain, the integrators'
-settling and the input sampling from benches at each corner, and gives fo and Q (the
-specification's model rows); it agrees with its own short transistor run within 0.03 dB at
-2 MHz, 0.35 deg of phase and 0.07 dB at 1.25 and 3.33 MHz at every corner.
+and anti-slew capacitors hold the OTAs between phases. Both integrators (each with its OTA, CMFB
+and switch and capacitor array) and the arrays' switch are drawn (Magic Tcl), and the whole
+biquad's rows are judged with their extracted netlists in place; the bias and the phase generator
+are still schematics. A Python error model reads the circuit from the same netlists, takes the
+OTA's gain, the integrators' settling and the input sampling from benches at each corner, and
+gives fo and Q (the specification's model rows), checked against its own short transistor run.
+The noise row is not met: the complete noise estimate gives 245 uVrms against 200 (design notes).
 
 ## Block diagram
 
@@ -26,7 +26,7 @@ specification's model rows); it agrees with its own short transistor run within 
  vinp/vinn --/\/\-- Cin --+--> [ sc1: C2, C3, Cd, C21, Cm | OTA | CMFB ] --+--> valid at the rising
                           ^ Cd (damping, cross-coupled)                    |    edge of clk
                           +-- C21 <-- [ sc2: C2, C3, C12, Cm | OTA | CMFB ] <-- C12 (cross-coupled)
-                                        muntjac_int2 (low-pass, swapped phases)
+                                        muntjac_int2 (low-pass, swapped phases, drawn)
  clk --> muntjac_phasegen --> p1 p1b p2 p2b p1e p2e (non-overlapping, early copies) --> every switch
  muntjac_bias (constant-gm, start-up) --> vbp vbn (OTAs, CMFBs) and vsum (summing-node level)
  vcm (0.6 V pin) --> output common mode, every bottom plate's reference; 20 pF on chip
@@ -231,13 +231,13 @@ Two commands do all the set-up on a fresh machine of this project's kind (the ED
 xschem, Magic, KLayout and the kit under $PDK_ROOT come with it; the Makefile installs the pinned
 Python packages):
 
-    make          # netlists, the drawn INT1 and its extraction, then the whole biquad at typical (tb_biquad_tone)
-    make test     # the project's own tests, `signoff run` on every configuration in signoff/, then make int1-alone
+    make          # netlists, the drawn cells and their extraction, then the whole biquad at typical (tb_biquad_tone)
+    make test     # the project's own tests, `signoff run` on every configuration in signoff/, then the two stand-ins
 
 `make test` is what CI runs (`.ci/run`), followed there by `make datasheet` on the run's own
 folders (into build/datasheet, to show that the datasheet builds). The project needs **signoff**, the sign-off tool on this
 machine's PATH (`signoff help`): it runs the benches at the specification's corners, checks the
-drawn INT1 (DRC, LVS, extraction) and holds every figure to the locked limits. Its last line is the
+drawn cells (DRC, LVS, extraction) and holds every figure to the locked limits. Its last line is the
 verdict, and only **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that everything that failed
 is on the open list, `signoff/pending`, which CI prints. Longer sweeps outside CI: `make crossings`
 (the block benches at the crossings, doc/crossings.md) and `make mismatch` (the 2 MHz tone over 30
@@ -265,24 +265,29 @@ there is no OpenROAD flow and no logic bench.
   muntjac_bias (constant-gm bias with start-up, and the summing-node level vsum),
   muntjac_phasegen (non-overlapping phases from clk), muntjac_tg (transmission-gate unit, in the
   CMFB), muntjac_sw (the arrays' switch: eight units as one fingered gate),
-  muntjac_sc1, muntjac_sc2 (each integrator's switch and capacitor array).
+  muntjac_sc1, muntjac_sc2 (each integrator's switch and capacitor array, its MIM units as
+  repeated instances).
 - `spice/` hand-written levels above: muntjac_int1, muntjac_int2, muntjac_biquad.
-- `layout/` the Magic Tcl script of the drawn INT1 and its helpers (LVS reference, EXTBlock over
-  the rppd, finger merge, layout picture); `make layout`, `make lvsnet`, `make pex`.
+- `layout/` the Magic Tcl scripts of the drawn cells (muntjac_int1.tcl holds the procedures;
+  muntjac_int2.tcl and muntjac_sw.tcl describe their cells with them) and their helpers (LVS
+  reference, EXTBlock over the rppd, finger merge, each p/n pair's wiring from the extraction,
+  layout picture); `make layout`, `make lvsnet`, `make pex`.
 - `benches/` ngspice decks, one per figure group; `muntjac/` the measurements (post scripts),
   the noise estimate command, the charge-equation solver (`scnet.py`), the ratio design, the
   error model (`circuit.py` reads the circuit from its netlists, `model.py` is the model and its
   command bench), the datasheet generator, the mismatch record and the README's tables.
 - `signoff/muntjac.toml` the configuration of the whole biquad (kind models, includes the locked
-  `muntjac.limits.toml`), `signoff/muntjac_int1.toml` the drawn INT1 alone (kind analog, includes
-  the locked `muntjac_int1.limits.toml`); `signoff/pending` the open items.
+  `muntjac.limits.toml`); `signoff/muntjac_int1.toml`, `muntjac_int2.toml` and `muntjac_sw.toml`
+  each drawn cell alone (kind analog, on the locked limits files of the integrators and the
+  project's own `muntjac_sw.limits.toml`); `signoff/pending` the open items. The locked
+  `muntjac_bias.limits.toml` and `muntjac_biquad.limits.toml` wait for their configurations.
 - `crossings/` the crossings' configuration, script and notes (`make crossings`); `mismatch/`
   the mismatch record's configuration and script (`make mismatch`).
 - `tests/` pytest tests of the project's own code, `tests/cases/` their self-made inputs;
-  `tests/faults/` planted faults: in the circuits and in the drawn INT1, run by signoff ([[fault]] in the
-  configurations), and one in a copy of the error model, run by `tests/test_model.py`.
-- `doc/design_review.rst` every review finding (R1 to R11, S1, S2, F1 to F6) with its fix and the
-  test or run that covers it; `doc/failures.md` design failures met, with cause and fix;
-  `doc/crossings.md` the crossings' record; `doc/mismatch.md` the mismatch record;
+  `tests/faults/` planted faults: in the circuits and in the drawn INT1, run by signoff ([[fault]]
+  in the configurations), and one in a copy of the error model, run by `tests/test_model.py`.
+- `doc/design_review.rst` every review finding (R1 to R11, S1, S2, F1 to F6, D1 to D5, M1 to M5)
+  with its fix and the test or run that covers it; `doc/failures.md` design failures met, with
+  cause and fix; `doc/crossings.md` the crossings' record; `doc/mismatch.md` the mismatch record;
   `doc/datasheet.md` and `doc/datasheet_*.png` the datasheet (generated); `doc/layout.png` the
-  drawn INT1.
+  drawn integrators.
