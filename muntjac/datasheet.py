@@ -677,7 +677,7 @@ def build(runs, models, curves_in, args, doc):
           + (f"; rows not passed in it: {', '.join(open_rows)}" if open_rows else "") + ".")
     w("")
     w("Only SIGNOFF PASS is signed off. Each figure below says what it is from: the error model, the "
-      "schematic, or transistors with the drawn INT1 extracted; the noise is an estimate.")
+      "schematic, or transistors with the drawn blocks extracted; the noise is an estimate.")
     w("")
     # 1
     w("## 1. The IP")
@@ -687,8 +687,8 @@ def build(runs, models, curves_in, args, doc):
       f"{min(temps):g} to {max(temps):g} C, untrimmed. Both integrators are finite-gain-insensitive, "
       "offset-compensated integrators: each stores its OTA's error voltage on a capacitor in one phase and "
       "cancels it in the next, so Q, the midband gain and the output offset rest on capacitor ratios rather than "
-      "on the single-stage OTA's gain and offset. The band-pass integrator INT1 (with its OTA, CMFB and switch "
-      "and capacitor array) is drawn; the rest is schematic.")
+      "on the single-stage OTA's gain and offset. Both integrators (each with its OTA, CMFB and switch and "
+      "capacitor array) and the arrays' switch are drawn; the bias and the phase generator are schematic.")
     w("")
     # 2
     w("## 2. Block diagram")
@@ -728,8 +728,8 @@ def build(runs, models, curves_in, args, doc):
       "corner, both ends of the 3 sigma interval for a sampled row, the range of a row with several cases); "
       "worst is the value nearest a limit (the largest, where a lower limit of 0 only marks a broken "
       "measurement); met: every value within the limit; signoff: the row's item in the run's report.json (or "
-      "its note, for a stretch row); from: the model, the schematic, transistors with the drawn INT1 extracted (the bench "
-      "holds it and the run simulated its extracted netlist), or the noise estimate.")
+      "its note, for a stretch row); from: the model, the schematic, transistors with drawn blocks extracted (the bench "
+      "holds them and the run simulated their extracted netlists), or the noise estimate.")
     notes, bench_sources = [], {}
     for run in runs:
         w("")
@@ -863,7 +863,7 @@ def build(runs, models, curves_in, args, doc):
     else:
         w("(d) fo and Q against the OTA's gain: absent (the error model has not run).")
     w("")
-    w(f"(e) The drawn INT1 (doc/layout.png, made by layout/layout_png.py):")
+    w(f"(e) The drawn INT1; INT2 is drawn with the same procedures (doc/layout.png, made by layout/layout_png.py):")
     w("")
     w(f"![INT1 layout]({rel(doc / 'layout.png', args.out)})")
     w("")

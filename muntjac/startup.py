@@ -7,12 +7,12 @@ design value at the same corner, so a bias resting at zero current prints nothin
 If either ramp fails this test, neither start_us is printed.
 
 The design value follows the law the bias is built on (xschem/muntjac_bias.sch): the unit NMOS
-(W 2 um, L 1 um) carries the current Iu at which gm(Iu) * R = GM_R, with R the beta multiplier's
-rppd resistor and gm the unit diode's dI/dVgs (its gm plus gds, as a current sweep gives it).
-GM_R = 0.911 is the value of the design at typical (Iu = 25.0 uA, R = 5.08 kOhm); the square law
-would give gm * R = 1 for K = 4, and moderate inversion and MN2's body effect lower it. The bench
-characterises a unit NMOS diode (a current sweep) and a resistor of R1's geometry at the corner
-under test, so the design value needs no table of corners. The cell draws 3 Iu from its supply
+(W 3 um, L 1.2 um) carries the current Iu at which gm(Iu) * R = GM_R, with R the law's reference
+rppd (W 1 um, L 17.6 um in the bench) and gm the unit diode's dI/dVgs (its gm plus gds, as a
+current sweep gives it). GM_R = 0.911 is the value of the design at typical (Iu about 25 uA); the
+square law would give gm * R = 1 for K = 4, and moderate inversion and MN2's body effect lower it.
+The bench characterises a unit NMOS diode (a current sweep) and the reference resistor at the
+corner under test, so the design value needs no table of corners. The cell draws 3 Iu from its supply
 (MP1, MP2, MP3).
 
 Reads, in $SIGNOFF_DIR (wrdata files with wr_singlescale and wr_vecnames):

@@ -179,8 +179,27 @@ simulations unless marked otherwise; the bench and corner that showed each are n
   alone changes its gain 73 % over the swing at slow_hot; backed out. Attempt 3: the same output
   stack with the first-cut pair: 12.0 % there, but 51.1 dB at slow_hot against 52.7 (fo's spread
   with the OTA's gain). With the OTA's reference branch since mended (the output common mode's
-  row), the crossing reads 36.0 % (doc/crossings.md). Open: a wider, lower-overdrive NMOS unit for vbn would free about 0.1 V (bias block,
-  OTA bottom sources and the CMFB's reference together).
+  row), the crossing reads 36.0 % (doc/crossings.md). Attempt 4, taken (b134518): an NMOS unit of
+  W 3 L 1.2 um (W/L 2.5) in the bias, the OTA and the CMFB's reference, the NMOS cascode twice as
+  wide, and each cascode replica standing on a small triode device that shares its gate, whose
+  drop follows the replica's overdrive: 8.4 % at ff, 1.08 V, 85 C and 5.9 % at ss, 1.08 V, 85 C,
+  both with bcs passives (`make crossings` on 1b69ecf).
+- **A lower-overdrive NMOS unit costs noise** (noise command, typical, schematic, the estimate of
+  e06a790): W/L 4 and 3 freed more headroom but read 202.8 and 201.9 uVrms against 200, the
+  bottom sources' gm adding to the OTA's noise. Fix: W/L 2.5 with the NMOS cascode doubled
+  (198.9). A larger tail (48 or 50 units) did not help the noise (202.7 and 202.6): the OTA's
+  integrated noise hardly moves with gm, since its bandwidth rises with it.
+- **tb_ota_loop's operating point with the triode replicas**: at typical it needed ngspice's
+  transient fallback; starting vcp and rp as well made fast_cold's operating point fail. Fix:
+  start only vcn and rn. The fallback still occurs at typical and fast_cold, signoff notes it,
+  and both complete with the phase margins of the README.
+- **Stale INT1 netlist in `--schematic` runs**: those runs read the integrators from
+  build/lvs/, which `make netlists` does not rebuild; the first runs on the new OTA used the old
+  one in INT1. Fix: `make netlists lvsnet` before a `--schematic` run.
+- **ngspice's plot switch in tb_ota_swing**: a vector read with `$&` was unknown after an `op` made
+  its own plot current. Fix: copy both values into `set` variables first.
+- **A lost brace** in the OTA schematic's title note stopped xschem (exit 10; 0266f1f, mended in
+  9a222a6).
 - **Replica with a vbn-gated NMOS sink**: the sink stops at its own 0.25 V Vdsat and lifts the
   cascode gate at every corner (0.13 V at typical). Fix: a resistor load (RG).
 - **ngspice .noise with a points-per-summary count** keeps only the summary points in its noise
