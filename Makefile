@@ -10,7 +10,7 @@
 #                 simulations at once)
 #   make datasheet RUN="signoff run on a clean clone of COMMIT, .ci/run, DATE"
 #                 doc/datasheet.md and doc/datasheet_*.png from the last sign-off run's folders
-#                 (build/signoff/muntjac and build/signoff/muntjac_int1, left by make test or CI), which
+#                 (build/signoff/muntjac and the drawn cells' own folders, left by make test or CI), which
 #                 RUN names; DATASHEET_FLAGS="--no-model" while the error model has not run,
 #                 "--no-mismatch" while doc/mismatch.md is absent (the datasheet then says so)
 #   make mismatch  the 2 MHz tone over 30 mismatch samples, INT1 extracted, outside CI: doc/mismatch.md
@@ -141,7 +141,7 @@ DATASHEET_FLAGS ?=
 DATASHEET_OUT   ?= doc
 datasheet:
 	@test -n "$(RUN)" || { echo 'datasheet: name the run: make datasheet RUN="signoff run on a clean clone of COMMIT, .ci/run, DATE"'; exit 1; }
-	$(PYTHON) -m muntjac.datasheet build/signoff/muntjac build/signoff/muntjac_int1 --run "$(RUN)" --out $(DATASHEET_OUT) $(DATASHEET_FLAGS)
+	$(PYTHON) -m muntjac.datasheet build/signoff/muntjac build/signoff/muntjac_int1 build/signoff/muntjac_int2 build/signoff/muntjac_sw --run "$(RUN)" --out $(DATASHEET_OUT) $(DATASHEET_FLAGS)
 
 # tb_biquad_tone over 30 fixed-seed mismatch samples at typical (mismatch/muntjac_mismatch.toml,
 # outside signoff/, so CI does not run it), by signoff sim; doc/mismatch.md from signoff's own
