@@ -204,9 +204,9 @@ named here is not part of that run, the line says so.
      - high
      - The margin taken from the wiring (D2, D3, D5), not from power or noise; the OTA's new output
        stack (D4) kept its gm.
-     - ``tb_int_settle`` with both integrators drawn (``signoff sim`` on 956ff03): INT1 17.48 and
-       16.14 ns, INT2 19.71 and 17.87 ns at slow_cold and slow_hot, within the 20 ns aim;
-       ``tb_int2_settle`` (INT2 alone, ``make int2-alone``) 8.9 and 8.1 ns on f666e3a.
+     - ``tb_int_settle`` with both integrators drawn (the CI run of bd4ae13): INT1 17.45 and
+       16.11 ns, INT2 19.67 and 17.84 ns at slow_cold and slow_hot, within the 20 ns aim;
+       ``tb_int2_settle`` (INT2 alone, ``make int2-alone``) 8.8 and 8.0 ns in the same run.
    * - D2
      - The INT1 floorplan loaded the summing nodes and broke the halves' symmetry.
      - xp 179 against xn 193 fF, outputs 477 against 461 fF; HD2 -83 dB extracted.
@@ -216,8 +216,9 @@ named here is not part of that run, the line says so.
      - ``make pex`` prints every p/n pair's wiring from the extraction and fails over 2 %
        (``layout/netcaps.py``, ``tests/test_netcaps.py``): worst pair 0.97 %, summing nodes 74.1
        and 74.6 fF (INT1), 72.7 and 73.2 fF (INT2), outputs 230 and 175 fF. ``tb_biquad_tone`` at
-       typical, both drawn: HD2 -97.3 dB (956ff03). The trial runs of doc/failures.md showed the
-       old asymmetry as INT2's slow tail through vsum.
+       typical, both drawn: HD2 -97.3 dB (956ff03), -101.6 dB with C12 and C21 trimmed (the CI run
+       of bd4ae13). The trial runs of doc/failures.md showed the old asymmetry as INT2's slow tail
+       through vsum.
    * - D3
      - The extraction is capacitance only and the outputs' routes added unseen resistance.
      - 130 to 220 Ohm in series with C2, unequal between the halves.
@@ -257,7 +258,8 @@ named here is not part of that run, the line says so.
        same networks; each share and the margin printed.
      - ``tests/test_noise.py``: kT/C, kT(C1 + C2), C2's switch against its closed form, and an
        integrator pair against its exact solution over whole cycles (within 1 %). Row ``noise``
-       **missed**: 245.0 uVrms at typical, both integrators extracted (signoff/pending, with the
+       **missed**: 244.0 uVrms at typical, both integrators extracted, the CI run of bd4ae13
+       (signoff/pending, with the
        what-ifs that would reach 200). The summing node's island carries the largest switch share
        (doc/failures.md).
    * - M2

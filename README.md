@@ -43,92 +43,75 @@ and `spice/muntjac_int1.spice`.
 
 The transistor rows are ngspice simulations with the kit's models; the five rows of bench `model`
 (centre_frequency, q and the three agreements) are the error model's figures (its parameters from
-block benches at the corner, INT1 extracted); noise is an estimate from .noise and kT/C. The
+benches at the corner, both integrators extracted); noise is an estimate from .noise and kT/C. The
 datasheet, [doc/datasheet.md](doc/datasheet.md), is generated from the same run, with its curves.
 
-Figures from the sign-off run of e4653cd in CI on a clean clone (.ci/run); the run of c0d9ec7 gave every one of them to the last digit.
+Figures from the sign-off run of bd4ae13 in CI on a clean clone (.ci/run, 2026-12-23).
 
 | row | figure | limit | unit | typical | slow_hot | slow_cold | fast_cold | simulated on | drawn blocks in the bench | met |
 |---|---|---|---|---|---|---|---|---|---|---|
-| gain_midband | tb_biquad_tone.gain_db | >= -0.5 and <= 0.5 | dB | 0.04994 | 0.05803 | 0.0676 | 0.05084 | schematic | muntjac_int1 | met |
-| settling | tb_int_settle.settle_ns | >= 0 and <= 22 | ns |  | 17.38 | 18.58 |  | schematic | muntjac_int1 | met |
-| offset | tb_biquad_offset.offset_mv | >= -10 and <= 10 | mV | -1.028 / 1.058 (3sigma of 30 samples) |  |  |  | schematic | muntjac_int1 | met |
-| thd | tb_biquad_tone.thd_db | <= -50 | dB | -82.27 | -73.63 | -68.89 | -88.85 | schematic | muntjac_int1 | met |
-| noise | noise.noise_uvrms | >= 0 and <= 200 | uVrms | 196.7 |  |  |  | schematic | none | met |
-| centre_frequency | model.fo_mhz | >= 1.98 and <= 2.02 | MHz | 1.996 | 1.987 | 1.995 | 1.997 | schematic | muntjac_int1 | met |
-| q | model.q | >= 0.95 and <= 1.05 |  | 1.007 | 1.008 | 1.007 | 1.007 | schematic | muntjac_int1 | met |
-| power | tb_biquad_tone.power_mw | >= 0 and <= 4 | mW | 3.416 |  |  |  | schematic | muntjac_int1 | met |
-| thd_stretch | tb_biquad_tone.thd_db | <= -60 (stretch) | dB | -82.27 |  |  |  | schematic | muntjac_int1 | met |
-| settling_stretch | tb_int_settle.settle01_ns | >= 0 and <= 22 (stretch) | ns |  | 18.89 | 20.1 |  | schematic | muntjac_int1 | met |
-| function_typical | tb_biquad_tone.gain_db | >= -0.5 and <= 0.5 | dB | 0.04994 |  |  |  | schematic | muntjac_int1 | met |
-| function_skirts | tb_biquad_response.skirt_db | >= 4 | dB | 4.944 | 4.954 | 4.926 | 4.954 | schematic | muntjac_int1 | met |
-| ota_stability | tb_ota_loop.pm_deg | >= 60 | deg | 76.59 to 88.45 (8 cases) | 77.77 to 90.21 (8 cases) | 77.89 to 92.6 (8 cases) | 73.15 to 87.91 (8 cases) | schematic | none | met |
-| cmfb_stability | tb_cmfb_loop.pm_deg | >= 45 | deg | 87.74 | 87.14 | 85.86 | 88.29 | schematic | none | met |
-| bias_startup | tb_bias_startup.start_us | >= 0 and <= 5 | us | 0.01201 / 0 | 0.1487 / 0 | 0.4621 / 0 | 0 | schematic | none | met |
-| model_agreement | model.gain_agree_db | >= 0 and <= 0.3 | dB | 0.009008 | 0.02386 | 0.02898 | 0.007575 | schematic | muntjac_int1 | met |
-| powerup_wake | tb_biquad_powerup.wake_us | >= 0 and <= 2 | us | 0.5518 | 0.8019 | 0.8021 | 0.3018 | schematic | muntjac_int1 | met |
-| output_cm | tb_biquad_powerup.end_cm_mv | >= -10 and <= 10 | mV | -4.049 | -4.013 | -4.62 | 2.254 | schematic | muntjac_int1 | met |
-| int2_settling | tb_int_settle.settle_int2_ns | >= 0 and <= 22 | ns |  | 19.51 | 21.24 |  | schematic | muntjac_int1 | met |
-| model_phase_agreement | model.phase_agree_deg | >= 0 and <= 0.5 | deg | 0.2351 | 0.2493 | 0.3412 | 0.261 | schematic | muntjac_int1 | met |
-| model_edge_agreement | model.edge_agree_db | >= 0 and <= 0.1 | dB | 0.02296 | 0.06437 | 0.05562 | 0.01095 | schematic | muntjac_int1 | met |
-| ota_swing_gain | tb_ota_swing.gain_change_pct | >= 0 and <= 10 | % | 0.8946 | 6.407 | 2.86 | 0.7327 | schematic | none | met |
-| switch_ron | tb_tg_ron.ron_sw_worst_ohm | >= 0 and <= 400 | Ohm | 143.5 | 282.9 | 380.2 | 81.46 | schematic | none | met |
-| phase_nonoverlap | tb_phasegen.nonoverlap_ns | >= 0.3 | ns | 0.6058 | 0.9434 | 0.9026 | 0.4247 | schematic | none | met |
-| phase_gap | tb_phasegen.gap_ns | >= 0 and <= 3 | ns | 1.125 | 1.708 | 1.575 | 0.8194 | schematic | none | met |
-| phase_lead | tb_phasegen.lead_ns | >= 0.2 | ns | 0.4533 | 0.6624 | 0.5715 | 0.3495 | schematic | none | met |
-| phase_read_margin | tb_phasegen.read_margin_ns | >= 0.3 | ns | 0.5866 | 0.9098 | 0.9064 | 0.4062 | schematic | none | met |
-| int1_settling | tb_int1_settle.settle_ns | >= 0 and <= 22 | ns |  | 16.75 | 18.1 |  | schematic | muntjac_int1 | met |
+| gain_midband | tb_biquad_tone.gain_db | >= -0.5 and <= 0.5 | dB | -0.06512 | -0.04772 | -0.04296 | -0.07468 | schematic | muntjac_int1, muntjac_int2 | met |
+| settling | tb_int_settle.settle_ns | >= 0 and <= 22 | ns |  | 16.11 | 17.45 |  | schematic | muntjac_int1, muntjac_int2 | met |
+| offset | tb_biquad_offset.offset_mv | >= -10 and <= 10 | mV | -0.8157 / 0.6415 (3sigma of 30 samples) |  |  |  | schematic | muntjac_int1, muntjac_int2 | met |
+| thd | tb_biquad_tone.thd_db | <= -50 | dB | -91.46 | -82.39 | -71.49 | -94.84 | schematic | muntjac_int1, muntjac_int2 | met |
+| noise | noise.noise_uvrms | >= 0 and <= 200 | uVrms | 244 (missed) |  |  |  | schematic | muntjac_int1, muntjac_int2, muntjac_sw | missed |
+| centre_frequency | model.fo_mhz | >= 1.98 and <= 2.02 | MHz | 2.003 | 1.998 | 2.005 | 2.004 | schematic | muntjac_int1, muntjac_int2, muntjac_sw | met |
+| q | model.q | >= 0.95 and <= 1.05 |  | 0.9817 | 0.9826 | 0.9817 | 0.9815 | schematic | muntjac_int1, muntjac_int2, muntjac_sw | met |
+| power | tb_biquad_tone.power_mw | >= 0 and <= 4 | mW | 3.403 |  |  |  | schematic | muntjac_int1, muntjac_int2 | met |
+| thd_stretch | tb_biquad_tone.thd_db | <= -60 (stretch) | dB | -91.46 |  |  |  | schematic | muntjac_int1, muntjac_int2 | met |
+| settling_stretch | tb_int_settle.settle01_ns | >= 0 and <= 22 (stretch) | ns |  | 17.74 | 19.19 |  | schematic | muntjac_int1, muntjac_int2 | met |
+| function_typical | tb_biquad_tone.gain_db | >= -0.5 and <= 0.5 | dB | -0.06512 |  |  |  | schematic | muntjac_int1, muntjac_int2 | met |
+| function_skirts | tb_biquad_response.skirt_db | >= 4 | dB | 4.767 | 4.774 | 4.746 | 4.755 | schematic | muntjac_int1, muntjac_int2 | met |
+| ota_stability | tb_ota_loop.pm_deg | >= 60 | deg | 71.17 to 86.92 (8 cases) | 70.58 to 87.19 (8 cases) | 71 to 88.4 (8 cases) | 69.35 to 86.67 (8 cases) | schematic | none | met |
+| cmfb_stability | tb_cmfb_loop.pm_deg | >= 45 | deg | 87.52 / 87.53 | 86.31 / 86.32 | 84.65 / 84.66 | 88.2 / 88.2 | schematic | none | met |
+| bias_startup | tb_bias_startup.start_us | >= 0 and <= 5 | us | 0.02402 / 0 | 0.164 / 0 | 0.48 / 0 | 0 | schematic | none | met |
+| model_agreement | model.gain_agree_db | >= 0 and <= 0.3 | dB | 0.009517 | 0.02893 | 0.02939 | 0.0007058 | schematic | muntjac_int1, muntjac_int2, muntjac_sw | met |
+| powerup_wake | tb_biquad_powerup.wake_us | >= 0 and <= 2 | us | 0.2517 | 0.6018 | 0.652 | 0.05192 | schematic | muntjac_int1, muntjac_int2 | met |
+| output_cm | tb_biquad_powerup.end_cm_mv | >= -10 and <= 10 | mV | -3.959 | -4.835 | -4.451 | 0.6236 | schematic | muntjac_int1, muntjac_int2 | met |
+| int2_settling | tb_int_settle.settle_int2_ns | >= 0 and <= 22 | ns |  | 17.84 | 19.67 |  | schematic | muntjac_int1, muntjac_int2 | met |
+| model_phase_agreement | model.phase_agree_deg | >= 0 and <= 0.5 | deg | 0.1484 | 0.2736 | 0.3337 | 0.001809 | schematic | muntjac_int1, muntjac_int2, muntjac_sw | met |
+| model_edge_agreement | model.edge_agree_db | >= 0 and <= 0.1 | dB | 0.02891 | 0.05801 | 0.04963 | 0.02558 | schematic | muntjac_int1, muntjac_int2, muntjac_sw | met |
+| ota_swing_gain | tb_ota_swing.gain_change_pct | >= 0 and <= 10 | % | 1.16 | 3.312 | 2.518 | 0.843 | schematic | none | met |
+| switch_ron | tb_tg_ron.ron_sw_worst_ohm | >= 0 and <= 400 | Ohm | 143.5 | 282.9 | 380.2 | 81.46 | schematic | muntjac_sw | met |
+| phase_nonoverlap | tb_phasegen.nonoverlap_ns | >= 0.3 | ns | 0.6307 | 0.9886 | 0.947 | 0.44 | schematic | none | met |
+| phase_gap | tb_phasegen.gap_ns | >= 0 and <= 3 | ns | 1.221 | 1.88 | 1.741 | 0.8775 | schematic | none | met |
+| phase_lead | tb_phasegen.lead_ns | >= 0.2 | ns | 0.4777 | 0.705 | 0.6115 | 0.3651 | schematic | none | met |
+| phase_read_margin | tb_phasegen.read_margin_ns | >= 0.3 | ns | 0.5908 | 0.917 | 0.9132 | 0.4089 | schematic | none | met |
+| int1_settling | tb_int1_settle.settle_ns | >= 0 and <= 22 | ns |  | 14.87 | 16 |  | schematic | muntjac_int1, muntjac_sw | met |
+| int2_settling | tb_int2_settle.settle_ns | >= 0 and <= 22 | ns |  | 8.043 | 8.842 |  | schematic | muntjac_int2, muntjac_sw | met |
+| switch_ron | tb_sw_ron.ron_sw_worst_ohm | >= 0 and <= 400 | Ohm | 143.5 | 282.9 | 380.2 | 81.46 | layout | muntjac_sw | met |
 
 "simulated on" is signoff's own record (spec/values.csv), which says schematic for a bench in
 which any block is still a schematic, and for the project's commands; "drawn blocks in the bench"
 names the drawn cells that the bench holds (for a command, those in its cell list), which a
 sign-off run simulates from their extracted netlists (capacitance only). So gain, settling, THD,
-offset, power, the skirts and the power-up rows are judged with INT1 extracted and INT2, the bias
-and the phase generator as schematics; the model reads the circuit from that same netlist; the
-block rows (OTA, CMFB, bias, switches, phases) are schematic. int1_settling is muntjac_int1.toml's
-row: signoff does not judge it on the drawn INT1 while the bench's bias, phase generator and C12
-switches are not drawn, and holds its item int1_settling/schematic (the figures above); `make
-int1-alone` simulates the extracted INT1 in that bench with the other three from their schematics
-(18.1 ns at slow_cold, 16.7 ns at slow_hot in the same CI run) and stands in for the row
-(signoff/pending).
+offset, power, the skirts and the power-up rows are judged with INT1, INT2 and the switch
+extracted and the bias and the phase generator as schematics; the model and the noise estimate
+read the same netlist; the block rows (OTA, CMFB, bias, phases) are schematic. The offset row's
+words ask for schematic transistors; it is run with the drawn integrators in place. int1_settling
+and int2_settling are the drawn integrators' own rows: signoff holds them as schematic while the
+bias and the phase generator are not drawn (the 'tool:' items of signoff/pending), and `make
+int1-alone` and `make int2-alone` stand in for them with the same benches (16.0 and 14.9 ns for
+INT1, 8.8 and 8.0 ns for INT2, at slow_cold and slow_hot, in the same CI run). switch_ron appears
+twice: on the arrays' switch in the CMFB's bench (muntjac.toml) and on the drawn switch alone
+(muntjac_sw.toml, SIGNOFF PASS).
 
-Schematic against extracted INT1:
+The margins asked of this step, with both integrators drawn: settling at most 20 ns at both slow
+corners (INT1 17.45 ns, INT2 19.67 ns worst, met); power at most 3.8 mW (3.40 mW, met); the noise
+estimate at most 190 uVrms (244.0, missed with the row itself, design notes).
 
-Figures from the schematic run (signoff sim signoff/muntjac.toml tb_biquad_tone tb_int_settle --schematic, on 2af0ae3) and the sign-off run of e4653cd in CI, INT1 extracted; the circuits of 2af0ae3, c5b6b76 and e4653cd are the same (e4653cd gives c5b6b76's transistor figures to the last digit).
-
-| row | corner | schematic | extracted |
-|---|---|---|---|
-| gain_midband | typical | 0.007359 | 0.04994 |
-| gain_midband | slow_hot | 0.01865 | 0.05803 |
-| gain_midband | slow_cold | 0.02456 | 0.0676 |
-| gain_midband | fast_cold | 0.003116 | 0.05084 |
-| settling | slow_hot | 16.31 | 17.38 |
-| settling | slow_cold | 17.58 | 18.58 |
-| int2_settling | slow_hot | 17.82 | 19.51 |
-| int2_settling | slow_cold | 19.46 | 21.24 |
-| thd | typical | -87.67 | -82.27 |
-| thd | slow_hot | -86.61 | -73.63 |
-| thd | slow_cold | -72.7 | -68.89 |
-| thd | fast_cold | -93.49 | -88.85 |
-
-The drawn INT1 costs 1.0 to 1.8 ns of settling at the slow corners (its summing nodes' and
-outputs' wiring) and 4 to 13 dB of THD (the worst, -68.9 dB at slow_cold, is 18.9 dB inside the
-limit); the gain moves by 0.04 to 0.05 dB.
-
-CI (`.ci/run` on a clean clone of 5c9513a with an empty HOME, this machine, 8 cores): 25 min 23 s
-wall, 113.4 CPU-minutes (112.6 user, 0.8 system), exit 0; pytest 123 passed; signoff/muntjac.toml
-**SIGNOFF PASS** (lock; spec 25 of 25; faults 3 of 3: ota_bias_halved, bias_startup_cut and
-model_c12_units), signoff/muntjac_int1.toml SIGNOFF OPEN (lock, DRC, LVS, pex, fault 1 of 1
-passed; int1_settling open); `make int1-alone` met; `make datasheet` built from the run; every
-figure the same as in the run of e4653cd above. The two runs before it, of the same circuits and
-benches, took 27 min 22 s and 118.0 CPU-minutes (c0d9ec7) and 28 min 24 s and 123.9 CPU-minutes
-(e4653cd): about the aim of 120 CPU-minutes, and over it in one run. The error model and its
-planted fault cost about 38 of them (about 4.7 a corner, run again at each corner for the fault);
-on a 2-core machine the whole CI would take about an hour.
-The open items are in `signoff/pending`: the OTA's gain over the swing at two crossings (three
-attempts recorded) and int1_settling's judgement on the drawn INT1 alone (a 'tool:' item).
-signoff/muntjac.toml passes as a configuration, but the specification is not whole while those
-stand.
+CI (`.ci/run` on a clean clone of bd4ae13 with a copy of shared/ beside it and an empty HOME, this
+machine, 8 cores): 32 min 9 s wall, 127.0 CPU-minutes (126.0 user, 1.0 system), exit 0; pytest
+166 passed, 1 listed miss (xfail: the OTA noise's cancellation weight, tests/test_noise.py);
+signoff/muntjac.toml SIGNOFF OPEN (lock; spec 24 of 25, the noise row open; faults 3 of 3:
+model_c12_units, ota_bias_halved and bias_startup_cut), signoff/muntjac_int1.toml SIGNOFF OPEN
+(lock, DRC, LVS, pex, fault 1 of 1 passed; int1_settling open), signoff/muntjac_int2.toml SIGNOFF
+OPEN (lock, DRC, LVS, pex passed; int2_settling open), signoff/muntjac_sw.toml **SIGNOFF PASS**;
+`make int1-alone` and `make int2-alone` met; `make datasheet` built from the run. The 30-minute aim
+is missed by about 2 minutes; on a 2-core machine CI would take about 65 minutes. The open items
+are in `signoff/pending`: the noise row, the two settling rows that wait for the drawn bias and
+phase generator, and the bias's and the whole IP's configurations, not built yet. No
+configuration signs off the biquad while the noise row stands open.
 
 ## Design notes
 
@@ -140,87 +123,84 @@ stand.
   each integrator read in its cancelled phase, whose Q error is larger (1.0042 against 1.0026) and
   whose output would be valid at the other edge; the arrangement was kept. With the ratios
   predistorted at typical, 5 |1/A - 1/A_typ| is the fo spread that the OTA's gain over the corners
-  leaves (a_db in the run above).
+  leaves. The drawn wiring beside the capacitors (the output's coupling to C2's plate, C12's plate
+  to b2, the MIM fringe) raised k = C21 C12 / C2^2 by about 2 %, so C21 and C12 use a unit 1 %
+  smaller in area than the ratio design's (9.915 against 9.963 um).
 - **Error model (`muntjac/circuit.py`, `muntjac/model.py`, the command bench `model`).** The
   circuit is read from the netlist under test: every MIM unit, wire load and extracted capacitor,
   every MOS whose gate is a phase as a switch closed in that phase, and the two OTAs, each kept
-  whole as V(outp) - V(outn) = A (V(inp) - V(inn) + u) with its input capacitance (the drawn INT1's
-  OTA nets from `spice/muntjac_int1.spice`); every other net is AC ground. Its charge equations,
-  fully differential (46 nodes with INT1 extracted), give H(z) from the sample to the read edge.
-  At each corner it takes, from benches it runs through the corner's models and the same netlist
-  (figures from the CI run of e4653cd):
-  the OTA's DC gain and 1 MHz input capacitance (424 to 744 V/V, 688 to 837 fF); each integrator's
-  signed residual at the end of its transfer and read phases (a step, against the same history
-  with the clock four times slower from the step's cycle: at most 0.08 % of the step); the input
-  switch's Ron and the p2e fall after the read edge (0.41 to 0.91 ns), which with the source's
-  1 kOhm and the 1.07 pF sampling plate (Cin and its wiring) turn the 2 MHz phase by -0.35 to
-  -0.56 deg. Capacitor mismatch (the kit's 1 % um / sqrt(w l) a MIM unit, 200 fixed-seed samples):
-  3 sigma of fo 0.08 %, of Q 0.14 %, of the gain 0.01 dB. The OTA's offset reaches the read edge
-  at 1e-6 V/V (OTA1) and 0.003 to 0.005 V/V (OTA2), and the other edge at 1.09 V/V (OTA1)
-  (F3). Against its own transistor biquad (three 10 mV tones at 1.25, 2 and 3.33 MHz, INT1
-  extracted) the model sits 0.24 to 0.34 deg ahead at 2 MHz and 0.008 to 0.03 dB low: a small
-  remainder it does not hold (the switches' junction and overlap capacitance are not in its
-  capacitors; their charge injection is not modelled). fo against the OTA's gain, typical (model,
-  the CI run of e4653cd):
+  whole as V(outp) - V(outn) = A (V(inp) - V(inn) + u) with its input capacitance; every other
+  net is AC ground. Its charge equations, fully differential, give H(z) from the sample to the
+  read edge. At each corner it takes, from benches it runs through the corner's models and the
+  same netlist (figures from the CI run of bd4ae13, both integrators extracted): the OTA's DC gain
+  and 1 MHz input capacitance (54.0 to 57.4 dB, 686 to 793 fF); each integrator's residual at the
+  end of its transfer and read phases, as one share of its transfer step (a step, against the
+  same history with the clock four times slower: at most 0.07 % of the step); the input switch's
+  Ron and the p2e fall after the read edge (0.40 to 0.91 ns). Capacitor mismatch (the kit's law,
+  one draw a MIM unit, 200 fixed-seed samples): 3 sigma of fo 0.08 %, of Q 0.12 %, of the gain
+  0.01 dB. Against its own transistor biquad (three 10 mV tones at 1.25, 2 and 3.33 MHz) it agrees
+  within 0.03 dB at 2 MHz, 0.34 deg of phase and 0.06 dB at 1.25 and 3.33 MHz at every corner; the
+  switches' junction and overlap capacitance and their charge injection are not in it. fo against
+  the OTA's gain, typical (model, the same run):
 
   | OTA gain | fo, Q, gain as built | fo, Q, gain, conventional LDI with the same ratios |
   |---|---|---|
-  | 40 dB | 1.907 MHz, 1.020, -0.06 dB | 1.982 MHz, 0.967, -0.35 dB |
-  | 50 dB | 1.978 MHz, 1.009, +0.03 dB | 2.006 MHz, 0.987, -0.11 dB |
-  | 56.4 dB (typical) | 1.996 MHz, 1.007, +0.04 dB | |
-  | 60 dB | 2.002 MHz, 1.006, +0.05 dB | 2.013 MHz, 0.994, -0.03 dB |
-  | 70 dB | 2.009 MHz, 1.005, +0.05 dB | 2.016 MHz, 0.996, -0.01 dB |
+  | 40 dB | 1.915 MHz, 0.995, -0.15 dB | 1.965 MHz, 0.958, -0.38 dB |
+  | 50 dB | 1.985 MHz, 0.984, -0.08 dB | 1.988 MHz, 0.978, -0.13 dB |
+  | 56.3 dB (typical) | 2.003 MHz, 0.982, -0.08 dB | |
+  | 60 dB | 2.009 MHz, 0.981, -0.07 dB | 1.996 MHz, 0.985, -0.05 dB |
+  | 70 dB | 2.016 MHz, 0.979, -0.07 dB | 1.998 MHz, 0.987, -0.03 dB |
 
   Against a conventional LDI biquad the finite-gain-insensitive integrators hold the gain better
-  (-0.06 against -0.35 dB at 40 dB) and Q somewhat better (+2.0 % against -3.3 %), and fo three
-  times worse (about -5/A against -1.7/A, from the values at 70 dB); the OTA's 52.6 to
-  57.4 dB keep fo within 1.987 to 1.997 MHz. A C12 with one unit too many (the planted fault
-  model_c12_units) puts fo at 2.139 MHz and Q at 1.078 at typical, and the model still agrees
-  with its transistors there (signoff sim on the patched copy, before the CI run).
+  (-0.15 against -0.38 dB at 40 dB) and Q better (+1.6 % against -2.9 % from 70 to 40 dB), and fo
+  worse (-5.0 % against -1.7 % over the same range); the OTA's 54.0 to 57.4 dB keep fo within
+  1.998 to 2.005 MHz. A C12 with one unit too many in the schematic and the layout (the planted
+  fault model_c12_units) puts fo at 2.161 MHz and Q at 1.059 at typical (`signoff sim` on the
+  patched copy of 8f7e176).
+- **Noise (F1, M1).** The estimate (the `noise` command) solves each phase's network with every
+  switch's thermal noise and the OTAs' .noise spectra, freezes the node charges as the phase ends
+  and carries them through the charge equations of the circuit as drawn. It gives 244.0 uVrms at
+  typical against the row's 200: **the row is missed** (signoff/pending). The largest shares are
+  OTA1 148, INT1's summing-node switch 110 and OTA2 99 uVrms: the charge that the summing-node
+  switch leaves on the summing node's island reaches the output about 3.5 times as strongly as
+  an input charge. The earlier 196.7 uVrms left the integrating capacitors' switches out. A check
+  against an exact solution of an integrator pair over whole cycles agrees within 1 %
+  (tests/test_noise.py). What would reach 200, by the estimate on the schematics: every capacitor
+  about 1.45 times larger, or 1.2 times with C3 doubled (209 uVrms), each with about the same
+  factor of OTA current to hold the settling rows, which the 4 mW row does not leave at 3.40 mW
+  now. The capacitor scale, C3 and the OTA's share of the power are to be chosen together.
 - **Power-up (F6).** A slow supply ramp once left the output common mode at 0.14 V for good: the
   PMOS input pair starved by a high input common mode, while the bottom sources on the fixed bias
-  sank more than the top sources gave. The CMFB now drives all but one of the 25 bottom units, so it
-  can lift the output from any such state; `tb_biquad_powerup` (2 us ramp, clock and tone running)
+  sank more than the top sources gave. The CMFB drives all but one of the bottom units, so it can
+  lift the output from any such state; `tb_biquad_powerup` (2 us ramp, clock and tone running)
   wakes at every corner (row powerup_wake).
 - **Output common mode.** The switched-capacitor CMFB puts the output common mode at vcm plus the
-  gate offset that balances the OTA's currents. The local PMOS reference now sees the tail's Vsd
-  (its drain through a replica of the input pair) and its NMOS sink the folding node's Vds, so the
-  balance holds across supply: -4.6 to +2.3 mV over the corners with INT1 extracted (row
-  output_cm, the CI run of c5b6b76), against -11 to +13 mV before on the schematic. The bottom
-  sources' count is half the tail plus a cascode branch (27 units with the tail at 46): each unit
-  more or less moves the output common mode by about 6 mV.
-- **Noise (F1, R3).** The estimate (the `noise` command: .noise of the OTA through each phase's
-  closed loop, kT/C of every switched capacitor through the charge equations) is 196.7 uVrms at
-  typical against 200 (schematic, the CI run of c5b6b76); the OTAs give about 125 and 113 uVrms
-  of it, the capacitors about 100. The
-  aim of 180 uVrms was not reached: an input pair of W 240 um, L 0.13 um (less capacitance on the
-  summing nodes) gives 185.5 uVrms but its gain falls 73 % over the output swing at slow_hot; a
-  capacitor scale of 1.2 (about 169 uVrms by the estimate) needs about 25 % more OTA current for
-  the same settling, over the 4 mW power limit with the rest (3.42 mW now, typical, the same
-  run). Noise, settling and power pull
-  against each other here; the margin is small. The error model prints the same estimate at
-  every corner (the CI run of e4653cd): 210.3 uVrms at slow_hot (the OTAs' lower gain and hotter
-  kT), 182.4 at slow_cold, 191.3 at fast_cold; the specification sets the row at typical only.
-- **Mismatch (doc/mismatch.md, `make mismatch` on e1b6374).** Over 30 fixed-seed mismatch samples
-  at typical, INT1 extracted: gain 0.043 to 0.059 dB, THD -85.1 to -79.0 dB, HD2 -87.1 to
-  -79.3 dB. Without mismatch HD2 is already -83.0 dB with INT1 extracted, against -96.4 dB on the
-  schematic (one `signoff sim --schematic` run of tb_biquad_tone, not kept): the drawn INT1's
-  own asymmetry, not the devices' mismatch, sets most of the second harmonic.
-- **Crossings.** `make crossings` runs each block bench at ff 1.08 V 85 C, ss 1.32 V 0 C and the
-  passives against the transistors; doc/crossings.md holds signoff's tables of that run. The OTA's
-  gain over the swing misses at ff, 1.08 V, 85 C and at ss, 1.08 V, 85 C with low R (35.6 and 11.2 %, schematic, `make crossings` on 1880c84; signoff/pending: crossings).
-- **Layout.** `layout/muntjac_int1.tcl` draws INT1 from the kit's generators: the input pair and
-  the bottom sources interdigitated with dummies, the capacitors of both halves as unit cells on one
-  pitch with a dummy ring, the halves mirrored, the summing-node switches over the input pair.
+  gate offset that balances the OTA's currents: -4.8 to +0.6 mV over the corners (row output_cm).
+  The bottom sources' count is half the tail plus a cascode branch (27 units with the tail at 46).
+- **Crossings (D4).** `make crossings` runs each block bench at ff 1.08 V 85 C, ss 1.32 V 0 C and
+  the passives against the transistors; doc/crossings.md holds signoff's tables of that run
+  (1b69ecf, schematic). Every row is met there. The output stacks had run out of room at 1.08 V
+  with the hot, low-R bias current (35.6 and 11.2 % gain change over the swing); an NMOS unit of
+  W 3 L 1.2 um for vbn, the bottom sources and the CMFB's reference, a NMOS cascode twice as wide,
+  and cascode gates from replicas on triode devices that follow Vdsat bring it to 8.4 and 5.9 %.
+  `tb_ota_swing` prints each output-stack device's Vds - Vdsat at +/-120 mV.
+- **Layout.** `layout/muntjac_int1.tcl` holds the procedures and draws INT1; `muntjac_int2.tcl`
+  and `muntjac_sw.tcl` describe INT2 and the switch with them. The halves are mirrored about the
+  OTA on the axis, the input pair is common-centroid across it, C3 of each half is a compact block
+  beside the summing-node spines, the ratio capacitors of each half a common-centroid array in a
+  ring of dummies, and each output rises straight to its array.
   ![INT1 layout](doc/layout.png)
-  Its summing nodes carry about 0.18 and 0.19 pF of wiring, each output about 0.47 pF. The
-  output's Metal4 line in each array column stands between two vss lines: drawn next to b1 (C2's
-  far plate in the transfer phase) it added about 0.1 pF to C2 and cut INT1's step by 2.8 %, and
-  with that wiring INT2's coupled transfer missed 0.2 % at slow_cold; the OTA's tail went from 42
-  to 46 units for the drawn output's load (doc/failures.md). The extracted netlist that the
-  benches simulate has each transistor's fingers merged back into one device
-  (`layout/merge_fingers.py`): Magic extracts each finger alone, which made the biquad several
-  times slower.
+  `make pex` prints each p/n pair's wiring from the extraction and fails over 2 %: the worst pair
+  is 0.97 %, the summing nodes carry 74 fF (INT1) and 73 fF (INT2), the outputs 230 and 175 fF
+  (179 to 193 fF and 461 to 477 fF in the first INT1). Each route's resistance is computed by the
+  script from its own geometry (outputs 45 and 38 Ohm worst path), since extraction is
+  capacitance only. The extracted netlists that the benches simulate have each transistor's
+  fingers merged back into one device (`layout/merge_fingers.py`). Areas: INT1 1.069e5 um2, INT2
+  7.72e4 um2, the switch 258 um2.
+- **Mismatch (doc/mismatch.md, `make mismatch` on e1b6374).** That record is of the first drawn
+  INT1 and is not rerun here: over 30 fixed-seed samples at typical, gain 0.043 to 0.059 dB, THD
+  -85.1 to -79.0 dB, HD2 -87.1 to -79.3 dB, most of the second harmonic then from that layout's
+  own asymmetry. With both integrators redrawn, HD2 without mismatch is -101.6 dB at typical.
 - **What the kit's models cannot show.** The MIM model has no voltage coefficient, so the THD
   figures do not include that source; the noise is an estimate from .noise and kT/C (ngspice has no
   periodic noise analysis), labelled so.
