@@ -75,7 +75,12 @@ simulations unless marked otherwise; the bench and corner that showed each are n
   input charge (INT1's Mlx 110 uVrms). A check against an exact solution of an integrator pair
   over whole cycles agreed within 1 %. Fix: none yet. Estimates on the schematics: C3 doubled
   232.6, every capacitor 1.2 times with C3 doubled 209.3, every capacitor 1.45 times 201.4; each
-  needs about the same factor of OTA current to hold settling, against the 4 mW power row.
+  needs about the same factor of OTA current to hold settling, against the 4 mW power row. Two of
+  them were run whole on trial copies of e82c715 (schematic, `signoff sim --schematic`, not
+  adopted): every capacitor 1.45 times gave 201.4 uVrms, INT1 20.6 ns and INT2 not settled at
+  slow_cold; every capacitor 1.2 times with C3 doubled gave 209.3 uVrms and neither integrator
+  settled at slow_cold; power 3.38 mW in both. Neither is a design attempt at the row: a larger
+  OTA current goes with any capacitor scale, and the summing node's switching may need to change.
 - **tb_ota_loop's operating point by transient fallback** (CI run of c5b6b76, slow_cold, the first
   phase-2 case): gmin and source stepping failed and ngspice found the point by its transient
   fallback (signoff noted that a node might float). Cause: only the bias and the local references
