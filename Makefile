@@ -108,26 +108,17 @@ signoff: netlists layout lvsnet pex
 
 test: netlists unit signoff int1-alone int2-alone
 
-# Stand-in for muntjac_int1's row int1_settling while signoff cannot judge it (signoff/pending):
-# the drawn INT1 alone, extracted, in tb_int1_settle at the row's corners, with the IP's bias,
-# phase generator from their schematics and INT2's C12 branch on the drawn switch; signoff sim's
-# own line for the row must say met.
-int1-alone: netlists layout lvsnet pex
-	signoff sim signoff/muntjac_int1.toml tb_int1_settle --out build/int1_alone > build/int1_alone.log 2>&1 \
-	  || { cat build/int1_alone.log; exit 1; }
-	@cat build/int1_alone.log
-	@grep -q '^row int1_settling, met ' build/int1_alone.log \
-	  || { echo "int1-alone: int1_settling is not met on the extracted INT1"; exit 1; }
-
-# The same stand-in for muntjac_int2's row int2_settling: the drawn INT2 alone, extracted, in
-# tb_int2_settle at the row's corners, with the IP's bias and phase generator from their schematics
-# and INT1's C21 branch on the drawn switch.
-int2-alone: netlists layout lvsnet pex
-	signoff sim signoff/muntjac_int2.toml tb_int2_settle --out build/int2_alone > build/int2_alone.log 2>&1 \
-	  || { cat build/int2_alone.log; exit 1; }
-	@cat build/int2_alone.log
-	@grep -q '^row int2_settling, met ' build/int2_alone.log \
-	  || { echo "int2-alone: int2_settling is not met on the extracted INT2"; exit 1; }
+# Stand-ins for the rows int1_settling and int2_settling of muntjac_int1.toml and muntjac_int2.toml
+# while signoff cannot judge them (signoff/pending): each drawn integrator alone, extracted, in its
+# settling bench at the row's corners, with the IP's bias and phase generator from their schematics
+# and the other integrator's branch (INT2's C12, INT1's C21) on the drawn switch as its load;
+# signoff sim's own line for the row must say met.
+int1-alone int2-alone: int%-alone: netlists layout lvsnet pex
+	signoff sim signoff/muntjac_int$*.toml tb_int$*_settle --out build/int$*_alone > build/int$*_alone.log 2>&1 \
+	  || { cat build/int$*_alone.log; exit 1; }
+	@cat build/int$*_alone.log
+	@grep -q '^row int$*_settling, met ' build/int$*_alone.log \
+	  || { echo "int$*-alone: int$*_settling is not met on the extracted INT$*"; exit 1; }
 
 # Each block bench once at the four crossings of crossings/muntjac_crossings.toml (outside signoff/,
 # so CI does not run it), by signoff sim; doc/crossings.md from signoff's own tables of the runs.
